@@ -1,0 +1,80 @@
+* Receive amplifier gain, bandwidth, output common mode and power
+
+.include circuits/rx_amplifier.sp
+.include circuits/bias.sp
+.include circuits/coarse_dac.sp
+.include circuits/fine_dac.sp
+.param cwire=0.15f cscale=1 rscale=1 vddio=0.4
+
+* supplies
+Vdd_amp vdd_amp 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+Vdd_dac vdd_dac 0 {vdd}
+Vdd_load vdd_load 0 {vdd}
+Vddio vddio 0 {vddio}
+
+* reference stand-in, vddio/4 with decoupling
+Rref_top vddio ref {300*rscale}
+Rref_bottom ref 0 {100*rscale}
+Cref ref 0 {2p*cscale}
+
+* pad, driven relative to the reference behind line and termination (25 ohm)
+Vpad source ref dc 0 ac 1
+Rpad source inp {25*rscale}
+
+* amplifier, bias and DACs at mid-scale (coarse 4, fine 16)
+Xamp inp ref outp outn vbias vdd_amp 0 rx_amplifier
+Xbias vdd_bias vbias 0 bias
+Xcoarse 0 0 vdd_dac outp outn vbias vdd_dac 0 coarse_dac
+Xfine 0 0 0 0 vdd_dac 0 outp outn vbias vdd_dac 0 fine_dac
+
+* two slicer inputs per output
+Vmid mid 0 {vdd/2}
+Nslicer_p1 mid outp vdd_load vdd_load pmos_lvt l=20n nfin=16
+Nslicer_p2 mid outp vdd_load vdd_load pmos_lvt l=20n nfin=16
+Nslicer_n1 mid outn vdd_load vdd_load pmos_lvt l=20n nfin=16
+Nslicer_n2 mid outn vdd_load vdd_load pmos_lvt l=20n nfin=16
+
+* anti-aliasing filter inputs
+Raaf_p outp aaf_p {40k*rscale}
+Caaf_p aaf_p 0 {200f*cscale}
+Raaf_n outn aaf_n {40k*rscale}
+Caaf_n aaf_n 0 {200f*cscale}
+
+* transfer over the pad swing, +-100 mV around the reference
+.dc Vpad -0.1 0.1 0.005
+.meas dc out_cm find par('(v(outp)+v(outn))/2') at=0
+.meas dc out_cm_mv param='out_cm*1e3'
+.meas dc diff_low find par('v(outp)-v(outn)') at=-0.005
+.meas dc diff_high find par('v(outp)-v(outn)') at=0.005
+.meas dc diff_mid find par('v(outp)-v(outn)') at=0
+.meas dc diff_minus100 find par('v(outp)-v(outn)') at=-0.1
+.meas dc diff_plus100 find par('v(outp)-v(outn)') at=0.1
+.meas dc gain param='(diff_high-diff_low)/0.01'
+.meas dc gain_plus100 param='(diff_plus100-diff_mid)/0.1'
+.meas dc gain_minus100 param='(diff_mid-diff_minus100)/0.1'
+.meas dc compression_plus100_pct param='100*(1-gain_plus100/gain)'
+.meas dc compression_minus100_pct param='100*(1-gain_minus100/gain)'
+.meas dc amplifier_power_uw find par('-i(Vdd_amp)*vdd*1e6') at=0
+.meas dc bias_power_uw find par('-i(Vdd_bias)*vdd*1e6') at=0
+.meas dc dac_power_uw find par('-i(Vdd_dac)*vdd*1e6') at=0
+.meas dc power_uw param='amplifier_power_uw+bias_power_uw+dac_power_uw'
+.meas dc vbias_mv find par('v(vbias)*1e3') at=0
+
+* small-signal bandwidth
+.ac dec 50 100meg 100g
+
+* the -3 dB level depends on the measured gain, so it is found in a control block
+.control
+run
+setplot ac1
+let difference_db = db(v(outp)-v(outn))
+let difference_magnitude = mag(v(outp)-v(outn))
+meas ac gain_1ghz find difference_magnitude at=1e9
+let target_db = difference_db[0] - 3
+meas ac bandwidth when difference_db=$&target_db fall=1
+let bandwidth_ghz = bandwidth*1e-9
+echo "bandwidth_ghz = $&bandwidth_ghz"
+quit
+.endc
+.end

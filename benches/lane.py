@@ -1,0 +1,238 @@
+#!/usr/bin/env python3
+"""Lane bench: one data bit and the forwarded clock on transistors, PRBS7 through pads and channel."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bowtrim import kitcells, measure, spice  # noqa: E402
+
+UI = 62.5e-12
+WORD = 8 * UI
+BIT_RATE = 1 / UI
+LEAF_BLOCKS = [
+    "ser_stage", "ser_final", "tx_clock_buffer", "predriver", "sst_driver", "pad", "termination",
+    "reference", "bias", "rx_amplifier", "coarse_dac", "fine_dac", "aaf", "chopper", "cal_comparator",
+    "rx_clock_buffer", "slicer", "divider", "demux",
+]
+KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+
+# seeds of the three patterns, named
+SEED_VICTIM = 0b1111111
+SEED_NEIGHBOUR_A = 0b1010101
+SEED_NEIGHBOUR_B = 0b0011001
+
+# schedule
+HOLD_END = 1.0e-9            # transmitter holds mid-level, forwarded clock stopped
+SETTLE = 2.0e-9              # clock running, divider and demultiplexers settle before compare
+PREFIX_BITS = 24             # received bits that fix the alignment and are never counted
+COMPARED_BITS = 128          # counted bits after the prefix (at least one PRBS7 period)
+
+# transmit clock phases from the serializer bench, as delays after the word launch
+CK2_DELAY = 375e-12
+CK4_DELAY = 75e-12
+CK8_DELAY = 87.5e-12
+CKF_EXTRA = 0.5 * UI         # forwarded clock launched in quadrature with the data clock
+EDGE = 10e-12                # bench source edges before the kit buffers
+NEIGHBOUR_EDGE = 15e-12      # 20-80 edges of the aggressor sources, like the driver's
+
+# trim codes until the logic finds them on the model
+COARSE_CODE = 4
+FINE_CODE = 31
+
+# the demultiplexers change on the falling edge of the word clock, so the word is read on its rising edge
+WORD_SAMPLE_DELAY = 0.0
+
+# DAC code bits and calibration signals held by the bench
+CODE_PORTS = " ".join([f"c{bit}" for bit in range(3)] + [f"f{bit}" for bit in range(6)]
+                      + [f"cc{bit}" for bit in range(3)] + [f"cf{bit}" for bit in range(6)])
+
+
+def pwl_bits(name, node, bits, start, period, high, edge):
+    """A PWL source holding each bit for one period, with linear edges."""
+    points = [(0.0, high if bits[0] else 0.0)]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            time = start + index * period
+            points += [(time, high if bits[index - 1] else 0.0), (time + edge, high if bits[index] else 0.0)]
+    text = " ".join(f"{time:.4e} {value}" for time, value in points)
+    return f"{name} {node} 0 pwl({text})"
+
+
+def clock(name, node, period, delay, edge):
+    """An inverted clock source, so that the kit inverter after it rises at delay."""
+    return f"{name} {node} 0 pulse({{vdd}} 0 {delay:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})"
+
+
+def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
+    lines = ["* bowtrim lane, PRBS7 at 16 Gb/s", f".include {header}", ".param cwire=0.15f",
+             f".include {cells}"]
+    # The operating point finds no solution at the 0 C corners unless every node sees a small
+    # conductance to ground (1 Gohm was not enough). 10 Mohm adds about 0.07 uA a node and shifts
+    # the highest-impedance nodes (the filter and the clock buffer's self-bias) by under 1%.
+    lines += [".option rshunt=1e7"]
+    lines += [f".include {ROOT}/circuits/transmitter.sp", f".include {ROOT}/circuits/receiver.sp",
+              f".include {ROOT}/channel/data_channel.sp", f".include {ROOT}/channel/clock_channel.sp", ""]
+
+    lines += ["* supplies, each rail on its own source for the energy count",
+              "Vdd_tx vdd_tx 0 {vdd}", "Vddio_tx vddio_tx 0 {vddio}",
+              "Vdd_rx vdd_rx 0 {vdd}", "Vddio_rx vddio_rx 0 {vddio}",
+              "Vdd_fc vdd_fc 0 {vdd}", "Vddio_fc vddio_fc 0 {vddio}",
+              "Vbench vbench 0 {vdd}", ""]
+
+    # Bench drivers are kit inverters fed with inverted patterns. The kit's buffers and flip-flops
+    # carry 10 uohm extracted resistors that stall ngspice's Newton loop when they drive a latch.
+    lines.append("* word bits through kit inverters")
+    for bit in range(8):
+        column = [word[bit] for word in words]
+        lines.append(pwl_bits(f"Vd{bit}", f"src_d{bit}", [1 - value for value in column], 0.0, WORD, "{vdd}", EDGE))
+        lines.append(f"Xbd{bit} 0 vbench src_d{bit} d{bit} INVx2_ASAP7_75t_R")
+
+    lines += ["", "* transmit clocks and the forwarded clock, started after the hold"]
+    lines += [clock("Vck2", "src_ck2", 4 * UI * 2, CK2_DELAY, EDGE), "Xbck2 0 vbench src_ck2 ck2 INVx4_ASAP7_75t_R",
+              clock("Vck4", "src_ck4", 4 * UI, CK4_DELAY, EDGE), "Xbck4 0 vbench src_ck4 ck4 INVx4_ASAP7_75t_R",
+              clock("Vck8", "src_ck8", 2 * UI, CK8_DELAY, EDGE), "Xbck8 0 vbench src_ck8 ck8 INVx4_ASAP7_75t_R"]
+    first_clock = HOLD_END + CK8_DELAY + CKF_EXTRA
+    lines += [clock("Vckf", "src_ckf", 2 * UI, first_clock, EDGE), "Xbckf 0 vbench src_ckf ckf INVx4_ASAP7_75t_R"]
+
+    lines += ["", "* mid-level hold, then mission"]
+    lines.append(f"Vmid src_mid 0 pwl(0 0 {HOLD_END:.4e} 0 {HOLD_END + EDGE:.4e} {{vdd}})")
+    lines.append("Xbmid 0 vbench src_mid mid INVx2_ASAP7_75t_R")
+
+    lines += ["", "* trim codes and calibration controls"]
+    codes = [(COARSE_CODE >> bit) & 1 for bit in range(3)] + [(FINE_CODE >> bit) & 1 for bit in range(6)]
+    codes += codes
+    for port, level in zip(CODE_PORTS.split(), codes):
+        lines.append(f"V{port} {port} 0 {{{'vdd' if level else 0}}}")
+    lines += ["Vchop chop 0 0", clock("Vclk_cal", "src_clk_cal", 2e-9, 0.3e-9, EDGE),
+              "Xbclk_cal 0 vbench src_clk_cal clk_cal INVx2_ASAP7_75t_R"]
+
+    lines += ["", "* lane"]
+    lines.append("Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4 ck8 ckf mid tx_pad tx_padp tx_padn"
+                 " vdd_tx vddio_tx vdd_fc vddio_fc 0 transmitter")
+    lines.append("Xch_data near_a tx_pad near_b far_a rx_pad far_b 0 channel_data")
+    lines.append("Xch_clock tx_padp tx_padn rx_padp rx_padn 0 channel_clock")
+    lines.append(f"Xrx rx_pad rx_padp rx_padn {CODE_PORTS} chop clk_cal cmp cmp_fc"
+                 " q0 q1 q2 q3 q4 q5 q6 q7 rck2 rck2b vdd_rx vddio_rx vdd_fc 0 receiver")
+
+    lines += ["", "* neighbours, 0.4 V behind 50 ohm, and their far ends"]
+    for name, bits in (("a", neighbour_a), ("b", neighbour_b)):
+        lines.append(pwl_bits(f"Vn{name}", f"src_{name}", bits, HOLD_END, UI, 0.4, NEIGHBOUR_EDGE / 0.6))
+        lines += [f"Rn{name} src_{name} near_{name} 50", f"Xpad_near_{name} near_{name} 0 pad",
+                  f"Xpad_far_{name} far_{name} 0 pad", f"Xterm_far_{name} far_{name} 0 termination"]
+
+    lines += ["", "* received word into kit flip-flops"]
+    lines += [f"Xff{bit} 0 vbench rck2 q{bit} ffqn{bit} DFFHQNx1_ASAP7_75t_R" for bit in range(8)]
+
+    probes = ["v(rx_pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.ck)", "v(xrx.ckb)", "v(rck2)", "v(ck8)",
+              *[f"v(q{bit})" for bit in range(8)],
+              "i(vdd_tx)", "i(vddio_tx)", "i(vdd_rx)", "i(vddio_rx)", "i(vdd_fc)", "i(vddio_fc)"]
+    lines += ["", f".tran 0.5p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def own_inputs(folder, corner):
+    """Header and cell netlist for a run outside signoff, made as signoff makes them."""
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    cells = folder / "cells.spice"
+    cells.write_text("\n".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in LEAF_BLOCKS)
+                     + "\n" + kitcells.netlist(KIT_CELLS))
+    return header, cells
+
+
+def measure_lane(data, corner, sent, words_start):
+    """Figures of one lane run from its waveforms."""
+    time = data["time"]
+    vdd = spice.corners()[corner]["vdd"]
+    vddio = spice.corners()[corner]["params"]["vddio"]
+
+    # received words, sampled mid-word after each receive word-clock edge
+    edges = measure.crossings(time, data["v(rck2)"], vdd / 2, "rise")
+    edges = edges[(edges > words_start) & (edges + WORD_SAMPLE_DELAY < time[-1])]
+    samples = edges + WORD_SAMPLE_DELAY
+    columns = [measure.sample(time, data[f"v(q{bit})"], samples, vdd / 2) for bit in range(8)]
+    words = [[column[index] for column in columns] for index in range(len(samples))]
+    received = measure.interleave(words, list(range(8)))
+    needed = PREFIX_BITS + COMPARED_BITS
+    if len(received) < needed:
+        raise measure.MeasurementError(f"only {len(received)} bits received, {needed} needed")
+    count = measure.align_and_count(sent, received[:needed], PREFIX_BITS)
+
+    # eye at the slicer input over the compared bits; the first of them reached the slicers
+    # within the receive latency (under 1.6 ns) before the word that holds it was read
+    first = count["shift"] + PREFIX_BITS
+    compared = sent[first:first + COMPARED_BITS]
+    slicer_input = data["v(xrx.outp)"] - data["v(xrx.outn)"]
+    read = samples[PREFIX_BITS // 8]
+    t_first = measure.find_first_bit(time, slicer_input, compared, UI, read - 1.6e-9, read - 0.05e-9, 1e-12)
+    eye = measure.eye(time, slicer_input, t_first, UI, compared, 0.5e-12)
+
+    # sampling instants: every edge of the slicer clock lies on one slicer's decision
+    clock_edges = measure.crossings(time, data["v(xrx.ck)"], vdd / 2, "both")
+    window = clock_edges[(clock_edges > t_first) & (clock_edges < t_first + COMPARED_BITS * UI)]
+    offset, spread = measure.sampling_offset_ui(window, t_first, UI, eye["centre_ui"])
+
+    # energy over whole PRBS periods of the compared window, forwarded clock at one sixteenth
+    start = samples[0]
+    stop = start + 127 * UI
+    rails = [(vdd, data["i(vdd_tx)"], 1.0), (vddio, data["i(vddio_tx)"], 1.0),
+             (vdd, data["i(vdd_rx)"], 1.0), (vddio, data["i(vddio_rx)"], 1.0),
+             (vdd, data["i(vdd_fc)"], 1 / 16), (vddio, data["i(vddio_fc)"], 1 / 16)]
+    energy = measure.energy_pj_per_bit(time, rails, start, stop, BIT_RATE)
+
+    # hold level against the data mid-swing at the receive pad
+    pad = data["v(rx_pad)"]
+    hold = float(numpy.interp(HOLD_END - 20e-12, time, pad))
+    inside = (time >= start) & (time <= stop)
+    midswing = float(numpy.trapezoid(pad[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    return {"prbs_bits": count["bits"], "prbs_errors": count["errors"],
+            "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width_ui"],
+            "energy_pj_per_bit": energy, "sampling_offset_ui": offset, "sampling_spread_ui": spread,
+            "hold_error_mv": (hold - midswing) * 1e3, "t_first": t_first, "centre_ui": eye["centre_ui"]}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder")
+    args = parser.parse_args()
+
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        folder = Path(args.folder or ROOT / "build" / "lane" / args.corner).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header, cells = own_inputs(folder, args.corner)
+
+    # patterns: the victim's words cover the hold, the settling time and the compare
+    total_words = int((HOLD_END + SETTLE) / WORD) + (PREFIX_BITS + COMPARED_BITS) // 8 + 3
+    victim = measure.prbs(7, total_words * 8, SEED_VICTIM)
+    words = [victim[8 * index:8 * index + 8] for index in range(total_words)]
+    neighbour_bits = total_words * 8
+    neighbour_a = measure.prbs(7, neighbour_bits, SEED_NEIGHBOUR_A)
+    neighbour_b = measure.prbs(7, neighbour_bits, SEED_NEIGHBOUR_B)
+    stop = total_words * WORD
+
+    (folder / "lane.sp").write_text(deck(header, cells, words, victim, neighbour_a, neighbour_b, stop))
+    spice.run(folder / "lane.sp", folder, minutes=35)
+    data = measure.read_wrdata(folder / "lane.dat")
+    figures = measure_lane(data, args.corner, victim, HOLD_END + SETTLE)
+
+    print(f"prbs_bits = {figures['prbs_bits']}")
+    for name in ("prbs_errors", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+                 "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
+if __name__ == "__main__":
+    main()

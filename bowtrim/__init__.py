@@ -1,0 +1,1 @@
+"""Measurement, channel and bench support for the bowtrim die-to-die lane."""

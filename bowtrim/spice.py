@@ -1,0 +1,72 @@
+"""Corner headers and a checked ngspice runner for the project's own block benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+
+# ngspice prints these when a run is worthless; ASAP7 aborts still exit 0
+FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"interrupted due to error|Timestep too small|no such command|"
+                   r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                   r"^Too (few|many) parameters for subcircuit", re.M)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """The locked corners, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner_name, pdk_root=None):
+    """Models, temperature and corner parameters, as signoff writes them for a command bench."""
+    corner = corners()[corner_name]
+    root = pdk_root or os.environ["PDK_ROOT"]
+    lines = [f".include {root}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+             ".option seed=1",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(folder, pdk_root=None):
+    root = pdk_root or os.environ["PDK_ROOT"]
+    text = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                      f"osdi {root}/asap7/models/osdi/bsimcmg.osdi",
+                      f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]) + "\n"
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+def run(deck_path, folder, minutes=30):
+    """Run one deck in batch mode in its own folder; return the log text, or raise on any fatal line."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran past {minutes} minutes on {deck_path}") from error
+    text = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(text)
+    bad = [line for line in text.splitlines() if FATAL.search(line) and "measure" not in line.lower()]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"ngspice failed on {deck_path} (exit {done.returncode}): "
+                              f"{bad[:2]}; log in {folder / 'ngspice.log'}")
+    return text
+
+
+def figures(text):
+    """Every 'name = number' line of a log, the last value of each name winning."""
+    return {name.lower(): float(value) for name, value in FIGURE.findall(text)}

@@ -1,0 +1,81 @@
+* Predriver for the SST driver, slice b inverted while mid is high
+.subckt predriver d mid up_a dn_a up_b dn_b vdd vss
+
+* select inverse
+Npmid midb mid vdd vdd pmos_lvt l=20n nfin=2
+Nnmid midb mid vss vss nmos_lvt l=20n nfin=2
+
+* true and complement of d
+Npt1 split_t d vdd vdd pmos_lvt l=20n nfin=4
+Nnt1 split_t d vss vss nmos_lvt l=20n nfin=4
+Npt2 data_t split_t vdd vdd pmos_lvt l=20n nfin=6
+Nnt2 data_t split_t vss vss nmos_lvt l=20n nfin=6
+Npc1 d vss split_c vdd pmos_lvt l=20n nfin=4  $ always-on pass gate, stands in for the first inverter of the true path
+Nnc1 d vdd split_c vss nmos_lvt l=20n nfin=4
+Npc2 data_c split_c vdd vdd pmos_lvt l=20n nfin=6
+Nnc2 data_c split_c vss vss nmos_lvt l=20n nfin=6
+
+* edge alignment
+* A weak cross-coupled pair pulls the two edges together, so up and dn of a slice cross near mid-rail.
+Npx1 data_t data_c vdd vdd pmos_lvt l=20n nfin=2
+Nnx1 data_t data_c vss vss nmos_lvt l=20n nfin=2
+Npx2 data_c data_t vdd vdd pmos_lvt l=20n nfin=2
+Nnx2 data_c data_t vss vss nmos_lvt l=20n nfin=2
+
+* slice a muxes, select tied so that every path sees the same pass gates
+Nnsa1 data_t vdd sel_up_a vss nmos_lvt l=20n nfin=4
+Npsa1 data_t vss sel_up_a vdd pmos_lvt l=20n nfin=4
+Nnsa2 data_c vss sel_up_a vss nmos_lvt l=20n nfin=4
+Npsa2 data_c vdd sel_up_a vdd pmos_lvt l=20n nfin=4
+Nnsa3 data_c vdd sel_dn_a vss nmos_lvt l=20n nfin=4
+Npsa3 data_c vss sel_dn_a vdd pmos_lvt l=20n nfin=4
+Nnsa4 data_t vss sel_dn_a vss nmos_lvt l=20n nfin=4
+Npsa4 data_t vdd sel_dn_a vdd pmos_lvt l=20n nfin=4
+
+* slice b muxes
+Nnsb1 data_t midb sel_up_b vss nmos_lvt l=20n nfin=4
+Npsb1 data_t mid sel_up_b vdd pmos_lvt l=20n nfin=4
+Nnsb2 data_c mid sel_up_b vss nmos_lvt l=20n nfin=4
+Npsb2 data_c midb sel_up_b vdd pmos_lvt l=20n nfin=4
+Nnsb3 data_c midb sel_dn_b vss nmos_lvt l=20n nfin=4
+Npsb3 data_c mid sel_dn_b vdd pmos_lvt l=20n nfin=4
+Nnsb4 data_t mid sel_dn_b vss nmos_lvt l=20n nfin=4
+Npsb4 data_t midb sel_dn_b vdd pmos_lvt l=20n nfin=4
+
+* output buffers
+Npua1 buf_up_a sel_up_a vdd vdd pmos_lvt l=20n nfin=8
+Nnua1 buf_up_a sel_up_a vss vss nmos_lvt l=20n nfin=8
+Npua2 up_a buf_up_a vdd vdd pmos_lvt l=20n nfin=32  $ about 30 fF of driver gate on each output
+Nnua2 up_a buf_up_a vss vss nmos_lvt l=20n nfin=32
+Npda1 buf_dn_a sel_dn_a vdd vdd pmos_lvt l=20n nfin=8
+Nnda1 buf_dn_a sel_dn_a vss vss nmos_lvt l=20n nfin=8
+Npda2 dn_a buf_dn_a vdd vdd pmos_lvt l=20n nfin=32
+Nnda2 dn_a buf_dn_a vss vss nmos_lvt l=20n nfin=32
+Npub1 buf_up_b sel_up_b vdd vdd pmos_lvt l=20n nfin=8
+Nnub1 buf_up_b sel_up_b vss vss nmos_lvt l=20n nfin=8
+Npub2 up_b buf_up_b vdd vdd pmos_lvt l=20n nfin=32
+Nnub2 up_b buf_up_b vss vss nmos_lvt l=20n nfin=32
+Npdb1 buf_dn_b sel_dn_b vdd vdd pmos_lvt l=20n nfin=8
+Nndb1 buf_dn_b sel_dn_b vss vss nmos_lvt l=20n nfin=8
+Npdb2 dn_b buf_dn_b vdd vdd pmos_lvt l=20n nfin=32
+Nndb2 dn_b buf_dn_b vss vss nmos_lvt l=20n nfin=32
+
+* wire loads
+Cw_midb midb vss {cwire*cscale}
+Cw_split_t split_t vss {cwire*cscale}
+Cw_split_c split_c vss {cwire*cscale}
+Cw_data_t data_t vss {cwire*cscale}
+Cw_data_c data_c vss {cwire*cscale}
+Cw_sel_up_a sel_up_a vss {cwire*cscale}
+Cw_sel_dn_a sel_dn_a vss {cwire*cscale}
+Cw_sel_up_b sel_up_b vss {cwire*cscale}
+Cw_sel_dn_b sel_dn_b vss {cwire*cscale}
+Cw_buf_up_a buf_up_a vss {cwire*cscale}
+Cw_buf_dn_a buf_dn_a vss {cwire*cscale}
+Cw_buf_up_b buf_up_b vss {cwire*cscale}
+Cw_buf_dn_b buf_dn_b vss {cwire*cscale}
+Cw_up_a up_a vss {cwire*cscale}
+Cw_dn_a dn_a vss {cwire*cscale}
+Cw_up_b up_b vss {cwire*cscale}
+Cw_dn_b dn_b vss {cwire*cscale}
+.ends predriver

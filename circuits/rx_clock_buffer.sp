@@ -1,0 +1,43 @@
+* Receive clock buffer, replica-amplifier output to full-swing slicer clocks
+.subckt rx_clock_buffer inp inn ck ckb vdd vss
+
+* input coupling
+* Each input is AC coupled and the first inverter is biased at its own trip point through
+* its feedback resistor, so the duty cycle does not depend on the amplifier's common mode.
+Ccn inn gn {20f*cscale}
+Ccp inp gp {20f*cscale}
+Rfn gn an {100k*rscale}  $ keeps the coupling corner near 0.5 GHz, so its phase lead at 8 GHz stays near 1 ps
+Rfp gp ap {100k*rscale}
+
+* ck path, three inversions of inn
+Npa1 an gn vdd vdd pmos_lvt l=20n nfin=8  $ equal fins put the trip point near vdd/2, and every stage uses the same ratio
+Nna1 an gn vss vss nmos_lvt l=20n nfin=8
+Npa2 bn an vdd vdd pmos_lvt l=20n nfin=10
+Nna2 bn an vss vss nmos_lvt l=20n nfin=10
+Npa3 ck bn vdd vdd pmos_lvt l=20n nfin=16  $ one slicer clock and one divider input
+Nna3 ck bn vss vss nmos_lvt l=20n nfin=16
+
+* ckb path, three inversions of inp
+Npb1 ap gp vdd vdd pmos_lvt l=20n nfin=8
+Nnb1 ap gp vss vss nmos_lvt l=20n nfin=8
+Npb2 bp ap vdd vdd pmos_lvt l=20n nfin=10
+Nnb2 bp ap vss vss nmos_lvt l=20n nfin=10
+Npb3 ckb bp vdd vdd pmos_lvt l=20n nfin=16
+Nnb3 ckb bp vss vss nmos_lvt l=20n nfin=16
+
+* cross coupling
+Npx1 bp bn vdd vdd pmos_lvt l=20n nfin=2  $ weak against the 10-fin stage, aligns the crossings without a latching delay
+Nnx1 bp bn vss vss nmos_lvt l=20n nfin=2
+Npx2 bn bp vdd vdd pmos_lvt l=20n nfin=2
+Nnx2 bn bp vss vss nmos_lvt l=20n nfin=2
+
+* wire loads
+Cw_gn gn vss {cwire*cscale}
+Cw_gp gp vss {cwire*cscale}
+Cw_an an vss {cwire*cscale}
+Cw_ap ap vss {cwire*cscale}
+Cw_bn bn vss {cwire*cscale}
+Cw_bp bp vss {cwire*cscale}
+Cw_ck ck vss {cwire*cscale}
+Cw_ckb ckb vss {cwire*cscale}
+.ends rx_clock_buffer

@@ -1,0 +1,126 @@
+Design failures
+===============
+
+Each failure met while building the first transistor lane, with its cause and fix. Blocks come
+first, then the benches and tools.
+
+Transmitter
+-----------
+
+ser_stage and ser_final operating point
+   Every node went to NaN at the operating point. Held latch nodes floated at DC. Every latch is
+   now static with clocked feedback.
+
+ser_stage simulation cost
+   The serializer tree took 81 s for 5.2 ns with three latches in each stage. The stage keeps one
+   latch on d1 and sends d0 unlatched, which leaves a quarter of the clock period of margin on d0.
+   The tree now takes 60 s.
+
+ser_final rise and fall
+   The output fell 1.1 ps slower than it rose. The PMOS stacks of the mux were weak and went to
+   5 fins.
+
+tx_clock_buffer skew
+   outb came 0.6 to 1 ps after out. The pass gate that balances the inverter was too slow at
+   3 fins and went to 2 fins.
+
+sst_driver impedance margin
+   The first sizing (420-fin pull-up, 85 and 83 ohm resistors) left 0.5 ohm of margin at ff_cold.
+   The device resistance spread adds to the resistor spread. The pull-up went to 560 fins and the
+   resistors to 89 and 86 ohm.
+
+sst_driver weakest corner
+   The pull-up is weakest at ss_hot, not at ss_cold. Its per-fin resistance at a 0.2 V source is
+   8.55 kohm at ss_hot against 7.5 kohm at ss_cold, so it is sized at ss_hot. The pull-up
+   resistor sits on the rail side, so the follower's source is the pad and it keeps about 0.48 V
+   of gate drive at a one.
+
+Receiver
+--------
+
+rx_amplifier gain at ss_hot
+   The first cut had a gain of 1.17 at ss_hot. The input device's output resistance and DIBL in a
+   single-device sink loaded the outputs. The input went to 14 fins, the loads to 3.5 kohm, and the
+   sinks were stacked behind 40 kohm sense resistors.
+
+rx_amplifier common mode at ff_cold
+   The output common mode was 292 mV at ff_cold because the sink gates sat at the plain output
+   average. A 400 kohm pull-up on the sink gates lifts them about 20 mV.
+
+fine_dac LSB at ss_cold
+   The fine LSB was 22% low at ss_cold. The bias replica drains sat near 0.39 V, close to triode,
+   and up to 46 mV apart. Equal-density stacked NMOS now keep both drains at about 0.24 V.
+
+fine_dac linearity
+   The fine DNL was 0.78 LSB and the coarse ratio 28.5 with unstacked subthreshold sinks, because
+   bigger bits lost more voltage across their switches. The sinks are stacked and the top-bit
+   switches wider.
+
+coarse_dac loading
+   Wide coarse switches (2, 4 and 8 fins) coupled the sink tail capacitance onto the amplifier
+   outputs and cut the bandwidth from 17.1 to 15.0 GHz. The switches are back to 1, 1 and 2 fins
+   with a coarse unit of 31 fine units.
+
+slicer hysteresis
+   5 mV decisions followed the latch's previous state. The NOR latch was driven straight from the
+   StrongARM outputs, and its Miller charge loaded whichever side had to flip it. Skewed inverters
+   now sit in between, and the latch is a NAND SR latch.
+
+slicer offset
+   The estimated 3-sigma offset was 28 mV with a 56-fin pair and 8 and 6 fin latch devices, because
+   the latch dominated. The pair went to 80 fins and the latch to 24 and 16 fins, which gives about
+   23 mV. That is still above the 20 mV target of the plan, and the amplifier bandwidth with the
+   larger slicer load is the open trade.
+
+slicer operating point
+   The operating point failed with a threshold shift on one input device when ck started low,
+   because the latch was solved while evaluating. The slicer benches start with ck high, in reset.
+
+rx_clock_buffer delay spread
+   The delay ranged from 7 to 26 ps over the corners. The coupling high-pass (20 kohm, 10 fF, about
+   4 GHz) added a phase lead that moved with rscale, cscale and gain. It went to 100 kohm and 20 fF,
+   which leaves a lead of about 1 ps.
+
+cal_comparator offset and hysteresis
+   The comparator tripped the wrong way at +0.2 to +4 mV with no mismatch. Its NOR latch loaded the
+   two StrongARM outputs differently depending on its state. Equal inverters now buffer both outputs
+   into a NAND latch. The 3-sigma offset was then 11.2 mV at its input, and the cross pairs went to
+   128 fins to reach 9.1 mV.
+
+demux odd-phase capture
+   The data of the slicer that decides on the falling edge of ck went through an open latch, so its
+   arrival followed the slicer delay (up to 45 ps) and the first-rank setup fell to 9.5 ps at
+   ss_hot, with errors. A latch clocked on ck (the phase latch) now sets the arrival, and the demux
+   takes the 8 GHz clocks as ports.
+
+Benches and tools
+-----------------
+
+kit buffers and flip-flops
+   The kit's extracted netlists of buffers and flip-flops carry 10 micro-ohm resistors. With them
+   the operating point of a BUFx4 driven low does not converge, and a BUFx2 driving a latch costs
+   about 20 Newton iterations a time point. Benches drive blocks through kit inverters fed with
+   inverted patterns, and the lane deck sets rshunt to 1 Gohm, which lets the operating point
+   converge and moves no level by more than a few nV.
+
+kit cell conversion
+   Every deck naming a kit cell failed with "could not find a valid modelname". The conversion to
+   N devices turned blank lines into a bare N card, because an empty string is a member of any
+   string in Python. The test now checks the first character exists.
+
+bench runner and .end
+   A bench that ended in .end cut off the corner header appended after it. The runner now drops a
+   deck's .end before it appends the header.
+
+channel fit
+   The first fit gave NaN because zero-valued skin cells divided 0 by 0. Cells that come out zero
+   are dropped.
+
+channel pulse check
+   The ladder's pulse peak came 5.1 ps off the continuous line, because 18 sections round the flat
+   top of the pulse. The test compares tightly with an FFT of the netlist's own .ac, and with a
+   stated wider tolerance against the continuous line.
+
+measurement tests
+   A first set of deliberate faults in the measurement code was run against the tests, and two were
+   missed (current outside the energy window, and errors capped at one). Tests for both were added.

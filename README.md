@@ -1,0 +1,89 @@
+# bowtrim
+
+bowtrim is a 16 Gb/s single-ended die-to-die data lane for chiplets on an organic package, built as hard IP on the ASAP7 predictive FinFET kit. A half-rate 8 GHz clock is forwarded beside the data, and the receive amplifier's offset is trimmed in mixed signal: a chopped comparator behind an anti-aliasing filter, a digital integrator, and coarse and fine current DACs. The core runs at 0.7 V and the line driver at 0.4 V.
+
+This is a pre-layout design. Every block of the data and clock path is a hand-written SPICE subcircuit on the kit's BSIM-CMG devices, simulated in ngspice 45 with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net.
+
+## Block diagram
+
+```
+ 8 bits @ 2 GHz                                          12 mm stripline, 4 dB @ 8 GHz
+ d0..d7 -> 4x ser_stage -> 2x ser_stage -> ser_final -> predriver -> sst_driver -> pad ==== pad -+-> termination (50 ohm)
+            (2 GHz)         (4 GHz)        (8 GHz)                   (2 x 100 ohm, 0.4 V)        |
+                                                                                                 +-> rx_amplifier --+--> slicer (ck fall) -> demux --> q0 q2 q4 q6
+ ckf -> tx_clock_buffer -> ser_final (1,0) -> predriver -> sst_driver -> pad pair ==== pad pair   |    (vs. reference)|--> slicer (ck rise) -> demux --> q1 q3 q5 q7
+                                                                                   |             |                   |
+                                            coarse_dac + fine_dac -----------------|-------------+                   +--> aaf -> chopper -> cal_comparator
+                                                                                   |
+                                                                                   +-> rx_amplifier (replica) -> rx_clock_buffer -> ck, ckb -> divider -> divider
+                                                                                                                                    (8 GHz)   (4 GHz)   (2 GHz)
+```
+
+The neighbouring lines of the channel carry their own PRBS patterns in every lane run. The logic, the Python model and the IBIS-AMI view are not built yet (see Open items).
+
+## Results
+
+Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at 16 Gb/s through pads and the coupled channel with both neighbours active. Each names the run that made it. A short run proves no low error rate: the error count is over the bits simulated, and ngspice's devices are silent in transient.
+
+RESULTS_TABLE
+
+The trim codes in these runs are static bench codes (coarse 4, fine 31), not codes found by the logic.
+
+## Getting started
+
+```
+make lane CORNER=tt    # one bit and the clock on transistors at one corner
+make test              # channel netlists, unit tests, then signoff run signoff/lane.toml
+```
+
+`make lane` writes its deck, log and waveforms in `build/lane/CORNER/` and prints the bit count, errors, eye, energy, sampling offset and hold error. A corner takes about 10 to 15 CPU minutes. Block benches run one at a time with `python3 benches/sim.py benches/BENCH.sp --corner CORNER` from the project's root, with the Python of the venv that the Makefile makes (`.venv/bin/python`).
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with `signoff run signoff/lane.toml`, which runs the lane bench at the four corners and holds each figure to the specification's limits in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints. That list also names every part of the specification that is not built yet.
+
+| Corner | Process | vdd | vddio | Temperature | R and C scale |
+|---|---|---|---|---|---|
+| tt | tt | 0.70 V | 0.40 V | 25 C | 1.0 |
+| ss_hot | ss | 0.665 V | 0.38 V | 100 C | 1.2 |
+| ss_cold | ss | 0.665 V | 0.38 V | 0 C | 1.2 |
+| ff_cold | ff | 0.735 V | 0.42 V | 0 C | 0.8 |
+
+## Interface
+
+The transmitter takes an 8-bit word at 2 GHz and the receiver hands one back at 2 GHz. Bit 0 of a word leaves first.
+
+| Bit | Transmit input | Serializer path | Receive output |
+|---|---|---|---|
+| 0 | d0 | 2 GHz stage 0 d0, 4 GHz even d0, final d0 | q0 (slicer on the falling edge of ck) |
+| 1 | d1 | 2 GHz stage 2 d0, 4 GHz odd d0, final d1 | q1 (slicer on the rising edge of ck) |
+| 2 | d2 | 2 GHz stage 1 d0, 4 GHz even d1, final d0 | q2 |
+| 3 | d3 | 2 GHz stage 3 d0, 4 GHz odd d1, final d1 | q3 |
+| 4 | d4 | 2 GHz stage 0 d1, 4 GHz even d0, final d0 | q4 |
+| 5 | d5 | 2 GHz stage 2 d1, 4 GHz odd d0, final d1 | q5 |
+| 6 | d6 | 2 GHz stage 1 d1, 4 GHz even d1, final d0 | q6 |
+| 7 | d7 | 2 GHz stage 3 d1, 4 GHz odd d1, final d1 | q7 |
+
+q0 to q7 hold the received bits in time order, but the receive divider has no reset, so the word boundary is arbitrary: any bit can land in q0. The logic aligns words during training with an alignment word. The received word changes 5 to 27 ps after the falling edge of the receive word clock (ck2) and is read on its rising edge.
+
+| Supply | Use |
+|---|---|
+| vdd | core, 0.70 V |
+| vddio | driver rail and receive reference, 0.40 V |
+| vdd_fc, vddio_fc | forwarded-clock path, counted at one sixteenth in the lane energy |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one subcircuit per block, and the parents transmitter.sp and receiver.sp |
+| channel/ | the channel generator and the netlists it writes |
+| benches/ | the lane bench (lane.py), block benches and the runner sim.py |
+| bowtrim/ | measurement code, corner headers and kit-cell conversion |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design failures and plots |
+| tests/ | unit tests, with their written inputs in tests/cases/ |
+
+## Open items
+
+Everything not met or not built stands in `signoff/pending`, with its reason. The main ones are the logic and its bench, the Python model, the offset bench, the IBIS-AMI view, the flow, and the sampling-offset match of the receive clock buffer.
