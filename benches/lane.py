@@ -78,6 +78,7 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     # the highest-impedance nodes (the filter and the clock buffer's self-bias) by under 1%.
     lines += [".option rshunt=1e7"]
     lines += [f".include {ROOT}/circuits/transmitter.sp", f".include {ROOT}/circuits/receiver.sp",
+              f".include {ROOT}/circuits/lane.sp",
               f".include {ROOT}/channel/data_channel.sp", f".include {ROOT}/channel/clock_channel.sp", ""]
 
     lines += ["* supplies, each rail on its own source for the energy count",
@@ -114,12 +115,9 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
               "Xbclk_cal 0 vbench src_clk_cal clk_cal INVx2_ASAP7_75t_R"]
 
     lines += ["", "* lane"]
-    lines.append("Xtx d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4 ck8 ckf mid tx_pad tx_padp tx_padn"
-                 " vdd_tx vddio_tx vdd_fc vddio_fc 0 transmitter")
-    lines.append("Xch_data near_a tx_pad near_b far_a rx_pad far_b 0 channel_data")
-    lines.append("Xch_clock tx_padp tx_padn rx_padp rx_padn 0 channel_clock")
-    lines.append(f"Xrx rx_pad rx_padp rx_padn {CODE_PORTS} chop clk_cal cmp cmp_fc"
-                 " q0 q1 q2 q3 q4 q5 q6 q7 rck2 rck2b vdd_rx vddio_rx vdd_fc 0 receiver")
+    lines.append("Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4 ck8 ckf mid near_a near_b far_a far_b"
+                 f" {CODE_PORTS} chop clk_cal cmp cmp_fc q0 q1 q2 q3 q4 q5 q6 q7 rck2 rck2b"
+                 " vdd_tx vddio_tx vdd_rx vddio_rx vdd_fc vddio_fc 0 lane")
 
     lines += ["", "* neighbours, 0.4 V behind 50 ohm, and their far ends"]
     for name, bits in (("a", neighbour_a), ("b", neighbour_b)):
@@ -130,7 +128,7 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     lines += ["", "* received word into kit flip-flops"]
     lines += [f"Xff{bit} 0 vbench rck2 q{bit} ffqn{bit} DFFHQNx1_ASAP7_75t_R" for bit in range(8)]
 
-    probes = ["v(rx_pad)", "v(xrx.outp)", "v(xrx.outn)", "v(xrx.ck)", "v(xrx.ckb)", "v(rck2)", "v(ck8)",
+    probes = ["v(xlane.rx_pad)", "v(xlane.xrx.outp)", "v(xlane.xrx.outn)", "v(xlane.xrx.ck)", "v(rck2)",
               *[f"v(q{bit})" for bit in range(8)],
               "i(vdd_tx)", "i(vddio_tx)", "i(vdd_rx)", "i(vddio_rx)", "i(vdd_fc)", "i(vddio_fc)"]
     lines += ["", f".tran 0.5p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -170,13 +168,13 @@ def measure_lane(data, corner, sent, words_start):
     # within the receive latency (under 1.6 ns) before the word that holds it was read
     first = count["shift"] + PREFIX_BITS
     compared = sent[first:first + COMPARED_BITS]
-    slicer_input = data["v(xrx.outp)"] - data["v(xrx.outn)"]
+    slicer_input = data["v(xlane.xrx.outp)"] - data["v(xlane.xrx.outn)"]
     read = samples[PREFIX_BITS // 8]
     t_first = measure.find_first_bit(time, slicer_input, compared, UI, read - 1.6e-9, read - 0.05e-9, 1e-12)
     eye = measure.eye(time, slicer_input, t_first, UI, compared, 0.5e-12)
 
     # sampling instants: every edge of the slicer clock lies on one slicer's decision
-    clock_edges = measure.crossings(time, data["v(xrx.ck)"], vdd / 2, "both")
+    clock_edges = measure.crossings(time, data["v(xlane.xrx.ck)"], vdd / 2, "both")
     window = clock_edges[(clock_edges > t_first) & (clock_edges < t_first + COMPARED_BITS * UI)]
     offset, spread = measure.sampling_offset_ui(window, t_first, UI, eye["centre_ui"])
 
@@ -189,7 +187,7 @@ def measure_lane(data, corner, sent, words_start):
     energy = measure.energy_pj_per_bit(time, rails, start, stop, BIT_RATE)
 
     # hold level against the data mid-swing at the receive pad
-    pad = data["v(rx_pad)"]
+    pad = data["v(xlane.rx_pad)"]
     hold = float(numpy.interp(HOLD_END - 20e-12, time, pad))
     inside = (time >= start) & (time <= stop)
     midswing = float(numpy.trapezoid(pad[inside], time[inside]) / (time[inside][-1] - time[inside][0]))

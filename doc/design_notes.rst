@@ -97,16 +97,23 @@ Benches and tools
 -----------------
 
 kit buffers and flip-flops
-   The kit's extracted netlists of buffers and flip-flops carry 10 micro-ohm resistors. With them
-   the operating point of a BUFx4 driven low does not converge, and a BUFx2 driving a latch costs
-   about 20 Newton iterations a time point. Benches drive blocks through kit inverters fed with
-   inverted patterns, and the lane deck sets rshunt to 1 Gohm, which lets the operating point
-   converge and moves no level by more than a few nV.
+   The kit's extracted netlists of buffers and flip-flops carry 10 micro-ohm resistors. A BUFx2
+   driving a latch cost about 20 Newton iterations a time point, so the benches drive blocks through
+   kit inverters fed with inverted patterns. The flip-flops stay, as the load of the received word.
+
+lane operating point
+   The lane's operating point failed at tt, and at ss_cold and ff_cold even with 1 Gohm from every
+   node to ground (rshunt), with or without the kit flip-flops, and also when started from a solved
+   operating point. At 0 C the leakage of the off devices in latches and extracted kit cells is too
+   small to fix their nodes. The lane deck sets rshunt to 10 Mohm, which converges at every corner
+   in about a minute. It adds about 0.07 uA a node and moves the highest-impedance nodes (the
+   anti-aliasing filter and the clock buffer's self-bias) by under 1%. At tt the eye moved from
+   191.3 to 190.3 mV and the energy from 0.123 to 0.126 pJ/bit against a run with 1 Gohm.
 
 kit cell conversion
    Every deck naming a kit cell failed with "could not find a valid modelname". The conversion to
    N devices turned blank lines into a bare N card, because an empty string is a member of any
-   string in Python. The test now checks the first character exists.
+   string in Python. The conversion now checks that the line has a first character.
 
 bench runner and .end
    A bench that ended in .end cut off the corner header appended after it. The runner now drops a

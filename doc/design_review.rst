@@ -57,9 +57,11 @@ Findings of the first review
      - blocks prbs_errors at the slow corners
      - The forwarded clock is launched through a replica tx_clock_buffer and ser_final. The sampling
        instant must lie within 0.1 UI of the eye centre at every corner.
-     - ``make lane CORNER=tt`` prints sampling_offset_ui (see the README). The receive clock buffer
-       is still matched by nothing in the data path (second review, case 1), so the offset is about
-       +0.12 UI and stands on the pending list.
+     - The lane bench prints sampling_offset_ui at every corner: +0.124, +0.209, +0.169 and
+       +0.084 UI at tt, ss_hot, ss_cold and ff_cold (``signoff run signoff/lane.toml``). The
+       transmit side is matched, but the receive clock buffer is matched by nothing in the data path
+       (second review, case 1), so the slow corners miss the 0.1 UI target. It stands on the pending
+       list.
    * - 5
      - The NMOS pull-up has little gate drive at the slow corners, and the hold level sits off the
        data mid-swing because the pull-up's resistance depends on its source voltage.
@@ -181,8 +183,9 @@ Findings of the second review
    * - 1
      - Nothing in the data path matches the receive clock buffer's delay, so the clock samples late.
      - open
-     - The lane bench prints sampling_offset_ui. At tt the clock crossing lies about 0.12 UI after
-       the eye centre, and the slicer's own aperture adds 1 to 3 ps (``benches/slicer.sp``). A data
+     - The lane bench prints sampling_offset_ui. The clock crossing lies 0.08 to 0.21 UI after the
+       eye centre over the corners, and the slicer's own aperture adds 1 to 3 ps
+       (``benches/slicer.sp``). The buffer's delay is 18 to 28 ps (``benches/rx_clock_buffer.sp``). A data
        delay that tracks the buffer, or per-bit deskew, and a gate on the offset are on the pending
        list (sampling-offset).
    * - 2

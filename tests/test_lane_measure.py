@@ -56,12 +56,12 @@ def synthetic(flip_word=None, flip_bit=0, supply_ma=1.0):
             bit_times[index] += LATE_EDGE
     levels = [AMPLITUDE if value else -AMPLITUDE for value in received]
     difference = ramp_steps(time, [0.0, *bit_times[1:]], levels, EDGE)
-    data["v(xrx.outp)"] = 0.25 + difference / 2
-    data["v(xrx.outn)"] = 0.25 - difference / 2
-    data["v(xrx.ck)"] = VDD * (((time - SLICER_START - lane.UI / 2 - CLOCK_LATE) % (2 * lane.UI)) < lane.UI)
+    data["v(xlane.xrx.outp)"] = 0.25 + difference / 2
+    data["v(xlane.xrx.outn)"] = 0.25 - difference / 2
+    data["v(xlane.xrx.ck)"] = VDD * (((time - SLICER_START - lane.UI / 2 - CLOCK_LATE) % (2 * lane.UI)) < lane.UI)
 
     # receive pad: hold level, then the data levels
-    data["v(rx_pad)"] = numpy.where(time < lane.HOLD_END, 0.09, 0.1 + difference / AMPLITUDE * 0.08)
+    data["v(xlane.rx_pad)"] = numpy.where(time < lane.HOLD_END, 0.09, 0.1 + difference / AMPLITUDE * 0.08)
 
     # supplies: a fixed draw on the core, none elsewhere, and the forwarded clock at one sixteenth
     for name in ("vdd_tx", "vddio_tx", "vdd_rx", "vddio_rx", "vdd_fc", "vddio_fc"):

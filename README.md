@@ -25,7 +25,21 @@ The neighbouring lines of the channel carry their own PRBS patterns in every lan
 
 Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at 16 Gb/s through pads and the coupled channel with both neighbours active. Each names the run that made it. A short run proves no low error rate: the error count is over the bits simulated, and ngspice's devices are silent in transient.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| PRBS7 bits compared (prbs_bits) | 127 or more | 128 | 128 | 128 | 128 |
+| Bit errors (prbs_errors) | 0 | 0 | 0 | 0 | 0 |
+| Eye height at the slicer input, differential (mV) | 80 or more at ss | 190.3 | 116.9 | 154.0 | 220.8 |
+| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.776 | 0.704 | 0.712 | 0.816 |
+| Lane energy (pJ/bit) | 0.7 or less at tt | 0.126 | 0.098 | 0.095 | 0.171 |
+| Sampling offset from the eye centre (UI) | none yet | +0.124 | +0.209 | +0.169 | +0.084 |
+| Hold level minus data mid-swing at the receive pad (mV) | none | +0.62 | +0.71 | +0.97 | +0.62 |
+
+Every figure is schematic (no layout), from the lane bench `benches/lane.py`: the tt column from `make lane CORNER=tt`, the others from `signoff run signoff/lane.toml` (run by `make test`), which runs the same bench at each corner. The eye is measured over the 128 compared bits, and the sampling offset is the crossing of the slicer clock at vdd/2 against the centre of the open eye, without the slicer's own aperture delay of 1 to 3 ps. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point, which adds about 0.003 pJ/bit at tt.
+
+![Slicer input eye at tt](doc/eye_tt.png)
+
+![Channel loss](doc/channel_loss.png)
 
 The trim codes in these runs are static bench codes (coarse 4, fine 31), not codes found by the logic.
 
