@@ -4,6 +4,8 @@
 .include circuits/bias.sp
 .include circuits/coarse_dac.sp
 .include circuits/fine_dac.sp
+.include circuits/slicer.sp
+.include circuits/aaf.sp
 .param cwire=0.15f cscale=1 rscale=1 vddio=0.4
 
 * supplies
@@ -28,18 +30,14 @@ Xbias vdd_bias vbias 0 bias
 Xcoarse 0 0 vdd_dac outp outn vbias vdd_dac 0 coarse_dac
 Xfine 0 0 0 0 vdd_dac 0 outp outn vbias vdd_dac 0 fine_dac
 
-* two slicer inputs per output
-Vmid mid 0 {vdd/2}
-Nslicer_p1 mid outp vdd_load vdd_load pmos_lvt l=20n nfin=16
-Nslicer_p2 mid outp vdd_load vdd_load pmos_lvt l=20n nfin=16
-Nslicer_n1 mid outn vdd_load vdd_load pmos_lvt l=20n nfin=16
-Nslicer_n2 mid outn vdd_load vdd_load pmos_lvt l=20n nfin=16
+* both slicers as load, clocks held high (reset) and low (evaluating) so both states load it
+Vck_high ck_high 0 {vdd}
+Vck_low ck_low 0 0
+Xslice_reset outp outn ck_high q_reset qb_reset vdd_load 0 slicer
+Xslice_evaluate outp outn ck_low q_evaluate qb_evaluate vdd_load 0 slicer
 
-* anti-aliasing filter inputs
-Raaf_p outp aaf_p {40k*rscale}
-Caaf_p aaf_p 0 {200f*cscale}
-Raaf_n outn aaf_n {40k*rscale}
-Caaf_n aaf_n 0 {200f*cscale}
+* anti-aliasing filter
+Xaaf outp outn aaf_p aaf_n 0 aaf
 
 * transfer over the pad swing, +-100 mV around the reference
 .dc Vpad -0.1 0.1 0.005

@@ -169,6 +169,44 @@ the line's 14.4 ohm of series resistance, and the offset trim takes that up.
      - 0.648
      - 1.194
 
+Amplifier with its real load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``python3 benches/sim.py benches/amplifier.sp --corner C``, with both slicers (one in reset,
+one evaluating), the filter, both DACs and the wire load on the outputs. The gain holds, but the
+80-fin slicer input pairs pull the bandwidth under the plan's 10 GHz at three corners. The lane
+still opens 117 mV and 0.70 UI at ss_hot, and the trade between slicer offset and amplifier
+bandwidth stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Gain, differential out over single-ended in
+     - 2.30
+     - 1.89
+     - 2.50
+     - 2.32
+   * - Bandwidth (GHz)
+     - 8.5
+     - 7.2
+     - 7.0
+     - 10.3
+   * - Output common mode (mV)
+     - 244
+     - 216
+     - 240
+     - 261
+   * - Amplifier, bias and DAC power (uW)
+     - 439
+     - 268
+     - 276
+     - 711
+
 Findings of the second review
 -----------------------------
 
