@@ -2,9 +2,9 @@
 .subckt bias vdd vbias vss
 
 * replica gate levels around the input common mode
-Rtop vdd gate_b {56.95k*rscale}
+Rtop vdd gate_b {56.95k*rscale}   $ 70 kohm string, 10 uA and 7 uW at tt
 Rmid gate_b gate_a {6.05k*rscale}   $ gm times 60.5 mV, which centres the fine LSB between ss_cold (low) and ff_cold (high)
-Rbot gate_a vss {7k*rscale}
+Rbot gate_a vss {7k*rscale}   $ centres gate_a and gate_b on the 0.1 V input level at tt
 
 * replica input devices
 Np_a vbias gate_a vdd vdd pmos_rvt l=20n nfin=2   $ a seventh of an input device, about 75 uA for both replicas at tt
@@ -25,7 +25,7 @@ Nn_bias_low stack_bias vbias vss vss nmos_lvt l=20n nfin=1 m=43
 Cdecouple vbias vss {100f*cscale}   $ holds vbias against kickback from the DAC tails while the outputs swing
 
 * wire loads
-Cw_gate_a gate_a vss {cwire*cscale}
+Cw_gate_a gate_a vss {cwire*cscale}   $ pre-layout wire estimate per driven net, cwire from the bench
 Cw_gate_b gate_b vss {cwire*cscale}
 Cw_drain_b drain_b vss {cwire*cscale}
 Cw_vbias vbias vss {cwire*cscale}

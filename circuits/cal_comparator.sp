@@ -43,7 +43,7 @@ Npo out qb vdd vdd pmos_lvt l=20n nfin=4   $ drives a flip-flop input and the ro
 Nno out qb vss vss nmos_lvt l=20n nfin=2
 
 * wire loads
-Cw_clkb clkb vss {cwire*cscale}
+Cw_clkb clkb vss {cwire*cscale}   $ pre-layout wire estimate per driven net, cwire from the bench
 Cw_tail tail vss {cwire*cscale}
 Cw_x1 x1 vss {cwire*cscale}
 Cw_x2 x2 vss {cwire*cscale}

@@ -12,13 +12,13 @@ Nn2 inn chopb outn vss nmos_lvt l=20n nfin=2
 Np2 inn chop outn vdd pmos_lvt l=20n nfin=2
 
 * crossed pair, on while chop is high
-Nn3 inp chop outn vss nmos_lvt l=20n nfin=2
+Nn3 inp chop outn vss nmos_lvt l=20n nfin=2   $ same as the straight pair, so both chop phases match
 Np3 inp chopb outn vdd pmos_lvt l=20n nfin=2
 Nn4 inn chop outp vss nmos_lvt l=20n nfin=2
 Np4 inn chopb outp vdd pmos_lvt l=20n nfin=2
 
 * wire loads
-Cw_chopb chopb vss {cwire*cscale}
+Cw_chopb chopb vss {cwire*cscale}   $ pre-layout wire estimate per driven net, cwire from the bench
 Cw_outp outp vss {cwire*cscale}
 Cw_outn outn vss {cwire*cscale}
 .ends chopper

@@ -14,9 +14,9 @@ Nn_inv2 c2_bar c2 vss vss nmos_lvt l=20n nfin=1
 * lose about 5% of current. This keeps the step near 29.5 fine LSBs at every corner.
 Nn_sink0 tail0 vbias stack0 vss nmos_lvt l=20n nfin=1 m=31   $ about 7.5 uA at tt, 6 mV times the amplifier's gm
 Nn_sink0_low stack0 vbias vss vss nmos_lvt l=20n nfin=1 m=31
-Nn_sink1 tail1 vbias stack1 vss nmos_lvt l=20n nfin=1 m=62
+Nn_sink1 tail1 vbias stack1 vss nmos_lvt l=20n nfin=1 m=62   $ binary weight, two coarse units, about 15 uA at tt
 Nn_sink1_low stack1 vbias vss vss nmos_lvt l=20n nfin=1 m=62
-Nn_sink2 tail2 vbias stack2 vss nmos_lvt l=20n nfin=1 m=124
+Nn_sink2 tail2 vbias stack2 vss nmos_lvt l=20n nfin=1 m=124   $ binary weight, four coarse units, about 30 uA at tt
 Nn_sink2_low stack2 vbias vss vss nmos_lvt l=20n nfin=1 m=124
 
 * steering switches
@@ -28,7 +28,7 @@ Nn_to_n2 outn c2 tail2 vss nmos_lvt l=20n nfin=2   $ two fins for its 30 uA at t
 Nn_to_p2 outp c2_bar tail2 vss nmos_lvt l=20n nfin=2
 
 * wire loads
-Cw_c0_bar c0_bar vss {cwire*cscale}
+Cw_c0_bar c0_bar vss {cwire*cscale}   $ pre-layout wire estimate per driven net, cwire from the bench
 Cw_tail0 tail0 vss {cwire*cscale}
 Cw_stack0 stack0 vss {cwire*cscale}
 Cw_c1_bar c1_bar vss {cwire*cscale}

@@ -2,9 +2,9 @@
 .subckt divider ck ckb out outb vdd vss
 
 * master latch, open while ck is low
-Nn_master_pass out ckb master vss nmos_lvt l=20n nfin=2
+Nn_master_pass out ckb master vss nmos_lvt l=20n nfin=2   $ 2 fins, so ck and ckb each see only 6 fins of this divider
 Np_master_pass out ck master vdd pmos_lvt l=20n nfin=2
-Nn_master_inv master_n master vss vss nmos_lvt l=20n nfin=2
+Nn_master_inv master_n master vss vss nmos_lvt l=20n nfin=2   $ drives 16 fins of gate on slave through the pass gate
 Np_master_inv master_n master vdd vdd pmos_lvt l=20n nfin=2
 Np_master_hold master_hold_p master_n vdd vdd pmos_lvt l=20n nfin=1   $ keeper only, never fights the pass gate
 Np_master_hold_ck master ckb master_hold_p vdd pmos_lvt l=20n nfin=1
@@ -12,11 +12,11 @@ Nn_master_hold_ck master ck master_hold_n vss nmos_lvt l=20n nfin=1
 Nn_master_hold master_hold_n master_n vss vss nmos_lvt l=20n nfin=1
 
 * slave latch, open while ck is high
-Nn_slave_pass master_n ck slave vss nmos_lvt l=20n nfin=2
+Nn_slave_pass master_n ck slave vss nmos_lvt l=20n nfin=2   $ same as the master, so ck and ckb carry equal load
 Np_slave_pass master_n ckb slave vdd pmos_lvt l=20n nfin=2
-Nn_slave_inv slave_n slave vss vss nmos_lvt l=20n nfin=2
+Nn_slave_inv slave_n slave vss vss nmos_lvt l=20n nfin=2   $ drives the 12-fin out driver and its own keeper
 Np_slave_inv slave_n slave vdd vdd pmos_lvt l=20n nfin=2
-Np_slave_hold slave_hold_p slave_n vdd vdd pmos_lvt l=20n nfin=1
+Np_slave_hold slave_hold_p slave_n vdd vdd pmos_lvt l=20n nfin=1   $ keeper only, minimum size as in the master
 Np_slave_hold_ck slave ck slave_hold_p vdd pmos_lvt l=20n nfin=1
 Nn_slave_hold_ck slave ckb slave_hold_n vss nmos_lvt l=20n nfin=1
 Nn_slave_hold slave_hold_n slave_n vss vss nmos_lvt l=20n nfin=1

@@ -2,28 +2,28 @@
 .subckt predriver d mid up_a dn_a up_b dn_b vdd vss
 
 * select inverse
-Npmid midb mid vdd vdd pmos_lvt l=20n nfin=2
+Npmid midb mid vdd vdd pmos_lvt l=20n nfin=2  $ mid only moves for the hold, so a small inverter will do
 Nnmid midb mid vss vss nmos_lvt l=20n nfin=2
 
 * true and complement of d
-Npt1 split_t d vdd vdd pmos_lvt l=20n nfin=4
+Npt1 split_t d vdd vdd pmos_lvt l=20n nfin=4  $ light load on d, fanout 1.5 into the 6-fin stage
 Nnt1 split_t d vss vss nmos_lvt l=20n nfin=4
-Npt2 data_t split_t vdd vdd pmos_lvt l=20n nfin=6
+Npt2 data_t split_t vdd vdd pmos_lvt l=20n nfin=6  $ drives two 16-fin buffer inputs through the muxes
 Nnt2 data_t split_t vss vss nmos_lvt l=20n nfin=6
 Npc1 d vss split_c vdd pmos_lvt l=20n nfin=4  $ always-on pass gate, stands in for the first inverter of the true path
 Nnc1 d vdd split_c vss nmos_lvt l=20n nfin=4
-Npc2 data_c split_c vdd vdd pmos_lvt l=20n nfin=6
+Npc2 data_c split_c vdd vdd pmos_lvt l=20n nfin=6  $ same as the true path so data_t and data_c stay aligned
 Nnc2 data_c split_c vss vss nmos_lvt l=20n nfin=6
 
 * edge alignment
 * A weak cross-coupled pair pulls the two edges together, so up and dn of a slice cross near mid-rail.
-Npx1 data_t data_c vdd vdd pmos_lvt l=20n nfin=2
+Npx1 data_t data_c vdd vdd pmos_lvt l=20n nfin=2  $ weak against the 6-fin inverters, so it only nudges the edges
 Nnx1 data_t data_c vss vss nmos_lvt l=20n nfin=2
 Npx2 data_c data_t vdd vdd pmos_lvt l=20n nfin=2
 Nnx2 data_c data_t vss vss nmos_lvt l=20n nfin=2
 
 * slice a muxes, select tied so that every path sees the same pass gates
-Nnsa1 data_t vdd sel_up_a vss nmos_lvt l=20n nfin=4
+Nnsa1 data_t vdd sel_up_a vss nmos_lvt l=20n nfin=4  $ 4 fins each side into the 16-fin buffer, wider loads data_t and data_c
 Npsa1 data_t vss sel_up_a vdd pmos_lvt l=20n nfin=4
 Nnsa2 data_c vss sel_up_a vss nmos_lvt l=20n nfin=4
 Npsa2 data_c vdd sel_up_a vdd pmos_lvt l=20n nfin=4
@@ -33,7 +33,7 @@ Nnsa4 data_t vss sel_dn_a vss nmos_lvt l=20n nfin=4
 Npsa4 data_t vdd sel_dn_a vdd pmos_lvt l=20n nfin=4
 
 * slice b muxes
-Nnsb1 data_t midb sel_up_b vss nmos_lvt l=20n nfin=4
+Nnsb1 data_t midb sel_up_b vss nmos_lvt l=20n nfin=4  $ same as slice a so both half slices switch together
 Npsb1 data_t mid sel_up_b vdd pmos_lvt l=20n nfin=4
 Nnsb2 data_c mid sel_up_b vss nmos_lvt l=20n nfin=4
 Npsb2 data_c midb sel_up_b vdd pmos_lvt l=20n nfin=4
@@ -43,7 +43,7 @@ Nnsb4 data_t mid sel_dn_b vss nmos_lvt l=20n nfin=4
 Npsb4 data_t midb sel_dn_b vdd pmos_lvt l=20n nfin=4
 
 * output buffers
-Npua1 buf_up_a sel_up_a vdd vdd pmos_lvt l=20n nfin=8
+Npua1 buf_up_a sel_up_a vdd vdd pmos_lvt l=20n nfin=8  $ fanout 4 into the 32-fin output stage
 Nnua1 buf_up_a sel_up_a vss vss nmos_lvt l=20n nfin=8
 Npua2 up_a buf_up_a vdd vdd pmos_lvt l=20n nfin=32  $ about 30 fF of driver gate on each output
 Nnua2 up_a buf_up_a vss vss nmos_lvt l=20n nfin=32

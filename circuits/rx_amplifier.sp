@@ -16,7 +16,7 @@ Rload_n outn vss {3500*rscale}
 * The sinks see the resistive average of the outputs at their gates, so they hold the common mode near
 * their own subthreshold Vgs without loading the differential signal. Each sink is a stack of two,
 * because a single 20 nm device has enough DIBL to load the outputs and cost gain.
-Rsense_p outp cm {40k*rscale}
+Rsense_p outp cm {40k*rscale}   $ 11 times the load, so sensing costs about 8% of gain
 Rsense_n outn cm {40k*rscale}
 Rshift vdd cm {400k*rscale}   $ lifts the sink gates by about 20 mV, so the common mode sits near 250 mV
 Nn_cm_p outp cm stack_p vss nmos_slvt l=20n nfin=80   $ slvt keeps the common mode near 0.25 V at a few uA per fin
@@ -25,7 +25,7 @@ Nn_cm_n outn cm stack_n vss nmos_slvt l=20n nfin=80
 Nn_cm_n_low stack_n cm vss vss nmos_slvt l=20n nfin=80
 
 * wire loads
-Cw_outp outp vss {cwire*cscale}
+Cw_outp outp vss {cwire*cscale}   $ pre-layout wire estimate per driven net, cwire from the bench
 Cw_outn outn vss {cwire*cscale}
 Cw_cm cm vss {cwire*cscale}
 Cw_stack_p stack_p vss {cwire*cscale}

@@ -4,7 +4,7 @@
 * input coupling
 * Each input is AC coupled and the first inverter is biased at its own trip point through
 * its feedback resistor, so the duty cycle does not depend on the amplifier's common mode.
-Ccn inn gn {20f*cscale}
+Ccn inn gn {20f*cscale}  $ 20 fF, large against the first stage's gate so little swing is lost
 Ccp inp gp {20f*cscale}
 Rfn gn an {100k*rscale}  $ keeps the coupling corner near 0.5 GHz, so its phase lead at 8 GHz stays near 1 ps
 Rfp gp ap {100k*rscale}
@@ -12,17 +12,17 @@ Rfp gp ap {100k*rscale}
 * ck path, three inversions of inn
 Npa1 an gn vdd vdd pmos_lvt l=20n nfin=8  $ equal fins put the trip point near vdd/2, and every stage uses the same ratio
 Nna1 an gn vss vss nmos_lvt l=20n nfin=8
-Npa2 bn an vdd vdd pmos_lvt l=20n nfin=10
+Npa2 bn an vdd vdd pmos_lvt l=20n nfin=10  $ 10 fins, drives the 32-fin last stage and overrides the cross coupling
 Nna2 bn an vss vss nmos_lvt l=20n nfin=10
 Npa3 ck bn vdd vdd pmos_lvt l=20n nfin=16  $ one slicer clock and one divider input
 Nna3 ck bn vss vss nmos_lvt l=20n nfin=16
 
 * ckb path, three inversions of inp
-Npb1 ap gp vdd vdd pmos_lvt l=20n nfin=8
+Npb1 ap gp vdd vdd pmos_lvt l=20n nfin=8  $ mirrors Npa1, so ck and ckb see the same delay
 Nnb1 ap gp vss vss nmos_lvt l=20n nfin=8
-Npb2 bp ap vdd vdd pmos_lvt l=20n nfin=10
+Npb2 bp ap vdd vdd pmos_lvt l=20n nfin=10  $ same as Npa2, to keep the two paths matched
 Nnb2 bp ap vss vss nmos_lvt l=20n nfin=10
-Npb3 ckb bp vdd vdd pmos_lvt l=20n nfin=16
+Npb3 ckb bp vdd vdd pmos_lvt l=20n nfin=16  $ same as Npa3, one slicer clock and one divider input
 Nnb3 ckb bp vss vss nmos_lvt l=20n nfin=16
 
 * cross coupling

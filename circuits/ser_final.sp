@@ -5,11 +5,11 @@
 * operating point and ngspice does not converge.
 
 * d0 latch, open while ck is high
-Np1 a_p d0 vdd vdd pmos_lvt l=20n nfin=2
+Np1 a_p d0 vdd vdd pmos_lvt l=20n nfin=2  $ light load on the 3-fin ser_stage output
 Np2 a_n ckb a_p vdd pmos_lvt l=20n nfin=2
 Nn2 a_n ck a_s vss nmos_lvt l=20n nfin=2
 Nn1 a_s d0 vss vss nmos_lvt l=20n nfin=2
-Np3 a a_n vdd vdd pmos_lvt l=20n nfin=2
+Np3 a a_n vdd vdd pmos_lvt l=20n nfin=2  $ drives the 9-fin mux input and the keeper, fanout under 3
 Nn3 a a_n vss vss nmos_lvt l=20n nfin=2
 Np4 af_p a vdd vdd pmos_lvt l=20n nfin=1   $ feedback only holds the node, so minimum size
 Np5 a_n ck af_p vdd pmos_lvt l=20n nfin=1
@@ -17,25 +17,25 @@ Nn5 a_n ckb af_s vss nmos_lvt l=20n nfin=1
 Nn4 af_s a vss vss nmos_lvt l=20n nfin=1
 
 * d1 latch, open while ck is high
-Np6 b_p d1 vdd vdd pmos_lvt l=20n nfin=2
+Np6 b_p d1 vdd vdd pmos_lvt l=20n nfin=2  $ same as the d0 latch so even and odd see equal loads
 Np7 b_n ckb b_p vdd pmos_lvt l=20n nfin=2
 Nn7 b_n ck b_s vss nmos_lvt l=20n nfin=2
 Nn6 b_s d1 vss vss nmos_lvt l=20n nfin=2
-Np8 bi b_n vdd vdd pmos_lvt l=20n nfin=1
+Np8 bi b_n vdd vdd pmos_lvt l=20n nfin=1  $ only drives the 1-fin feedback, so minimum size
 Nn8 bi b_n vss vss nmos_lvt l=20n nfin=1
-Np9 bf_p bi vdd vdd pmos_lvt l=20n nfin=1
+Np9 bf_p bi vdd vdd pmos_lvt l=20n nfin=1  $ feedback only holds the node, so minimum size
 Np10 b_n ck bf_p vdd pmos_lvt l=20n nfin=1
 Nn10 b_n ckb bf_s vss nmos_lvt l=20n nfin=1
 Nn9 bf_s bi vss vss nmos_lvt l=20n nfin=1
 
 * d1 delay latch, open while ck is low
-Np11 c_p b_n vdd vdd pmos_lvt l=20n nfin=2
+Np11 c_p b_n vdd vdd pmos_lvt l=20n nfin=2  $ b has the whole ck low phase to settle, so 2 fins
 Np12 b ck c_p vdd pmos_lvt l=20n nfin=2
 Nn12 b ckb c_s vss nmos_lvt l=20n nfin=2
 Nn11 c_s b_n vss vss nmos_lvt l=20n nfin=2
 Np13 bx b vdd vdd pmos_lvt l=20n nfin=2   $ also drives the complement mux
 Nn13 bx b vss vss nmos_lvt l=20n nfin=2
-Np14 cf_p bx vdd vdd pmos_lvt l=20n nfin=1
+Np14 cf_p bx vdd vdd pmos_lvt l=20n nfin=1  $ feedback only holds the node, so minimum size
 Np15 b ckb cf_p vdd pmos_lvt l=20n nfin=1
 Nn15 b ck cf_s vss nmos_lvt l=20n nfin=1
 Nn14 cf_s bx vss vss nmos_lvt l=20n nfin=1
@@ -51,7 +51,7 @@ Nn19 m_n ck m_sb vss nmos_lvt l=20n nfin=4
 Nn18 m_sb b vss vss nmos_lvt l=20n nfin=4
 
 * complement mux, built like the true one so that q and qb cross together
-Np21 k_pa a_n vdd vdd pmos_lvt l=20n nfin=5
+Np21 k_pa a_n vdd vdd pmos_lvt l=20n nfin=5  $ 5 P over 4 N fins, the same as the true mux
 Np22 m ck k_pa vdd pmos_lvt l=20n nfin=5
 Nn22 m ckb k_sa vss nmos_lvt l=20n nfin=4
 Nn21 k_sa a_n vss vss nmos_lvt l=20n nfin=4

@@ -15,7 +15,7 @@ Nnx1 da db vss vss nmos_slvt l=20n nfin=16  $ 16 fins, its offset reaches the in
 Nnx2 db da vss vss nmos_slvt l=20n nfin=16
 
 * reset to ground while ck is high
-Nnrxa xa ck vss vss nmos_lvt l=20n nfin=3
+Nnrxa xa ck vss vss nmos_lvt l=20n nfin=3  $ 3 fins, each clears its node within the 62.5 ps reset phase
 Nnrxb xb ck vss vss nmos_lvt l=20n nfin=3
 Nnrda da ck vss vss nmos_lvt l=20n nfin=3
 Nnrdb db ck vss vss nmos_lvt l=20n nfin=3
@@ -28,9 +28,9 @@ Nnsb setb db vss vss nmos_lvt l=20n nfin=1
 Nprb resetb da vdd vdd pmos_lvt l=20n nfin=3
 Nnrb resetb da vss vss nmos_lvt l=20n nfin=1
 
-Npq1 q setb vdd vdd pmos_lvt l=20n nfin=3
-Npq2 q qb vdd vdd pmos_lvt l=20n nfin=2
-Nnq1 q setb sq vss nmos_lvt l=20n nfin=3
+Npq1 q setb vdd vdd pmos_lvt l=20n nfin=3  $ 3 fins, drives the demux input and the feedback gates of qb
+Npq2 q qb vdd vdd pmos_lvt l=20n nfin=2  $ feedback only holds q during reset, so smaller than the set device
+Nnq1 q setb sq vss nmos_lvt l=20n nfin=3  $ 3 fins each, because two devices sit in series
 Nnq2 sq qb vss vss nmos_lvt l=20n nfin=3
 Npq3 qb resetb vdd vdd pmos_lvt l=20n nfin=3
 Npq4 qb q vdd vdd pmos_lvt l=20n nfin=2

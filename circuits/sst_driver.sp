@@ -12,13 +12,13 @@ Rdn_a pad pulldown_a {86*rscale}  $ with 12 ohm of device, matches the pull-up s
 Ndn_a pulldown_a dn_a vss vss nmos_slvt l=20n nfin=4 m=105  $ 420 fins, full gate drive
 
 * slice b
-Rup_b vddio pullup_b {89*rscale}
-Nup_b pullup_b up_b pad vss nmos_slvt l=20n nfin=4 m=140
-Rdn_b pad pulldown_b {86*rscale}
-Ndn_b pulldown_b dn_b vss vss nmos_slvt l=20n nfin=4 m=105
+Rup_b vddio pullup_b {89*rscale}  $ same as Rup_a, equal halves hold the pad at vddio/4
+Nup_b pullup_b up_b pad vss nmos_slvt l=20n nfin=4 m=140  $ 560 fins like Nup_a, sized at ss_hot
+Rdn_b pad pulldown_b {86*rscale}  $ same as Rdn_a, the two halves in parallel make 50 ohm
+Ndn_b pulldown_b dn_b vss vss nmos_slvt l=20n nfin=4 m=105  $ 420 fins like Ndn_a, full gate drive
 
 * wire loads
-Cw_pullup_a pullup_a vss {cwire*cscale}
+Cw_pullup_a pullup_a vss {cwire*cscale}  $ pre-layout wire estimate per driven net, cwire from the bench
 Cw_pulldown_a pulldown_a vss {cwire*cscale}
 Cw_pullup_b pullup_b vss {cwire*cscale}
 Cw_pulldown_b pulldown_b vss {cwire*cscale}

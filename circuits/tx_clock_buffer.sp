@@ -2,7 +2,7 @@
 .subckt tx_clock_buffer in out outb vdd vss
 
 * inverting branch
-Np1 a in vdd vdd pmos_lvt l=20n nfin=3
+Np1 a in vdd vdd pmos_lvt l=20n nfin=3  $ drives 22 fins of driver and cross-pair gate, about fanout 4
 Nn1 a in vss vss nmos_lvt l=20n nfin=3
 
 * pass-gate branch, always on, stands in for the inverter delay
@@ -16,11 +16,11 @@ Np4 outb b vdd vdd pmos_lvt l=20n nfin=10
 Nn4 outb b vss vss nmos_lvt l=20n nfin=10
 
 * cross-coupled pairs pull the two branches into step
-Np5 a b vdd vdd pmos_lvt l=20n nfin=1
+Np5 a b vdd vdd pmos_lvt l=20n nfin=1  $ minimum size, must lose to the inverter and the pass gate
 Nn5 a b vss vss nmos_lvt l=20n nfin=1
 Np6 b a vdd vdd pmos_lvt l=20n nfin=1
 Nn6 b a vss vss nmos_lvt l=20n nfin=1
-Np7 out outb vdd vdd pmos_lvt l=20n nfin=2
+Np7 out outb vdd vdd pmos_lvt l=20n nfin=2  $ weak against the 10-fin drivers, only pulls the edges into step
 Nn7 out outb vss vss nmos_lvt l=20n nfin=2
 Np8 outb out vdd vdd pmos_lvt l=20n nfin=2
 Nn8 outb out vss vss nmos_lvt l=20n nfin=2

@@ -7,16 +7,21 @@ This is a pre-layout design. Every block of the data and clock path is a hand-wr
 ## Block diagram
 
 ```
- 8 bits @ 2 GHz                                          12 mm stripline, 4 dB @ 8 GHz
- d0..d7 -> 4x ser_stage -> 2x ser_stage -> ser_final -> predriver -> sst_driver -> pad ==== pad -+-> termination (50 ohm)
-            (2 GHz)         (4 GHz)        (8 GHz)                   (2 x 100 ohm, 0.4 V)        |
-                                                                                                 +-> rx_amplifier --+--> slicer (ck fall) -> demux --> q0 q2 q4 q6
- ckf -> tx_clock_buffer -> ser_final (1,0) -> predriver -> sst_driver -> pad pair ==== pad pair   |    (vs. reference)|--> slicer (ck rise) -> demux --> q1 q3 q5 q7
-                                                                                   |             |                   |
-                                            coarse_dac + fine_dac -----------------|-------------+                   +--> aaf -> chopper -> cal_comparator
-                                                                                   |
-                                                                                   +-> rx_amplifier (replica) -> rx_clock_buffer -> ck, ckb -> divider -> divider
-                                                                                                                                    (8 GHz)   (4 GHz)   (2 GHz)
+Transmitter
+  d0..d7 (2 GHz) -> 4 x ser_stage (2 GHz) -> 2 x ser_stage (4 GHz) -> ser_final (8 GHz) -> predriver -> sst_driver -> pad
+  ckf (8 GHz)    -> tx_clock_buffer -> ser_final (d0 = 1, d1 = 0) -> 2 x predriver -> 2 x sst_driver -> pad pair
+
+Package: 12 mm coupled stripline, 4 dB at 8 GHz, a neighbour line on each side of the data line
+
+Receiver
+  pad -> termination (50 ohm)
+      -> rx_amplifier (against the vddio/4 reference) -> outp/outn
+           outp/outn <- coarse_dac + fine_dac (offset trim current)
+           outp/outn -> slicer on ck falling -> demux -> q0 q2 q4 q6
+           outp/outn -> slicer on ck rising  -> demux -> q1 q3 q5 q7
+           outp/outn -> aaf -> chopper -> cal_comparator (500 MHz) -> logic
+  pad pair -> termination -> replica rx_amplifier (own DACs and trim path) -> rx_clock_buffer -> ck/ckb
+           ck/ckb -> divider (4 GHz) -> divider (2 GHz, word clock)
 ```
 
 The neighbouring lines of the channel carry their own PRBS patterns in every lane run. The logic, the Python model and the IBIS-AMI view are not built yet (see Open items).
@@ -67,16 +72,21 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 
 The transmitter takes an 8-bit word at 2 GHz and the receiver hands one back at 2 GHz. Bit 0 of a word leaves first.
 
-| Bit | Transmit input | Serializer path | Receive output |
-|---|---|---|---|
-| 0 | d0 | 2 GHz stage 0 d0, 4 GHz even d0, final d0 | q0 (slicer on the falling edge of ck) |
-| 1 | d1 | 2 GHz stage 2 d0, 4 GHz odd d0, final d1 | q1 (slicer on the rising edge of ck) |
-| 2 | d2 | 2 GHz stage 1 d0, 4 GHz even d1, final d0 | q2 |
-| 3 | d3 | 2 GHz stage 3 d0, 4 GHz odd d1, final d1 | q3 |
-| 4 | d4 | 2 GHz stage 0 d1, 4 GHz even d0, final d0 | q4 |
-| 5 | d5 | 2 GHz stage 2 d1, 4 GHz odd d0, final d1 | q5 |
-| 6 | d6 | 2 GHz stage 1 d1, 4 GHz even d1, final d0 | q6 |
-| 7 | d7 | 2 GHz stage 3 d1, 4 GHz odd d1, final d1 | q7 |
+| Bit | Transmit input | Serializer path |
+|---|---|---|
+| 0 | d0 | 2 GHz stage 0 d0, 4 GHz even d0, final d0 |
+| 1 | d1 | 2 GHz stage 2 d0, 4 GHz odd d0, final d1 |
+| 2 | d2 | 2 GHz stage 1 d0, 4 GHz even d1, final d0 |
+| 3 | d3 | 2 GHz stage 3 d0, 4 GHz odd d1, final d1 |
+| 4 | d4 | 2 GHz stage 0 d1, 4 GHz even d0, final d0 |
+| 5 | d5 | 2 GHz stage 2 d1, 4 GHz odd d0, final d1 |
+| 6 | d6 | 2 GHz stage 1 d1, 4 GHz even d1, final d0 |
+| 7 | d7 | 2 GHz stage 3 d1, 4 GHz odd d1, final d1 |
+
+| Receive output | Source |
+|---|---|
+| q0, q2, q4, q6 | demultiplexer of the slicer that decides on the falling edge of ck, earliest first |
+| q1, q3, q5, q7 | demultiplexer of the slicer that decides on the rising edge of ck, earliest first |
 
 q0 to q7 hold the received bits in time order, but the receive divider has no reset, so the word boundary is arbitrary: any bit can land in q0. The logic aligns words during training with an alignment word. The received word changes 5 to 27 ps after the falling edge of the receive word clock (ck2) and is read on its rising edge.
 
