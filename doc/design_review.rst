@@ -60,8 +60,9 @@ Findings of the first review
      - The lane bench prints sampling_offset_ui at every corner: +0.124, +0.209, +0.169 and
        +0.084 UI at tt, ss_hot, ss_cold and ff_cold (``signoff run signoff/lane.toml``). The
        transmit side is matched, but the receive clock buffer is matched by nothing in the data path
-       (second review, case 1), so the slow corners miss the 0.1 UI target. It stands on the pending
-       list.
+       (second review, case 1), so tt and the slow corners miss the 0.1 UI target. The project's
+       own row sampling_offset in ``signoff/lane.toml`` holds the figure to 0.1 UI, and its miss
+       stands on the pending list.
    * - 5
      - The NMOS pull-up has little gate drive at the slow corners, and the hold level sits off the
        data mid-swing because the pull-up's resistance depends on its source voltage.
@@ -223,14 +224,18 @@ Findings of the second review
      - open
      - The lane bench prints sampling_offset_ui. The clock crossing lies 0.08 to 0.21 UI after the
        eye centre over the corners, and the slicer's own aperture adds 1 to 3 ps
-       (``benches/slicer.sp``). The buffer's delay is 18 to 28 ps (``benches/rx_clock_buffer.sp``). A data
-       delay that tracks the buffer, or per-bit deskew, and a gate on the offset are on the pending
-       list (sampling-offset).
+       (``benches/slicer.sp``). The buffer's delay is 18 to 28 ps (``benches/rx_clock_buffer.sp``).
+       The project's row sampling_offset now holds the figure to 0.1 UI and fails at tt, ss_hot and
+       ss_cold, so it stands on the pending list until a data delay that tracks the buffer, or
+       per-bit deskew, is built.
    * - 2
      - While the forwarded clock is stopped, the receive clock buffer sits at its trip point, so noise
        can toggle it and the clock never looks quiet.
      - open
-     - The first-cut buffer is self-biased at its trip point, which is the case described. Clock
+     - The first-cut buffer is self-biased at its trip point, which is the case described: in the
+       lane's operating point at tt, taken in the hold with the forwarded clock stopped, ck rests
+       near mid-rail (0.34 V with ck and ckb equal when every node has 1 Gohm to ground, 0.56 V
+       with 10 Mohm), so the buffer has no firm idle state. Clock
        detection with a forced replica code and a gated divider belong with the sequencer (pending
        row clock-quiet-detect).
    * - 3

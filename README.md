@@ -37,7 +37,7 @@ Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at
 | Eye height at the slicer input, differential (mV) | 80 or more at ss | 190.3 | 116.9 | 154.0 | 220.8 |
 | Eye width at the slicer input (UI) | 0.55 or more at ss | 0.776 | 0.704 | 0.712 | 0.816 |
 | Lane energy (pJ/bit) | 0.7 or less at tt | 0.126 | 0.098 | 0.095 | 0.171 |
-| Sampling offset from the eye centre (UI) | none yet | +0.124 | +0.209 | +0.169 | +0.084 |
+| Sampling offset from the eye centre (UI) | within 0.1 (own row) | +0.124 | +0.209 | +0.169 | +0.084 |
 | Hold level minus data mid-swing at the receive pad (mV) | none | +0.62 | +0.71 | +0.97 | +0.62 |
 
 Every figure is schematic (no layout), from the lane bench `benches/lane.py`: the tt column from `make lane CORNER=tt`, the others from `signoff run signoff/lane.toml` (run by `make test`), which runs the same bench at each corner. The eye is measured over the 128 compared bits, and the sampling offset is the crossing of the slicer clock at vdd/2 against the centre of the open eye, without the slicer's own aperture delay of 1 to 3 ps. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point, which adds about 0.003 pJ/bit at tt.
@@ -110,4 +110,4 @@ q0 to q7 hold the received bits in time order, but the receive divider has no re
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending`, with its reason. The main ones are the logic and its bench, the Python model, the offset bench, the IBIS-AMI view, the flow, and the sampling-offset match of the receive clock buffer.
+Everything not met or not built stands in `signoff/pending`, with its reason. The main ones are the logic and its bench, the Python model, the offset bench, the IBIS-AMI view, the flow, and the sampling offset, which misses the project's own 0.1 UI row at three corners because nothing in the data path matches the receive clock buffer.
