@@ -22,9 +22,12 @@ channel: venv
 	$(PY) channel/generate.py
 	git diff --exit-code -- channel/*.sp
 
-# one data bit and the forwarded clock on transistors at one corner
+# one data bit and the forwarded clock on transistors; CORNER=ss runs both slow corners, CORNER=ff the fast one
+LANE_CORNERS = $(or $(filter $(CORNER),tt ss_hot ss_cold ff_cold),$(if $(filter ss,$(CORNER)),ss_hot ss_cold),$(if $(filter ff,$(CORNER)),ff_cold))
+
 lane: venv
-	$(PY) benches/lane.py --corner $(CORNER)
+	@test -n "$(LANE_CORNERS)" || { echo "CORNER must be tt, ss, ff or one of ss_hot, ss_cold, ff_cold" >&2; exit 2; }
+	@for corner in $(LANE_CORNERS); do echo "lane at $$corner"; $(PY) benches/lane.py --corner $$corner || exit 1; done
 
 unit: venv
 	$(PY) -m pytest -q tests

@@ -1,7 +1,7 @@
 * Receive amplifier gain, bandwidth, output common mode and power
 
 .include circuits/rx_amplifier.sp
-.include circuits/bias.sp
+.include circuits/reference.sp
 .include circuits/coarse_dac.sp
 .include circuits/fine_dac.sp
 .include circuits/slicer.sp
@@ -10,25 +10,20 @@
 
 * supplies
 Vdd_amp vdd_amp 0 {vdd}
-Vdd_bias vdd_bias 0 {vdd}
-Vdd_dac vdd_dac 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
 Vddio vddio 0 {vddio}
 
-* reference stand-in, vddio/4 with decoupling
-Rref_top vddio ref {300*rscale}
-Rref_bottom ref 0 {100*rscale}
-Cref ref 0 {2p*cscale}
+* reference with both DACs near mid-scale (coarse 4, fine 16)
+Vcode_high code_high 0 {vdd}
+Xref vddio ref 0 reference
+Xcoarse 0 0 code_high ref vddio 0 coarse_dac
+Xfine 0 0 0 0 code_high 0 ref vddio 0 fine_dac
 
 * pad, driven relative to the reference behind line and termination (25 ohm)
 Vpad source ref dc 0 ac 1
 Rpad source inp {25*rscale}
 
-* amplifier, bias and DACs at mid-scale (coarse 4, fine 16)
-Xamp inp ref outp outn vbias vdd_amp 0 rx_amplifier
-Xbias vdd_bias vbias 0 bias
-Xcoarse 0 0 vdd_dac outp outn vbias vdd_dac 0 coarse_dac
-Xfine 0 0 0 0 vdd_dac 0 outp outn vbias vdd_dac 0 fine_dac
+Xamp inp ref outp outn vdd_amp 0 rx_amplifier
 
 * both slicers as load, clocks held high (reset) and low (evaluating) so both states load it
 Vck_high ck_high 0 {vdd}
@@ -54,10 +49,9 @@ Xaaf outp outn aaf_p aaf_n 0 aaf
 .meas dc compression_plus100_pct param='100*(1-gain_plus100/gain)'
 .meas dc compression_minus100_pct param='100*(1-gain_minus100/gain)'
 .meas dc amplifier_power_uw find par('-i(Vdd_amp)*vdd*1e6') at=0
-.meas dc bias_power_uw find par('-i(Vdd_bias)*vdd*1e6') at=0
-.meas dc dac_power_uw find par('-i(Vdd_dac)*vdd*1e6') at=0
-.meas dc power_uw param='amplifier_power_uw+bias_power_uw+dac_power_uw'
-.meas dc vbias_mv find par('v(vbias)*1e3') at=0
+.meas dc reference_power_uw find par('-i(Vddio)*vddio*1e6') at=0
+.meas dc power_uw param='amplifier_power_uw+reference_power_uw'
+.meas dc ref_mv find par('v(ref)*1e3') at=0
 
 * small-signal bandwidth
 .ac dec 50 100meg 100g
@@ -67,8 +61,6 @@ Xaaf outp outn aaf_p aaf_n 0 aaf
 run
 setplot ac1
 let difference_db = db(v(outp)-v(outn))
-let difference_magnitude = mag(v(outp)-v(outn))
-meas ac gain_1ghz find difference_magnitude at=1e9
 let target_db = difference_db[0] - 3
 meas ac bandwidth when difference_db=$&target_db fall=1
 let bandwidth_ghz = bandwidth*1e-9

@@ -1,9 +1,11 @@
 * Receive amplifier response to a 16 Gb/s pattern at the pad
 
 .include circuits/rx_amplifier.sp
-.include circuits/bias.sp
+.include circuits/reference.sp
 .include circuits/coarse_dac.sp
 .include circuits/fine_dac.sp
+.include circuits/slicer.sp
+.include circuits/aaf.sp
 .param cwire=0.15f cscale=1 rscale=1 vddio=0.4
 
 * supplies
@@ -11,10 +13,10 @@ Vdd vdd 0 {vdd}
 Vdd_amp vdd_amp 0 {vdd}
 Vddio vddio 0 {vddio}
 
-* reference stand-in, vddio/4 with decoupling
-Rref_top vddio ref {300*rscale}
-Rref_bottom ref 0 {100*rscale}
-Cref ref 0 {2p*cscale}
+* reference with both DACs near mid-scale (coarse 4, fine 16)
+Xref vddio ref 0 reference
+Xcoarse 0 0 vdd ref vddio 0 coarse_dac
+Xfine 0 0 0 0 vdd 0 ref vddio 0 fine_dac
 
 * pattern through a two-inverter buffer, divided down to 0.2 V at the pad
 * A small buffer cannot drive 50 ohm, so the pad cap and termination are left out and the divider
@@ -27,22 +29,14 @@ Nn_second drive data_bar 0 0 nmos_rvt l=20n nfin=16
 Rseries drive pad {2000*rscale}
 Rshunt pad 0 {1000*rscale}
 
-* amplifier, bias and DACs at mid-scale (coarse 4, fine 16)
-Xamp pad ref outp outn vbias vdd_amp 0 rx_amplifier
-Xbias vdd vbias 0 bias
-Xcoarse 0 0 vdd outp outn vbias vdd 0 coarse_dac
-Xfine 0 0 0 0 vdd 0 outp outn vbias vdd 0 fine_dac
+Xamp pad ref outp outn vdd_amp 0 rx_amplifier
 
-* two slicer inputs per output and the AAF
-Vmid mid 0 {vdd/2}
-Nslicer_p1 mid outp vdd vdd pmos_lvt l=20n nfin=16
-Nslicer_p2 mid outp vdd vdd pmos_lvt l=20n nfin=16
-Nslicer_n1 mid outn vdd vdd pmos_lvt l=20n nfin=16
-Nslicer_n2 mid outn vdd vdd pmos_lvt l=20n nfin=16
-Raaf_p outp aaf_p {40k*rscale}
-Caaf_p aaf_p 0 {200f*cscale}
-Raaf_n outn aaf_n {40k*rscale}
-Caaf_n aaf_n 0 {200f*cscale}
+* both slicers as load, one held in reset and one evaluating, and the AAF
+Vck_high ck_high 0 {vdd}
+Vck_low ck_low 0 0
+Xslice_reset outp outn ck_high q_reset qb_reset vdd 0 slicer
+Xslice_evaluate outp outn ck_low q_evaluate qb_evaluate vdd 0 slicer
+Xaaf outp outn aaf_p aaf_n 0 aaf
 
 .tran 0.5p 2000p
 

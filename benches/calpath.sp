@@ -4,7 +4,7 @@
 .include circuits/chopper.sp
 .include circuits/cal_comparator.sp
 .param cwire=0.15f cscale=1 rscale=1 vddio=0.4
-.param vcm=0.25 rout=600 tchop=5.1n
+.param vcm=0.25 rout=500 tchop=5.1n
 
 * supplies, path a on its own for power
 Vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@
 
 .include circuits/aaf.sp
 .param cwire=0.15f cscale=1 rscale=1 vddio=0.4
-.param vcm=0.25 rout=600
+.param vcm=0.25 rout=500
 
 * amplifier output behind its output resistance
 Vp src_p 0 dc {vcm} ac 1

@@ -5,7 +5,7 @@
 .include circuits/pad.sp
 .include circuits/termination.sp
 .include circuits/reference.sp
-.param cwire=0.15f cscale=1 rscale=1 vddio=0.4
+.param cwire=0.15f
 
 * supplies
 Vdd_bench vdd_bench 0 {vdd}

@@ -5,12 +5,13 @@
 .include circuits/pad.sp
 .include circuits/termination.sp
 .include channel/data_channel.sp
-.param cwire=0.15f cscale=1 rscale=1 vddio=0.4
+.param cwire=0.15f cscale=1 rscale=1 vddio=0.4 vddio_far={vddio}
 
-* supplies
+* supplies, the driver on the far die's rail and the reference on this die's
 Vdd_bench vdd_bench 0 {vdd}
 Vdd_pre vdd_pre 0 {vdd}
-Vddio_tx vddio_tx 0 {vddio}
+Vddio_tx vddio_tx 0 {vddio_far}
+Vddio_rx vddio_rx 0 {vddio}
 
 * same pattern as the driver bench, hold from 9.54 ns
 Vdata data_source 0 pwl
@@ -75,6 +76,12 @@ let far_one_mv = far_one*1e3
 let far_zero_mv = far_zero*1e3
 let far_hold_mv = far_hold*1e3
 print far_one_mv far_zero_mv far_hold_mv
+
+* The reference block now takes the trim DACs into its divider, so we compare the hold level
+* with its nominal vddio/4 on the receive rail rather than instantiate it without them.
+let reference_mv = v(vddio_rx)[0]/4*1e3
+let far_hold_minus_ref_mv = far_hold_mv - reference_mv
+print reference_mv far_hold_minus_ref_mv
 
 * 20-80% edges at both pads
 let near_low = near_zero + 0.2*(near_one - near_zero)

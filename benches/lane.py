@@ -6,33 +6,12 @@ import os
 import sys
 from pathlib import Path
 
-import numpy
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bowtrim import kitcells, measure, spice  # noqa: E402
-
-UI = 62.5e-12
-WORD = 8 * UI
-BIT_RATE = 1 / UI
-LEAF_BLOCKS = [
-    "ser_stage", "ser_final", "tx_clock_buffer", "predriver", "sst_driver", "pad", "termination",
-    "reference", "bias", "rx_amplifier", "coarse_dac", "fine_dac", "aaf", "chopper", "cal_comparator",
-    "rx_clock_buffer", "slicer", "divider", "demux",
-]
-KIT_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
-
-# seeds of the three patterns, named
-SEED_VICTIM = 0b1111111
-SEED_NEIGHBOUR_A = 0b1010101
-SEED_NEIGHBOUR_B = 0b0011001
-
-# schedule
-HOLD_END = 1.0e-9            # transmitter holds mid-level, forwarded clock stopped
-SETTLE = 2.0e-9              # clock running, divider and demultiplexers settle before compare
-PREFIX_BITS = 24             # received bits that fix the alignment and are never counted
-COMPARED_BITS = 128          # counted bits after the prefix (at least one PRBS7 period)
+from bowtrim.lane import HOLD_END, SETTLE, UI, WORD, bench_cells, measure_lane, patterns  # noqa: E402
 
 # transmit clock phases from the serializer bench, as delays after the word launch
 CK2_DELAY = 375e-12
@@ -44,10 +23,7 @@ NEIGHBOUR_EDGE = 15e-12      # 20-80 edges of the aggressor sources, like the dr
 
 # trim codes until the logic finds them on the model
 COARSE_CODE = 4
-FINE_CODE = 31
-
-# the demultiplexers change on the falling edge of the word clock, so the word is read on its rising edge
-WORD_SAMPLE_DELAY = 0.0
+FINE_CODE = 16
 
 # DAC code bits and calibration signals held by the bench
 CODE_PORTS = " ".join([f"c{bit}" for bit in range(3)] + [f"f{bit}" for bit in range(6)]
@@ -129,7 +105,7 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     lines += [f"Xff{bit} 0 vbench rck2 q{bit} ffqn{bit} DFFHQNx1_ASAP7_75t_R" for bit in range(8)]
 
     probes = ["v(xlane.rx_pad)", "v(xlane.xrx.outp)", "v(xlane.xrx.outn)", "v(xlane.xrx.ck)", "v(rck2)",
-              *[f"v(q{bit})" for bit in range(8)],
+              *[f"v(ffqn{bit})" for bit in range(8)],
               "i(vdd_tx)", "i(vddio_tx)", "i(vdd_rx)", "i(vddio_rx)", "i(vdd_fc)", "i(vddio_fc)"]
     lines += ["", f".tran 0.5p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
@@ -141,61 +117,12 @@ def own_inputs(folder, corner):
     header = folder / "header.spice"
     header.write_text(spice.header(corner))
     cells = folder / "cells.spice"
-    cells.write_text("\n".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in LEAF_BLOCKS)
-                     + "\n" + kitcells.netlist(KIT_CELLS))
+    names = bench_cells("lane")
+    blocks = [name for name in names if (ROOT / "circuits" / f"{name}.sp").is_file()]
+    kit = [name for name in names if name not in blocks]
+    cells.write_text("\n".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in blocks)
+                     + "\n" + kitcells.netlist(kit))
     return header, cells
-
-
-def measure_lane(data, corner, sent, words_start):
-    """Figures of one lane run from its waveforms."""
-    time = data["time"]
-    vdd = spice.corners()[corner]["vdd"]
-    vddio = spice.corners()[corner]["params"]["vddio"]
-
-    # received words, sampled mid-word after each receive word-clock edge
-    edges = measure.crossings(time, data["v(rck2)"], vdd / 2, "rise")
-    edges = edges[(edges > words_start) & (edges + WORD_SAMPLE_DELAY < time[-1])]
-    samples = edges + WORD_SAMPLE_DELAY
-    columns = [measure.sample(time, data[f"v(q{bit})"], samples, vdd / 2) for bit in range(8)]
-    words = [[column[index] for column in columns] for index in range(len(samples))]
-    received = measure.interleave(words, list(range(8)))
-    needed = PREFIX_BITS + COMPARED_BITS
-    if len(received) < needed:
-        raise measure.MeasurementError(f"only {len(received)} bits received, {needed} needed")
-    count = measure.align_and_count(sent, received[:needed], PREFIX_BITS)
-
-    # eye at the slicer input over the compared bits; the first of them reached the slicers
-    # within the receive latency (under 1.6 ns) before the word that holds it was read
-    first = count["shift"] + PREFIX_BITS
-    compared = sent[first:first + COMPARED_BITS]
-    slicer_input = data["v(xlane.xrx.outp)"] - data["v(xlane.xrx.outn)"]
-    read = samples[PREFIX_BITS // 8]
-    t_first = measure.find_first_bit(time, slicer_input, compared, UI, read - 1.6e-9, read - 0.05e-9, 1e-12)
-    eye = measure.eye(time, slicer_input, t_first, UI, compared, 0.5e-12)
-
-    # sampling instants: every edge of the slicer clock lies on one slicer's decision
-    clock_edges = measure.crossings(time, data["v(xlane.xrx.ck)"], vdd / 2, "both")
-    window = clock_edges[(clock_edges > t_first) & (clock_edges < t_first + COMPARED_BITS * UI)]
-    offset, spread = measure.sampling_offset_ui(window, t_first, UI, eye["centre_ui"])
-
-    # energy over whole PRBS periods of the compared window, forwarded clock at one sixteenth
-    start = samples[0]
-    stop = start + 127 * UI
-    rails = [(vdd, data["i(vdd_tx)"], 1.0), (vddio, data["i(vddio_tx)"], 1.0),
-             (vdd, data["i(vdd_rx)"], 1.0), (vddio, data["i(vddio_rx)"], 1.0),
-             (vdd, data["i(vdd_fc)"], 1 / 16), (vddio, data["i(vddio_fc)"], 1 / 16)]
-    energy = measure.energy_pj_per_bit(time, rails, start, stop, BIT_RATE)
-
-    # hold level against the data mid-swing at the receive pad
-    pad = data["v(xlane.rx_pad)"]
-    hold = float(numpy.interp(HOLD_END - 20e-12, time, pad))
-    inside = (time >= start) & (time <= stop)
-    midswing = float(numpy.trapezoid(pad[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-    return {"prbs_bits": count["bits"], "prbs_errors": count["errors"],
-            "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width_ui"],
-            "energy_pj_per_bit": energy, "sampling_offset_ui": offset, "sampling_spread_ui": spread,
-            "hold_error_mv": (hold - midswing) * 1e3, "t_first": t_first, "centre_ui": eye["centre_ui"]}
 
 
 def main():
@@ -212,22 +139,16 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         header, cells = own_inputs(folder, args.corner)
 
-    # patterns: the victim's words cover the hold, the settling time and the compare
-    total_words = int((HOLD_END + SETTLE) / WORD) + (PREFIX_BITS + COMPARED_BITS) // 8 + 3
-    victim = measure.prbs(7, total_words * 8, SEED_VICTIM)
-    words = [victim[8 * index:8 * index + 8] for index in range(total_words)]
-    neighbour_bits = total_words * 8
-    neighbour_a = measure.prbs(7, neighbour_bits, SEED_NEIGHBOUR_A)
-    neighbour_b = measure.prbs(7, neighbour_bits, SEED_NEIGHBOUR_B)
-    stop = total_words * WORD
+    victim, words, neighbour_a, neighbour_b, stop = patterns()
 
     (folder / "lane.sp").write_text(deck(header, cells, words, victim, neighbour_a, neighbour_b, stop))
     spice.run(folder / "lane.sp", folder, minutes=35)
     data = measure.read_wrdata(folder / "lane.dat")
-    figures = measure_lane(data, args.corner, victim, HOLD_END + SETTLE)
+    settings = spice.corner(args.corner)
+    figures = measure_lane(data, settings["vdd"], settings["params"]["vddio"], victim, HOLD_END + SETTLE)
 
     print(f"prbs_bits = {figures['prbs_bits']}")
-    for name in ("prbs_errors", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
+    for name in ("prbs_errors", "unsettled_reads", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
                  "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv"):
         print(f"{name} = {figures[name]:.6g}")
 

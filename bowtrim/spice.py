@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
+CROSSINGS = ROOT / "bowtrim" / "crossings.toml"
 
 # ngspice prints these when a run is worthless; ASAP7 aborts still exit 0
 FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -27,15 +28,31 @@ def corners():
     return {corner["name"]: corner for corner in table["corner"]}
 
 
+def crossings():
+    """Crossings of the specification's ranges that the locked corners leave out, by name."""
+    table = tomllib.loads(CROSSINGS.read_text())
+    return {corner["name"]: corner for corner in table["crossing"]}
+
+
+def corner(name):
+    """A locked corner or a crossing."""
+    found = corners() | crossings()
+    if name not in found:
+        raise KeyError(f"no corner or crossing named {name}")
+    return found[name]
+
+
 def header(corner_name, pdk_root=None):
     """Models, temperature and corner parameters, as signoff writes them for a command bench."""
-    corner = corners()[corner_name]
+    settings = corner(corner_name)
     root = pdk_root or os.environ["PDK_ROOT"]
-    lines = [f".include {root}/asap7/models/ngspice/7nm_{corner['process'].upper()}.pm",
+    lines = [f".include {root}/asap7/models/ngspice/7nm_{settings['process'].upper()}.pm",
              ".option seed=1",
-             f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
+             f".temp {settings['temp']}",
+             f".param vdd={settings['vdd']}"]
+    params = dict(settings.get("params", {}))
+    params.setdefault("vddio_far", params.get("vddio"))
+    lines += [f".param {name}={value}" for name, value in params.items() if value is not None]
     return "\n".join(lines) + "\n"
 
 

@@ -1,18 +1,17 @@
 * bowtrim receiver: termination, amplifier, offset trim path, slicers, clock path and demultiplexers
 .subckt receiver pad_d pad_cp pad_cn
 + c0 c1 c2 f0 f1 f2 f3 f4 f5 cc0 cc1 cc2 cf0 cf1 cf2 cf3 cf4 cf5 chop clk_cal cmp cmp_fc
-+ q0 q1 q2 q3 q4 q5 q6 q7 ck2 ck2b vdd vddio vdd_fc vss
++ q0 q1 q2 q3 q4 q5 q6 q7 ck2 ck2b vdd vddio vdd_fc vddio_fc vss
 
 * pads, termination and reference
 Xpad pad_d vss pad
 Xterm pad_d vss termination
 Xref vddio ref vss reference
 
-* data amplifier and its offset trim
-Xbias vdd vbias vss bias
-Xamp pad_d ref outp outn vbias vdd vss rx_amplifier
-Xcoarse c0 c1 c2 outp outn vbias vdd vss coarse_dac
-Xfine f0 f1 f2 f3 f4 f5 outp outn vbias vdd vss fine_dac
+* data amplifier, trimmed at its reference
+Xamp pad_d ref outp outn vdd vss rx_amplifier
+Xcoarse c0 c1 c2 ref vddio vss coarse_dac
+Xfine f0 f1 f2 f3 f4 f5 ref vddio vss fine_dac
 Xaaf outp outn filtp filtn vss aaf
 Xchop filtp filtn chop chopp chopn vdd vss chopper
 Xcmp chopp chopn clk_cal cmp vdd vss cal_comparator
@@ -21,15 +20,18 @@ Xcmp chopp chopn clk_cal cmp vdd vss cal_comparator
 Xslice_fall outp outn ck qf qfb vdd vss slicer
 Xslice_rise outp outn ckb qr qrb vdd vss slicer
 
-* clock pads and replica amplifier with its own trim, on the forwarded-clock rail
+* clock pads and replica amplifier with its own trim, on the forwarded-clock rails
+* Both pads carry the clock, so they are AC-coupled and the replica's reference is trimmed on the
+* inn side only.
 Xpad_cp pad_cp vss pad
 Xterm_cp pad_cp vss termination
 Xpad_cn pad_cn vss pad
 Xterm_cn pad_cn vss termination
-Xbias_fc vdd_fc vbias_fc vss bias
-Xamp_fc pad_cp pad_cn clkp clkn vbias_fc vdd_fc vss rx_amplifier
-Xcoarse_fc cc0 cc1 cc2 clkp clkn vbias_fc vdd_fc vss coarse_dac
-Xfine_fc cf0 cf1 cf2 cf3 cf4 cf5 clkp clkn vbias_fc vdd_fc vss fine_dac
+Xref_fc vddio_fc ref_fc vss reference
+Xcoarse_fc cc0 cc1 cc2 ref_fc vddio_fc vss coarse_dac
+Xfine_fc cf0 cf1 cf2 cf3 cf4 cf5 ref_fc vddio_fc vss fine_dac
+Xcouple_fc pad_cp pad_cn ref_fc coupled_p coupled_n vddio_fc vss clock_coupling
+Xamp_fc coupled_p coupled_n clkp clkn vdd_fc vss rx_amplifier
 Xaaf_fc clkp clkn cfiltp cfiltn vss aaf
 Xchop_fc cfiltp cfiltn chop cchopp cchopn vdd_fc vss chopper
 Xcmp_fc cchopp cchopn clk_cal cmp_fc vdd_fc vss cal_comparator

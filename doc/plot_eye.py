@@ -11,10 +11,8 @@ import numpy  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
-from bowtrim import measure  # noqa: E402
+from bowtrim import lane, measure, spice  # noqa: E402
 
 
 def main():
@@ -23,7 +21,9 @@ def main():
     data = measure.read_wrdata(folder / "lane.dat")
     time = data["time"]
     victim = measure.prbs(7, 4096, lane.SEED_VICTIM)
-    figures = lane.measure_lane(data, corner, victim, lane.HOLD_END + lane.SETTLE)
+    settings = spice.corner(corner)
+    figures = lane.measure_lane(data, settings["vdd"], settings["params"]["vddio"], victim,
+                                lane.HOLD_END + lane.SETTLE)
 
     # fold two UI around the eye centre, from the first compared bit on
     slicer_input = (data["v(xlane.xrx.outp)"] - data["v(xlane.xrx.outn)"]) * 1e3

@@ -1,22 +1,16 @@
 """The lane bench's figures on synthetic waveforms with known answers."""
 
-import sys
-from pathlib import Path
-
 import numpy
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import lane  # noqa: E402
-from bowtrim import measure  # noqa: E402
+from bowtrim import lane, measure
 
 VDD = 0.70
 VDDIO = 0.40
 STEP = 0.5e-12
 AMPLITUDE = 0.15
-FIRST_READ = 3.2e-9
+FIRST_READ = 3.2e-9        # first rising edge of the word clock after the words start
+CLOCK_TO_Q = 20e-12
 LATENCY_BITS = 21          # received stream starts this many bits into the sent pattern
 SLICER_START = 1.9e-9      # time at the slicer input of the first received bit
 EDGE = 10e-12              # slicer-input edges, crossing zero halfway
@@ -33,21 +27,22 @@ def ramp_steps(time, times, levels, edge):
     return wave
 
 
-def synthetic(flip_word=None, flip_bit=0, supply_ma=1.0):
+def synthetic(flip_word=None, flip_bit=0, supply_ma=1.0, unsettled_word=None):
     sent = measure.prbs(7, 400, lane.SEED_VICTIM)
     time = numpy.arange(0, 14e-9, STEP)
     data = {"time": time}
 
-    # receive word clock and the words, which change 250 ps before each read
-    reads = FIRST_READ + lane.WORD * numpy.arange(20)
+    # receive word clock and the flip-flops' inverted outputs, which change just after each rising edge
+    captures = FIRST_READ + lane.WORD * numpy.arange(20)
     data["v(rck2)"] = VDD * (((time - FIRST_READ) % lane.WORD) < lane.WORD / 2)
-    received = sent[LATENCY_BITS:LATENCY_BITS + 8 * len(reads)]
+    received = sent[LATENCY_BITS:LATENCY_BITS + 8 * len(captures)]
     for bit in range(8):
-        levels = [received[8 * word + bit] for word in range(len(reads))]
+        levels = [VDD * (1 - received[8 * word + bit]) for word in range(len(captures))]
         if flip_word is not None and bit == flip_bit:
-            levels[flip_word] ^= 1
-        data[f"v(q{bit})"] = ramp_steps(time, [0.0, *(reads[1:] - lane.WORD / 2)],
-                                        [VDD * level for level in levels], 5e-12)
+            levels[flip_word] = VDD - levels[flip_word]
+        if unsettled_word is not None and bit == flip_bit:
+            levels[unsettled_word] = 0.5 * VDD
+        data[f"v(ffqn{bit})"] = ramp_steps(time, [0.0, *(captures + CLOCK_TO_Q)], [VDD, *levels], 5e-12)
 
     # slicer input, NRZ whose edges after two equal bits come late, and its sampling clock
     bit_times = SLICER_START + lane.UI * numpy.arange(len(received))
@@ -73,7 +68,7 @@ def synthetic(flip_word=None, flip_bit=0, supply_ma=1.0):
 
 def figures(**options):
     sent, data = synthetic(**options)
-    return lane.measure_lane(data, "tt", sent, lane.HOLD_END + lane.SETTLE)
+    return lane.measure_lane(data, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)
 
 
 def test_clean_stream():
@@ -84,6 +79,19 @@ def test_clean_stream():
 
 def test_one_flipped_bit_is_one_error():
     assert figures(flip_word=6, flip_bit=3)["prbs_errors"] == 1
+
+
+def test_unsettled_flip_flop_is_an_error_on_either_side():
+    result = figures(unsettled_word=7, flip_bit=2)
+    assert result["prbs_errors"] == 1
+    assert result["unsettled_reads"] == 1
+
+
+def test_aperture_moves_the_sampling_offset_later():
+    sent, data = synthetic()
+    plain = lane.measure_lane(data, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)
+    later = lane.measure_lane(data, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE, aperture_s=5e-12)
+    assert later["sampling_offset_ui"] - plain["sampling_offset_ui"] == pytest.approx(5e-12 / lane.UI, abs=0.01)
 
 
 def test_flip_in_prefix_is_not_counted():
@@ -121,9 +129,9 @@ def test_hold_error_against_midswing():
 
 def test_missing_vector_fails():
     sent, data = synthetic()
-    del data["v(q4)"]
+    del data["v(ffqn4)"]
     with pytest.raises(KeyError):
-        lane.measure_lane(data, "tt", sent, lane.HOLD_END + lane.SETTLE)
+        lane.measure_lane(data, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)
 
 
 def test_too_few_words_fails():
@@ -131,4 +139,4 @@ def test_too_few_words_fails():
     keep = data["time"] < 8e-9
     short = {name: values[keep] for name, values in data.items()}
     with pytest.raises(measure.MeasurementError):
-        lane.measure_lane(short, "tt", sent, lane.HOLD_END + lane.SETTLE)
+        lane.measure_lane(short, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)

@@ -117,7 +117,7 @@ def test_crossings_by_edge():
 def test_crossings_uneven_steps():
     t = np.array([0.0, 1e-12, 5e-12])
     v = np.array([0.7, 0.6, -0.2])
-    assert crossings(t, v, 0.35, "fall") == pytest.approx([1e-12 + 4e-12 * 0.25 / 0.8])
+    assert crossings(t, v, 0.35, "fall") == pytest.approx([1e-12 + 4e-12 * 0.25 / 0.8], abs=0)
     assert len(crossings(t, v, 0.35, "rise")) == 0
 
 
