@@ -6,7 +6,7 @@
 .include circuits/fine_dac.sp
 .include circuits/slicer.sp
 .include circuits/aaf.sp
-.param cwire=0.15f cscale=1 rscale=1 vddio=0.4
+.param cwire=0.15f
 
 * supplies
 Vdd_amp vdd_amp 0 {vdd}

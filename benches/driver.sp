@@ -5,6 +5,8 @@
 .include circuits/pad.sp
 .include circuits/termination.sp
 .include circuits/reference.sp
+.include circuits/coarse_dac.sp
+.include circuits/fine_dac.sp
 .param cwire=0.15f
 
 * supplies
@@ -50,11 +52,14 @@ Xpredriver d mid up_a dn_a up_b dn_b vdd_pre 0 predriver
 Xdriver up_a dn_a up_b dn_b pad vddio_tx 0 sst_driver
 Xpad pad 0 pad
 Xtermination pad 0 termination
-Nload_pad 0 pad vdd_bench vdd_bench pmos_rvt l=20n nfin=14  $ amplifier input device, drain to ground as a stand-in for its load
+Nload_pad 0 pad vdd_bench vdd_bench pmos_rvt l=20n nfin=35 asej={35*27n*34n} adej={35*27n*34n} psej={35*27n+68n} pdej={35*27n+68n}  $ amplifier input device, drain to ground as a stand-in for its load
 
-* reference on the receiver rail
+* reference on the receiver rail with its trim DACs at coarse 4 and fine 16, within 0.2 mV of zero trim
 Xreference vddio_rx ref 0 reference
-Nload_ref 0 ref vdd_bench vdd_bench pmos_rvt l=20n nfin=14  $ the other amplifier input
+Vcode_high code_high 0 {vdd}
+Xcoarse 0 0 code_high ref vddio_rx 0 coarse_dac
+Xfine 0 0 0 0 code_high 0 ref vddio_rx 0 fine_dac
+Nload_ref 0 ref vdd_bench vdd_bench pmos_rvt l=20n nfin=35 asej={35*27n*34n} adej={35*27n*34n} psej={35*27n+68n} pdej={35*27n+68n}  $ the other amplifier input
 
 * Static copies measure the output impedance with a 0.2 mA test step at 2 ns. Each copy has
 * its own rail or ground source, so the impedance is the pad step over the driver current step.

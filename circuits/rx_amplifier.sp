@@ -10,8 +10,8 @@ Np_inp outn inp vdd vdd pmos_rvt l=20n nfin=35 asej={sd_area(35)} adej={sd_area(
 Np_inn outp inn vdd vdd pmos_rvt l=20n nfin=35 asej={sd_area(35)} adej={sd_area(35)} psej={sd_perimeter(35)} pdej={sd_perimeter(35)}
 
 * loads
-Rload_p outp vss {1.4k*rscale}   $ scaled with the pair, gain 2.3 at tt and 1.9 at ss_hot, 13.5 GHz or more with both slicers
-Rload_n outn vss {1.4k*rscale}
+Rload_p outp vss {1.48k*rscale}   $ gain 1.5 or more with the passives 20% low at ss and 100 C, 13 GHz or more with both slicers
+Rload_n outn vss {1.48k*rscale}
 
 * common-mode sink
 * The sinks see the resistive average of the outputs at their gates, so they hold the common mode near

@@ -1,11 +1,37 @@
-Design failures
-===============
+Design notes
+============
 
-Each failure met while building the first transistor lane, with its cause and fix. Blocks come
-first, then the benches and tools.
+Device junctions
+----------------
+
+BSIM-CMG defaults the junction area and perimeter of a device (asej, adej, psej, pdej) to zero,
+and the ASAP7 cards set no junction capacitance of their own, so a device given only nfin and l
+has no source or drain junction. Every device in circuits/ therefore carries one rule of its fin
+count, written beside it as ``asej={sd_area(N)} adej={sd_area(N)} psej={sd_perimeter(N)}
+pdej={sd_perimeter(N)}`` with N its nfin, and defined once in each subcircuit:
+
+* area per source or drain, ``N x 27 nm x 34 nm``: one fin pitch of merged epitaxy per fin
+  (ASAP7 PDK Design Rule Manual, section 3.3, FIN.S.1) by the spacing between gates, which is the
+  54 nm gate pitch less the 20 nm gate (section 3.4, GATE.S.1, GATE.W.1 and GATE.S.2);
+* perimeter, ``N x 27 nm + 2 x 34 nm``: the three edges away from the gate. The fourth edge lies
+  under the gate and is the channel, not a sidewall to the substrate.
+
+m multiplies both as usual, and the model's default CJS (5e-4 F/m2) and CJSWS (5e-10 F/m) apply,
+because the cards set none. A 4-fin device gets 3.67e-15 m2 and 176 nm a side, about 90 aF of
+junction at zero bias. The perimeter term dominates, and its fixed 68 nm makes many small devices
+cost far more than one large one, which is why the first cut's offset DACs (about 280 single-fin
+sinks behind switches on the amplifier outputs) had to go. ``tests/test_junctions.py`` fails on
+any device line without the rule or with an argument other than its nfin, and on a rule that gives
+other values for a known fin count.
+
+Design failures
+---------------
+
+Each failure met while building the lane, with its cause and fix. Blocks come first, then the
+benches and tools.
 
 Transmitter
------------
+~~~~~~~~~~~
 
 ser_stage and ser_final operating point
    Every node went to NaN at the operating point. Held latch nodes floated at DC. Every latch is
@@ -36,7 +62,7 @@ sst_driver weakest corner
    of gate drive at a one.
 
 Receiver
---------
+~~~~~~~~
 
 rx_amplifier gain at ss_hot
    The first cut had a gain of 1.17 at ss_hot. The input device's output resistance and DIBL in a
@@ -94,7 +120,7 @@ demux odd-phase capture
    takes the 8 GHz clocks as ports.
 
 Benches and tools
------------------
+~~~~~~~~~~~~~~~~~
 
 kit buffers and flip-flops
    The kit's extracted netlists of buffers and flip-flops carry 10 micro-ohm resistors. A BUFx2
