@@ -94,6 +94,10 @@ Nnlm next_m out_m 0 0 nmos_rvt l=20n nfin=1
 * start the output latches on one side, so the operating point is not metastable
 .nodeset v(xca.q)=0.7 v(xca.qb)=0 v(xcb.q)=0.7 v(xcb.qb)=0 v(xcc.q)=0.7 v(xcc.qb)=0 v(xcd.q)=0.7 v(xcd.qb)=0 v(xce.q)=0.7 v(xce.qb)=0 v(xcm.q)=0.7 v(xcm.qb)=0
 
+* At ss_cold the operating point fails (every node NaN) without a small conductance on every node,
+* because the off devices of the 384-fin comparators leak too little to fix their tails.
+.option rshunt=1e9
+
 .tran 1p 70n
 
 * share of cycles with out high, 1 or 0 when every decision agrees

@@ -53,6 +53,12 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     # conductance to ground (1 Gohm was not enough). 10 Mohm adds about 0.07 uA a node and shifts
     # the highest-impedance nodes (the filter and the clock buffer's self-bias) by under 1%.
     lines += [".option rshunt=1e7"]
+
+    # A step of up to 3 ps with reltol 3e-3 and trtol 10 takes about half the CPU time of a 1 ps
+    # cap at the default tolerances. Against that run at tt the eye height came out 3.2 mV (1.4%)
+    # lower, the eye width 0.008 UI narrower, the sampling offset 0.006 UI later and the energy
+    # 0.1% higher, so the faster deck errs on the side of a smaller eye.
+    lines += [".option reltol=3e-3 trtol=10"]
     lines += [f".include {ROOT}/circuits/transmitter.sp", f".include {ROOT}/circuits/receiver.sp",
               f".include {ROOT}/circuits/lane.sp",
               f".include {ROOT}/channel/data_channel.sp", f".include {ROOT}/channel/clock_channel.sp", ""]
@@ -107,7 +113,7 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     probes = ["v(xlane.rx_pad)", "v(xlane.xrx.outp)", "v(xlane.xrx.outn)", "v(xlane.xrx.ck)", "v(rck2)",
               *[f"v(ffqn{bit})" for bit in range(8)],
               "i(vdd_tx)", "i(vddio_tx)", "i(vdd_rx)", "i(vddio_rx)", "i(vdd_fc)", "i(vddio_fc)"]
-    lines += ["", f".tran 0.5p {stop:.4e} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", f".tran 1p {stop:.4e} 0 3p", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata lane.dat " + " ".join(probes), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
