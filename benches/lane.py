@@ -2,6 +2,7 @@
 """Lane bench: one data bit and the forwarded clock on transistors, PRBS7 through pads and channel."""
 
 import argparse
+import resource
 import os
 import sys
 from pathlib import Path
@@ -154,6 +155,8 @@ def main():
     figures = measure_lane(data, settings["vdd"], settings["params"]["vddio"], victim, HOLD_END + SETTLE)
 
     print(f"prbs_bits = {figures['prbs_bits']}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.3g}")
     for name in ("prbs_errors", "unsettled_reads", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
                  "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv"):
         print(f"{name} = {figures[name]:.6g}")

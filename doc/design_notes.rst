@@ -87,6 +87,30 @@ coarse_dac loading
    outputs and cut the bandwidth from 17.1 to 15.0 GHz. The switches are back to 1, 1 and 2 fins
    with a coarse unit of 31 fine units.
 
+offset DACs on the amplifier outputs
+   With the junction rule, the first cut's DACs (about 280 single-fin sinks behind switches on the
+   amplifier outputs) halved the amplifier's bandwidth, and their subthreshold units, ratioed by
+   fin count, mismatched by several LSB at the fine DAC's mid-scale while the bias replicas moved
+   every step by about half. The trim moved to the amplifier's reference input as resistor current
+   DACs, whose steps are resistor ratios times vddio, and the bias block went.
+
+DAC steps and reference level
+   The switches' on-resistance cut every DAC branch's conductance by about 1.8%, so the LSB came out
+   1.3% low and mid-scale 0.46 mV low at tt. The divider was resized with the DACs' conductance
+   including their switches (17.62k and 3.26k became 17.94k and 3.319k), which brought the worst
+   LSB error over the seeds from 6.6% to 5.4%.
+
+rx_amplifier untrimmed offset
+   The 14-fin pair gave 12.4 mV rms of input-referred offset over the 17 seeds at tt, which left
+   the trim about 3.6 sigma with the hold error. The whole amplifier was scaled 2.5 times (35-fin
+   pair), which gives 7.1 to 7.6 mV, and with the DACs off its outputs the bandwidth rose to 13 GHz
+   or more.
+
+rx_amplifier gain at a crossed corner
+   At ss, 100 C and the low supply with the passives 20% low the gain was 1.487, because the loads
+   scale down while the pair's gm is at its minimum. The loads went from 1.4 to 1.48 kohm, which
+   gives 1.535 there and keeps 13.1 GHz or more at the locked corners.
+
 slicer hysteresis
    5 mV decisions followed the latch's previous state. The NOR latch was driven straight from the
    StrongARM outputs, and its Miller charge loaded whichever side had to flip it. Skewed inverters
@@ -121,6 +145,27 @@ demux odd-phase capture
 
 Benches and tools
 ~~~~~~~~~~~~~~~~~
+
+corner parameters in decks
+   A deck run by signoff gets the corner's header first and its own lines after, and ngspice keeps
+   the last .param, so a deck that set vddio, rscale and cscale as defaults ran every corner with
+   tt passives and a 0.4 V rail. Decks that signoff runs now set only cwire, and benches/sim.py
+   supplies the corner after the deck as before.
+
+DAC bench operating points
+   An alter from a vector of an earlier op failed, because every op starts a new plot, and echo
+   printed six digits, too coarse for a DNL. The supply is kept in a set variable, and the levels
+   are printed with numdgt 10, reltol 1e-6 and vntol 1e-10.
+
+calibration path at ss_cold
+   The operating point of benches/calpath.sp failed at ss_cold (every node NaN) with the final
+   comparator sizing. The deck sets rshunt to 1 Gohm, as the lane deck does with 10 Mohm.
+
+lane deck time step
+   The lane took 27 to 28 CPU minutes at tt, 18,134 time points at a 1 ps cap with about 3.3 Newton
+   iterations each, and 67% of the time went into loading the device models. A 2 ps cap gave 12,101
+   points and a 3 ps cap 10,639, after which the truncation error set the step. A 3 ps cap with
+   reltol 3e-3 and trtol 10 gave 9,048 points and 13.8 minutes.
 
 kit buffers and flip-flops
    The kit's extracted netlists of buffers and flip-flops carry 10 micro-ohm resistors. A BUFx2

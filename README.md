@@ -1,8 +1,8 @@
 # bowtrim
 
-bowtrim is a 16 Gb/s single-ended die-to-die data lane for chiplets on an organic package, built as hard IP on the ASAP7 predictive FinFET kit. A half-rate 8 GHz clock is forwarded beside the data, and the receive amplifier's offset is trimmed in mixed signal: a chopped comparator behind an anti-aliasing filter, a digital integrator, and coarse and fine current DACs. The core runs at 0.7 V and the line driver at 0.4 V.
+bowtrim is a 16 Gb/s single-ended die-to-die data lane for chiplets on an organic package, built as hard IP on the ASAP7 predictive FinFET kit. A half-rate 8 GHz clock is forwarded beside the data, and the receive amplifier's offset is trimmed in mixed signal: a chopped comparator behind an anti-aliasing filter, a digital integrator, and coarse and fine current DACs into the amplifier's reference input. The core runs at 0.7 V and the line driver at 0.4 V.
 
-This is a pre-layout design. Every block of the data and clock path is a hand-written SPICE subcircuit on the kit's BSIM-CMG devices, simulated in ngspice 45 with ideal resistors and capacitors that follow the corner's spread and 0.15 fF of wire load on every net.
+This is a pre-layout design. Every block of the data and clock path is a hand-written SPICE subcircuit on the kit's BSIM-CMG devices, simulated in ngspice 45 with source and drain junctions on every device (one rule of fin count, in doc/design_notes.rst), ideal resistors and capacitors that follow the corner's spread, and 0.15 fF of wire load on every net.
 
 ## Block diagram
 
@@ -15,13 +15,16 @@ Package: 12 mm coupled stripline, 4 dB at 8 GHz, a neighbour line on each side o
 
 Receiver
   pad -> termination (50 ohm)
-      -> rx_amplifier (against the vddio/4 reference) -> outp/outn
-           outp/outn <- coarse_dac + fine_dac (offset trim current)
-           outp/outn -> slicer on ck falling -> demux -> q0 q2 q4 q6
-           outp/outn -> slicer on ck rising  -> demux -> q1 q3 q5 q7
-           outp/outn -> aaf -> chopper -> cal_comparator (500 MHz) -> logic
-  pad pair -> termination -> replica rx_amplifier (own DACs and trim path) -> rx_clock_buffer -> ck/ckb
+      -> rx_amplifier (against ref) -> data_delay -> slicer on ck falling -> demux -> q0 q2 q4 q6
+                                                  -> slicer on ck rising  -> demux -> q1 q3 q5 q7
+                                                  -> aaf -> chopper -> cal_comparator (500 MHz) -> logic
+  ref <- reference (vddio/4) + coarse_dac + fine_dac (offset trim currents)
+
+  pad pair -> terminations -> clock_coupling (AC, biased from ref_fc and a fixed quarter)
+           -> replica rx_amplifier (own DACs and trim path) -> rx_clock_buffer (shared, held by clock_detect)
+           -> clock_fanout (spine of 16 lanes) -> local_clock_buffer -> ck/ckb
            ck/ckb -> divider (4 GHz) -> divider (2 GHz, word clock)
+  clock_detect -> clock_present to the logic, clock_enable from the logic
 ```
 
 The neighbouring lines of the channel carry their own PRBS patterns in every lane run. The logic, the Python model and the IBIS-AMI view are not built yet (see Open items).
