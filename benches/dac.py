@@ -107,13 +107,7 @@ def main():
     parser.add_argument("--folder")
     args = parser.parse_args()
 
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, cells = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        folder = Path(args.folder or ROOT / "build" / "dac" / args.corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header, cells = own_inputs(folder, args.corner)
+    folder, header, cells = spice.bench_inputs("dac", args.corner, args.folder, own_inputs)
     netlist = cells.read_text()
 
     # one run per seed, every code in it

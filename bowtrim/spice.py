@@ -87,3 +87,19 @@ def run(deck_path, folder, minutes=30):
 def figures(text):
     """Every 'name = number' line of a log, the last value of each name winning."""
     return {name.lower(): float(value) for name, value in FIGURE.findall(text)}
+
+
+def bench_inputs(bench, corner, folder, own_inputs):
+    """Run folder, corner header and cell netlist of a command bench.
+
+    Under signoff they are the ones it hands over; outside it the bench makes its own, in folder or
+    in build/BENCH/CORNER.
+    """
+    if os.environ.get("SIGNOFF_DIR"):
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]))
+    folder = Path(folder or ROOT / "build" / bench / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = own_inputs(folder, corner)
+    return folder, header, cells
+

@@ -458,8 +458,10 @@ and compares the hold level with vddio/4 of the receiving rail, and
 Receive amplifier, trim and clock path
 --------------------------------------
 
-The receive amplifier, the trim DACs and reference, the clock coupling and the receive clock path
-are redesigned in the same change, and their crossings follow here.
+The receive amplifier, the trim DACs and reference and the clock coupling were redesigned in the
+same change, and their crossings follow here. The receive clock path keeps its first-cut buffer
+until its idle state, presence detection and fanout are built (pending rows clock-idle-state,
+clock-present and clock-fanout), so its crossings are not run yet.
 
 We ran the receive amplifier, the trim DACs with their reference, the clock replica's input
 coupling and the calibration filter once at each device crossing of ``bowtrim/crossings.toml``. At

@@ -111,6 +111,15 @@ rx_amplifier gain at a crossed corner
    scale down while the pair's gm is at its minimum. The loads went from 1.4 to 1.48 kohm, which
    gives 1.535 there and keeps 13.1 GHz or more at the locked corners.
 
+sampling instant with junctions
+   With junctions and the faster amplifier the slicer clock crosses 0.21, 0.31, 0.28 and 0.16 UI
+   after the eye centre at tt, ss_hot, ss_cold and ff_cold, and the lane makes 11 and 7 errors in
+   128 bits at ss_hot and ss_cold with the eye still 164 and 215 mV tall. Four gain stages between
+   the amplifier and the slicers delayed the data by about 25 ps, short of the 46 ps that the clock
+   path took once it carried a 16-lane spine. A data path copied stage by stage from the clock path
+   balanced a skew bench within 0.14 UI, but in the lane it sampled from -0.34 to +0.49 UI off the
+   centre at twice the energy, so the first-cut clock path stays and the match is open.
+
 slicer hysteresis
    5 mV decisions followed the latch's previous state. The NOR latch was driven straight from the
    StrongARM outputs, and its Miller charge loaded whichever side had to flip it. Skewed inverters

@@ -38,18 +38,18 @@ Findings of the first review
      - false no-convergence flags
      - The fine code is held 15 LSB above mid-scale during the ramp. Coarse step 30 +- 3 fine LSB,
        fine LSB within 10% of 0.4 mV at every corner.
-     - ``benches/dac.sp`` at the four corners: fine LSB 0.402, 0.389, 0.369 and 0.428 mV and coarse
-       step 29.4, 29.3, 29.6 and 29.3 LSB at tt, ss_hot, ss_cold and ff_cold. The residual sweep
+     - ``benches/dac.py`` at the four corners over the nominal devices and 17 named seeds (rows
+       fine_lsb, coarse_step_low, coarse_step_high and dac_dnl, table below). The residual sweep
        belongs to the logic bench, not built yet.
    * - 3
      - The amplifier's output common mode (0.20 to 0.31 V) is below an NMOS pair's threshold at
        ss_cold, so an NMOS StrongARM would integrate about 30 times slower.
      - blocks prbs_errors at ss_cold
      - PMOS-input slicers and calibration comparator.
-     - ``python3 benches/sim.py benches/slicer_cm.sp --corner ss_cold``: clock-to-output at 5 mV is
-       46.8, 46.4, 46.3, 46.7, 47.7, 50.2, 57.1 and 77.7 ps at 100 to 450 mV of common mode in
-       50 mV steps. The amplifier holds its output common mode at 216 to 261 mV over the corners
-       (``benches/amplifier.sp``).
+     - ``python3 benches/sim.py benches/slicer_cm.sp --corner ss_cold`` with junctions: the
+       clock-to-output at 5 mV grows to 76.7 ps at 400 mV of common mode and there is no decision at
+       450 mV. The amplifier holds its output common mode at 228 to 273 mV over the corners
+       (``benches/amplifier.sp``, table below), where the slicer decides in about 55 to 58 ps.
    * - 4
      - The skew budget left out the delays that set the sampling instant. The data passes the
        transmit clock buffer and the final mux while the forwarded clock passed neither, and only the
@@ -57,12 +57,11 @@ Findings of the first review
      - blocks prbs_errors at the slow corners
      - The forwarded clock is launched through a replica tx_clock_buffer and ser_final. The sampling
        instant must lie within 0.1 UI of the eye centre at every corner.
-     - The lane bench prints sampling_offset_ui at every corner: +0.124, +0.209, +0.169 and
-       +0.084 UI at tt, ss_hot, ss_cold and ff_cold (``signoff run signoff/lane.toml``). The
-       transmit side is matched, but the receive clock buffer is matched by nothing in the data path
-       (second review, case 1), so tt and the slow corners miss the 0.1 UI target. The project's
-       own row sampling_offset in ``signoff/lane.toml`` holds the figure to 0.1 UI, and its miss
-       stands on the pending list.
+     - The lane bench prints sampling_offset_ui at every corner. The transmit side is matched, but
+       nothing in the data path matches the receive clock buffer. Without junctions the crossing lay
+       +0.124, +0.209, +0.169 and +0.084 UI after the eye centre at tt, ss_hot, ss_cold and ff_cold;
+       with junctions and the faster amplifier it lies +0.207, +0.310, +0.276 and +0.164 UI after
+       it (finding 11). The project's row sampling_offset stands on the pending list.
    * - 5
      - The NMOS pull-up has little gate drive at the slow corners, and the hold level sits off the
        data mid-swing because the pull-up's resistance depends on its source voltage.
@@ -102,14 +101,15 @@ Findings of the first review
 Driver at the four corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``python3 benches/sim.py benches/driver.sp --corner C``: predriver and driver into a lumped
-pad and a 50 ohm termination, PRBS7 at 16 Gb/s. The hold level is compared with the reference block
-on the same 0.4 V rail, and with the mean of the one and zero levels. Every limit of the plan holds:
-impedance within 37.5 to 62.5 ohm, one level at least 170 mV at the slow corners, and pull-up
-on-resistance at most 20 ohm. The driver rail takes 0.867 mW at tt against the 0.8 mW planned,
-because a 200 mV one into 50 ohm alone costs 0.81 mW at PRBS7's share of ones. Through the channel
-the far hold level sits 10 to 16 mV below the reference (``benches/driver_channel.sp``), because of
-the line's 14.4 ohm of series resistance, and the offset trim takes that up.
+From the clean-clone ``bash .ci/run`` on commit 52556d0 (``signoff run signoff/lane.toml``), bench driver (``benches/driver.sp``): predriver and driver with junctions into a lumped
+pad and a 50 ohm termination, PRBS7 at 16 Gb/s, and the receive reference with both trim DACs at
+coarse 4 and fine 16, within 0.2 mV of zero trim. Every limit of the plan holds: impedance within
+37.5 to 62.5 ohm, one level at least 170 mV at the slow corners, and pull-up on-resistance at most
+20 ohm, and the rows driver_impedance, driver_one_level and driver_pullup hold them in the sign-off.
+The driver rail takes 0.869 mW at tt against the 0.8 mW planned, because a 200 mV one into 50 ohm
+alone costs 0.81 mW at PRBS7's share of ones. Through the channel the far hold level sits 9 to 17 mV
+below vddio/4 of the receiving rail (``benches/driver_channel.sp``), because of the line's 14.4 ohm
+of series resistance, and the offset trim takes that up.
 
 .. list-table::
    :header-rows: 1
@@ -144,40 +144,39 @@ the line's 14.4 ohm of series resistance, and the offset trim takes that up.
      - 15.2
      - 13.3
      - 8.4
-   * - Hold level minus reference (mV)
-     - +0.45
-     - -0.26
-     - +0.40
-     - +0.56
+   * - Hold level minus reference, DACs at coarse 4 and fine 16 (mV)
+     - +0.22
+     - -0.33
+     - +0.26
+     - +0.23
    * - Hold level minus mid-swing (mV)
      - +0.38
      - +0.48
      - +0.45
      - +0.32
    * - Rise / fall, 20 to 80% (ps)
-     - 8.4 / 8.2
-     - 10.8 / 10.6
-     - 9.4 / 8.9
-     - 7.7 / 7.4
+     - 9.5 / 8.1
+     - 12.2 / 10.7
+     - 10.9 / 9.2
+     - 8.4 / 7.1
    * - Predriver power (mW)
-     - 0.236
-     - 0.188
-     - 0.184
-     - 0.306
+     - 0.252
+     - 0.203
+     - 0.199
+     - 0.324
    * - Driver and termination power (mW)
-     - 0.867
-     - 0.661
-     - 0.648
-     - 1.194
+     - 0.869
+     - 0.660
+     - 0.649
+     - 1.197
 
 Amplifier with its real load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``python3 benches/sim.py benches/amplifier.sp --corner C``, with both slicers (one in reset,
-one evaluating), the filter, both DACs and the wire load on the outputs. The gain holds, but the
-80-fin slicer input pairs pull the bandwidth under the plan's 10 GHz at three corners. The lane
-still opens 117 mV and 0.70 UI at ss_hot, and the trade between slicer offset and amplifier
-bandwidth stands on the pending list.
+From the clean-clone ``bash .ci/run`` on commit 52556d0 (``signoff run signoff/lane.toml``), bench amplifier (``benches/amplifier.sp``), with both slicers (one in reset, one
+evaluating), the filter and the wire load on the outputs, and the real reference with both DACs on
+the other input. Nothing else hangs on the outputs since the DACs moved to the reference, so the
+bandwidth clears the plan's 10 GHz at every corner with junctions.
 
 .. list-table::
    :header-rows: 1
@@ -188,25 +187,189 @@ bandwidth stands on the pending list.
      - ss_cold
      - ff_cold
    * - Gain, differential out over single-ended in
-     - 2.30
-     - 1.89
-     - 2.50
-     - 2.32
+     - 2.36
+     - 1.95
+     - 2.56
+     - 2.37
    * - Bandwidth (GHz)
-     - 8.5
-     - 7.2
-     - 7.0
-     - 10.3
+     - 16.4
+     - 13.5
+     - 13.1
+     - 20.5
    * - Output common mode (mV)
-     - 244
-     - 216
-     - 240
-     - 261
-   * - Amplifier, bias and DAC power (uW)
-     - 439
-     - 268
-     - 276
-     - 711
+     - 256
+     - 228
+     - 252
+     - 273
+   * - Amplifier power (uW)
+     - 937
+     - 570
+     - 588
+     - 1519
+   * - Reference and DAC power (uW)
+     - 14.8
+     - 11.1
+     - 11.1
+     - 20.4
+
+Trim DACs over the named seeds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From the clean-clone ``bash .ci/run`` on commit 52556d0 (``signoff run signoff/lane.toml``), bench dac (``benches/dac.py``): the reference level at every code by operating points,
+for the nominal devices and for each of 17 named seeds with a threshold offset of 30 mV over the root
+of each device's fins on every device of the reference, both DACs and the amplifier. The filter's
+residual at the end of the blanking reaches 0.17 LSB at the slow corners, where the 20 MHz filter's
+five time constants (58 ns) are nearly the whole 64 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Fine LSB, nominal (mV)
+     - 0.400
+     - 0.379
+     - 0.380
+     - 0.421
+   * - Largest fine LSB error over nominal and 17 seeds (%)
+     - 0.06
+     - 5.37
+     - 5.18
+     - 5.17
+   * - Coarse step, least / greatest (fine LSB)
+     - 29.91 / 30.08
+     - 29.91 / 30.09
+     - 29.89 / 30.09
+     - 29.92 / 30.07
+   * - Largest DNL (LSB)
+     - 0.112
+     - 0.132
+     - 0.136
+     - 0.096
+   * - Largest INL (LSB)
+     - 0.074
+     - 0.092
+     - 0.093
+     - 0.064
+   * - Untrimmed input-referred offset, rms over 17 seeds (mV)
+     - 7.45
+     - 7.30
+     - 7.16
+     - 7.64
+   * - Shortest trim reach from vddio/4 (mV)
+     - 54.6
+     - 51.6
+     - 51.8
+     - 57.3
+   * - Trim margin after 4 sigma and 10.6 mV of hold error (mV)
+     - 13.7
+     - 11.1
+     - 12.1
+     - 15.7
+   * - Reference settling of a 30 LSB step to 0.1 LSB (ns)
+     - 11.6
+     - 16.8
+     - 16.8
+     - 7.5
+   * - Filter residual at the end of the 64 ns blanking (LSB)
+     - 0.015
+     - 0.171
+     - 0.172
+     - 0.0002
+
+Findings of the review of the first transistor lane
+---------------------------------------------------
+
+The first transistor lane was read as at a design review: every netlist, the lane bench and its
+waveforms at the four corners, and block benches at the corners and at crossings of the
+specification's ranges. Its findings, and those of the reading of the plan's change that followed,
+are numbered on from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - No device had a source or drain junction. BSIM-CMG defaults asej, adej, psej and pdej to
+       zero and the kit's cards set no junction capacitance. With junctions, about 280 single-fin DAC
+       sinks behind switches on the amplifier outputs halved the amplifier's bandwidth, and the lane
+       made errors at ss_hot.
+     - breaks the simulation rule and the eye rows at ss_hot
+     - One junction rule of fin count on every device (design notes, device junctions). The offset
+       DACs left the amplifier outputs: they are resistor current DACs into the amplifier's
+       reference node, so nothing but the slicers, the filter and wire hangs on the outputs.
+     - ``tests/test_junctions.py`` on every device line. The amplifier, DAC, driver and lane benches
+       at four corners in ``signoff run signoff/lane.toml`` (tables below).
+   * - 11
+     - The sampling instant was late by 0.08 to 0.21 UI, and its figure left out the slicer's
+       aperture. Nothing in the data path matched the receive clock buffer.
+     - fails the project's sampling_offset row
+     - Not closed. A data path that tracks the clock path was tried twice after the first cut (pending
+       row sampling_offset gives the three attempts and their figures). The transmitter still
+       launches the clock in quadrature.
+     - The lane's sampling_offset_ui at four corners: +0.207, +0.310, +0.276 and +0.164 UI
+       (crossing only), with 11 and 7 errors in 128 bits at ss_hot and ss_cold. Rows
+       sampling_offset and prbs_errors stand on the pending list.
+   * - 12
+     - The receive clock path had no defined state while the forwarded clock was stopped. A 10 mV,
+       50 ps blip on the clock pads gave a full ck pulse.
+     - breaks the clock-quiet rule of calibration
+     - Not closed. A DC-coupled first stage compared clkp with clkn and a detector with hysteresis
+       held it until the clock was present, but neither was finished in the lane.
+     - Pending rows clock-idle-state and clock-present; the hold bench is not built.
+   * - 13
+     - The clock path drove one lane only, while one forwarded clock serves 16 data bits.
+     - degrades sampling and energy
+     - Not closed. A spine of 16 lanes at a 25 um pitch (M7, 1 ohm and 0.25 fF per um) with the
+       inputs of 15 more local buffers was modelled but is not in the lane.
+     - Pending row clock-fanout.
+   * - 14
+     - The lane bench read the received word by interpolating the demultiplexer outputs at an ideal
+       word-clock crossing.
+     - hides capture failures
+     - The word is read from the kit flip-flops' inverted outputs half a word after they capture on
+       the word clock, and a level that is not within 20% of a rail counts as an error
+       (bowtrim/lane.py).
+     - ``tests/test_lane_measure.py`` (a flipped flip-flop bit is one error, a flip-flop output
+       between the rails is an error on either side); the lane bench.
+   * - 15
+     - The amplifier and comparator were marginal at a crossed corner. At ss, 100 C and 0.665 V with
+       the passives at 0.8 the gain was 1.48, and the trim covered about 3.6 sigma of untrimmed
+       offset plus the hold error at ss_hot.
+     - degrades offset_trimmed
+     - The crossings of the specification's ranges are defined once (bowtrim/crossings.toml) and
+       every block's shortest bench was run at them. The amplifier went to a 35-fin pair, which cut
+       the untrimmed sigma from about 12.4 to 7.4 mV, and its loads to 1.48 kohm, which holds the gain
+       at 1.535 at that crossing. The comparator's 3-sigma offset is 6.7 to 8.7 mV at its input over
+       the corners and crossings, against 9 mV.
+     - ``doc/crossed_corners.rst``. The DAC bench's trim_margin_mv row at four corners; at the
+       vddio crossings the margin is 5.7 mV or more.
+   * - 16
+     - Every DAC unit was set by the difference current of two 2-fin replicas 60.5 mV apart, so
+       mismatch moved a channel's LSB by about 50%, and single-fin subthreshold units gave a DNL of
+       several LSB.
+     - blocks offset_trimmed
+     - The steps are set by resistor ratios into the reference node, so they are proportional to
+       vddio and need no gm-tracking bias (the bias block is gone). Only the switches' on-resistance
+       carries threshold mismatch, and each switch is about 3% of its resistor at ss_hot.
+     - ``benches/dac.py`` over nominal devices and 17 named seeds at four corners: rows fine_lsb,
+       coarse_step_low, coarse_step_high and dac_dnl in ``signoff run signoff/lane.toml``.
+   * - 19
+     - The lane took 25 to 28 CPU minutes a corner in CI, and the whole run with faults had no single
+       bound.
+     - CI past its 120 minutes on 2 cores
+     - The lane deck steps up to 3 ps at reltol 3e-3 and trtol 10, which halves its CPU time within
+       a stated tolerance of the figures. The README keeps a table of CPU minutes per bench and corner
+       from the last CI run, under one bound of 160 CPU minutes.
+     - The README's CPU table (the clean-clone run of ``bash .ci/run``).
 
 Findings of the second review
 -----------------------------
@@ -225,9 +388,9 @@ Findings of the second review
      - The lane bench prints sampling_offset_ui. The clock crossing lies 0.08 to 0.21 UI after the
        eye centre over the corners, and the slicer's own aperture adds 1 to 3 ps
        (``benches/slicer.sp``). The buffer's delay is 18 to 28 ps (``benches/rx_clock_buffer.sp``).
-       The project's row sampling_offset now holds the figure to 0.1 UI and fails at tt, ss_hot and
-       ss_cold, so it stands on the pending list until a data delay that tracks the buffer, or
-       per-bit deskew, is built.
+       The project's row sampling_offset holds the figure to 0.1 UI. With junctions it fails at every
+       corner and the lane errs at the slow corners (finding 11), so both rows stand on the pending
+       list.
    * - 2
      - While the forwarded clock is stopped, the receive clock buffer sits at its trip point, so noise
        can toggle it and the clock never looks quiet.
@@ -235,9 +398,8 @@ Findings of the second review
      - The first-cut buffer is self-biased at its trip point, which is the case described: in the
        lane's operating point at tt, taken in the hold with the forwarded clock stopped, ck rests
        near mid-rail (0.34 V with ck and ckb equal when every node has 1 Gohm to ground, 0.56 V
-       with 10 Mohm), so the buffer has no firm idle state. Clock
-       detection with a forced replica code and a gated divider belong with the sequencer (pending
-       row clock-quiet-detect).
+       with 10 Mohm), so the buffer has no firm idle state. This is finding 12, still open (pending
+       rows clock-idle-state and clock-present).
    * - 3
      - The receiver cannot tell when a retraining burst starts or ends, so it can track on idle data.
      - not built yet

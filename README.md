@@ -15,16 +15,14 @@ Package: 12 mm coupled stripline, 4 dB at 8 GHz, a neighbour line on each side o
 
 Receiver
   pad -> termination (50 ohm)
-      -> rx_amplifier (against ref) -> data_delay -> slicer on ck falling -> demux -> q0 q2 q4 q6
-                                                  -> slicer on ck rising  -> demux -> q1 q3 q5 q7
-                                                  -> aaf -> chopper -> cal_comparator (500 MHz) -> logic
+      -> rx_amplifier (against ref) -> slicer on ck falling -> demux -> q0 q2 q4 q6
+                                    -> slicer on ck rising  -> demux -> q1 q3 q5 q7
+                                    -> aaf -> chopper -> cal_comparator (500 MHz) -> logic
   ref <- reference (vddio/4) + coarse_dac + fine_dac (offset trim currents)
 
   pad pair -> terminations -> clock_coupling (AC, biased from ref_fc and a fixed quarter)
-           -> replica rx_amplifier (own DACs and trim path) -> rx_clock_buffer (shared, held by clock_detect)
-           -> clock_fanout (spine of 16 lanes) -> local_clock_buffer -> ck/ckb
+           -> replica rx_amplifier (own DACs and trim path) -> rx_clock_buffer -> ck/ckb
            ck/ckb -> divider (4 GHz) -> divider (2 GHz, word clock)
-  clock_detect -> clock_present to the logic, clock_enable from the logic
 ```
 
 The neighbouring lines of the channel carry their own PRBS patterns in every lane run. The logic, the Python model and the IBIS-AMI view are not built yet (see Open items).
@@ -36,33 +34,42 @@ Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 bits compared (prbs_bits) | 127 or more | 128 | 128 | 128 | 128 |
-| Bit errors (prbs_errors) | 0 | 0 | 0 | 0 | 0 |
-| Eye height at the slicer input, differential (mV) | 80 or more at ss | 190.3 | 116.9 | 154.0 | 220.8 |
-| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.776 | 0.704 | 0.712 | 0.816 |
-| Lane energy (pJ/bit) | 0.7 or less at tt | 0.126 | 0.098 | 0.095 | 0.171 |
-| Sampling offset from the eye centre (UI) | within 0.1 (own row) | +0.124 | +0.209 | +0.169 | +0.084 |
-| Hold level minus data mid-swing at the receive pad (mV) | none | +0.62 | +0.71 | +0.97 | +0.62 |
+| Bit errors (prbs_errors) | 0 | 0 | **11** | **7** | 0 |
+| Eye height at the slicer input, differential (mV) | 80 or more at ss | 236.8 | 163.8 | 215.4 | 255.3 |
+| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.768 | 0.648 | 0.672 | 0.792 |
+| Lane energy (pJ/bit) | 0.7 or less at tt | 0.167 | 0.124 | 0.122 | 0.232 |
+| Sampling offset from the eye centre (UI) | within 0.1 (own row) | **+0.207** | **+0.310** | **+0.276** | **+0.164** |
+| Hold level minus data mid-swing at the receive pad (mV) | none | +1.03 | +1.49 | +1.61 | +0.95 |
 
-Every figure is schematic (no layout), from the lane bench `benches/lane.py`: the tt column from `make lane CORNER=tt`, the others from `signoff run signoff/lane.toml` (run by `make test`), which runs the same bench at each corner. The eye is measured over the 128 compared bits, and the sampling offset is the crossing of the slicer clock at vdd/2 against the centre of the open eye, without the slicer's own aperture delay of 1 to 3 ps. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point, which adds about 0.003 pJ/bit at tt.
+Every figure is schematic (no layout), from the lane bench `benches/lane.py` in the clean-clone run of `bash .ci/run` on commit 52556d0 (`signoff run signoff/lane.toml`), and `python3 benches/lane.py --corner C` gives the same figures. The bold figures miss their limit and stand on the pending list. With junctions on every device the eye stays open at the slow corners, but the slicer clock crosses 0.28 to 0.31 UI after the eye centre there and the lane makes errors, because nothing in the data path matches the receive clock buffer. The eye is measured over the 128 compared bits, and the sampling offset is the crossing of the slicer clock at vdd/2 against the centre of the open eye, without the slicer's own aperture of 3.6 to 6.1 ps (`benches/slicer.sp`), which would add to it. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.126 to 0.167 pJ/bit at tt when the amplifier was scaled 2.5 times for its offset. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point. On the first cut that added about 0.003 pJ/bit and took 1 mV off the eye at tt, and it was not measured again with junctions.
 
 ![Slicer input eye at tt](doc/eye_tt.png)
 
 ![Channel loss](doc/channel_loss.png)
 
-The trim codes in these runs are static bench codes (coarse 4, fine 31), not codes found by the logic.
+The trim codes in these runs are static bench codes (coarse 4 and fine 16 on both channels, within 0.2 mV of zero trim), not codes found by the logic.
 
 ## Getting started
 
 ```
-make lane CORNER=tt    # one bit and the clock on transistors at one corner
+make lane CORNER=tt    # one bit and the clock on transistors; CORNER=ss runs ss_hot and ss_cold, CORNER=ff runs ff_cold
 make test              # channel netlists, unit tests, then signoff run signoff/lane.toml
 ```
 
-`make lane` writes its deck, log and waveforms in `build/lane/CORNER/` and prints the bit count, errors, eye, energy, sampling offset and hold error. A corner takes about 10 to 15 CPU minutes. Block benches run one at a time with `python3 benches/sim.py benches/BENCH.sp --corner CORNER` from the project's root, with the Python of the venv that the Makefile makes (`.venv/bin/python`).
+`make lane` writes its deck, log and waveforms in `build/lane/CORNER/` and prints the bit count, errors, eye, energy, sampling offset, hold error and its own CPU time. Block benches run one at a time with `.venv/bin/python benches/sim.py benches/BENCH.sp --corner CORNER` from the project's root, with the Python of the venv that the Makefile makes. `--corner` also takes the crossings of the specification's ranges that `bowtrim/crossings.toml` defines, and `doc/crossed_corners.rst` holds their results.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with `signoff run signoff/lane.toml`, which runs the lane bench at the four corners and holds each figure to the specification's limits in `signoff/lane.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints. That list also names every part of the specification that is not built yet.
+The project needs `signoff`, the sign-off command installed on the machine. `make test` ends with `signoff run signoff/lane.toml`, which runs the benches below at the four corners and holds each figure to the specification's limits in `signoff/lane.limits.toml` and to the project's own rows in `signoff/lane.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints. That list also names every part of the specification that is not built yet.
+
+| Bench | Kind | Rows |
+|---|---|---|
+| lane | `benches/lane.py`, the transistor lane | prbs_bits, prbs_errors, eye_height, eye_width, energy (specification), sampling_offset (own) |
+| driver | `benches/driver.sp`, predriver and driver into pad and termination | driver_one_level, driver_impedance, driver_pullup (own, from the plan) |
+| amplifier | `benches/amplifier.sp`, amplifier with both slicers and the filter as load | amplifier_gain, amplifier_bandwidth (own, from the plan) |
+| dac | `benches/dac.py`, both trim DACs over the nominal devices and 17 named seeds | fine_lsb, coarse_step_low, coarse_step_high, dac_dnl, trim_margin (own, from the plan) |
+
+One planted fault, `tests/faults/driver_pullup_at_typical.patch`, sizes the driver's pull-up at the typical corner. The run applies it to a copy and expects driver_one_level to fail at the slow corners.
 
 | Corner | Process | vdd | vddio | Temperature | R and C scale |
 |---|---|---|---|---|---|
@@ -70,6 +77,22 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 | ss_hot | ss | 0.665 V | 0.38 V | 100 C | 1.2 |
 | ss_cold | ss | 0.665 V | 0.38 V | 0 C | 1.2 |
 | ff_cold | ff | 0.735 V | 0.42 V | 0 C | 0.8 |
+
+## CPU time
+
+CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit 52556d0, on 8 cores. The lane and the DAC bench print their own CPU time. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from its run folder.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Time-out |
+|---|---|---|---|---|---|
+| lane (CPU minutes) | 15.8 | 14.7 | 15.5 | 16.8 | 40 |
+| driver (minutes) | 3.5 | 2.7 | 4.0 | 8.0 | 20 |
+| amplifier (minutes) | under 0.1 | under 0.1 | under 0.1 | under 0.1 | 10 |
+| dac (CPU minutes) | 0.4 | 0.3 | 0.7 | 0.7 | 10 |
+| driver fault, driver_one_level at the slow corners (minutes) | | 2.5 | 2.5 | | 20 |
+
+The unit tests take about half a minute and the venv about a minute, so the whole run takes about 86 CPU minutes (the user time of `bash .ci/run`), and it took 22 minutes of wall time on 8 cores.
+
+One lane corner took 27.9 CPU minutes at tt on the first cut (`time .venv/bin/python benches/lane.py --corner tt`, commit 132cf64). The same deck with junctions took 26.8 CPU minutes at its first settings (a 1 ps step cap, 18,134 time points) and 13.8 with a 3 ps cap, reltol 3e-3 and trtol 10 (9,048 time points), each from `time ngspice -b lane.sp` on a deck that `benches/lane.py` wrote. That is 49.5% of the first cut's time but 51.5% of the like-for-like run, so the halving stands on the pending list as a near miss. The figures of the faster deck lie within 3.2 mV (1.4%, smaller) of eye height, 0.008 UI of eye width, 0.006 UI of sampling offset and 0.1% of energy of the slower run at tt.
 
 ## Interface
 
@@ -103,14 +126,14 @@ q0 to q7 hold the received bits in time order, but the receive divider has no re
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit per block, and the parents transmitter.sp and receiver.sp |
+| circuits/ | one subcircuit per block, and the parents transmitter.sp, receiver.sp and lane.sp |
 | channel/ | the channel generator and the netlists it writes |
-| benches/ | the lane bench (lane.py), block benches and the runner sim.py |
-| bowtrim/ | measurement code, corner headers and kit-cell conversion |
+| benches/ | the lane bench (lane.py), the DAC bench (dac.py), block benches and the runner sim.py |
+| bowtrim/ | lane figures, measurements, the junction rule, mismatch and named seeds, DAC figures, corner headers, crossings and kit-cell conversion |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and plots |
-| tests/ | unit tests, with their written inputs in tests/cases/ |
+| doc/ | design review, design notes and failures, crossed corners, plots |
+| tests/ | unit tests, with their written inputs in tests/cases/ and planted faults in tests/faults/ |
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending`, with its reason. The main ones are the logic and its bench, the Python model, the offset bench, the IBIS-AMI view, the flow, and the sampling offset, which misses the project's own 0.1 UI row at three corners because nothing in the data path matches the receive clock buffer.
+Everything not met or not built stands in `signoff/pending`, with its reason. With junctions on every device the lane samples 0.16 to 0.31 UI after the eye centre, and at ss_hot and ss_cold that costs 11 and 7 errors in 128 bits, so prbs_errors and sampling_offset stand on the pending list until the receive clock path is matched by the data path. The receive clock path's idle state, clock presence and fanout are not built either. The logic and its bench, the Python model, the offset bench, the IBIS-AMI view and the flow follow in later work.
