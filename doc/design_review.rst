@@ -76,7 +76,7 @@ Findings of the first review
        55 kHz.
      - can block tracking_corner
      - Fine LSB within 10% of 0.4 mV. The code still moves one LSB per decision.
-     - ``benches/dac.sp`` as in finding 2. The model's tracking corner at both ends of the LSB
+     - ``benches/dac.py`` as in finding 2. The model's tracking corner at both ends of the LSB
        tolerance is not built yet.
    * - 7
      - A self-synchronising PRBS checker locks at any bit offset, so training cannot find the word
