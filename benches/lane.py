@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bowtrim import kitcells, measure, spice  # noqa: E402
-from bowtrim.lane import HOLD_END, SETTLE, UI, WORD, bench_cells, measure_lane, patterns  # noqa: E402
+from bowtrim import aperture, kitcells, measure, spice  # noqa: E402
+from bowtrim.lane import HOLD_END, HOLD_START, SETTLE, UI, WORD, bench_cells, measure_lane, patterns  # noqa: E402
 
 # transmit clock phases from the serializer bench, as delays after the word launch
 CK2_DELAY = 375e-12
@@ -85,8 +85,12 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     first_clock = HOLD_END + CK8_DELAY + CKF_EXTRA
     lines += [clock("Vckf", "src_ckf", 2 * UI, first_clock, EDGE), "Xbckf 0 vbench src_ckf ckf INVx4_ASAP7_75t_R"]
 
-    lines += ["", "* mid-level hold, then mission"]
-    lines.append(f"Vmid src_mid 0 pwl(0 0 {HOLD_END:.4e} 0 {HOLD_END + EDGE:.4e} {{vdd}})")
+    # In the hold the data path rests near its trip point, where the evaluating slicer has no DC
+    # solution that Newton's method finds reliably. The transmitter therefore drives its first bit
+    # for a moment before the hold, so the operating point is taken with every decision made.
+    lines += ["", "* first bit, mid-level hold, then mission"]
+    lines.append(f"Vmid src_mid 0 pwl(0 {{vdd}} {HOLD_START:.4e} {{vdd}} {HOLD_START + EDGE:.4e} 0"
+                 f" {HOLD_END:.4e} 0 {HOLD_END + EDGE:.4e} {{vdd}})")
     lines.append("Xbmid 0 vbench src_mid mid INVx2_ASAP7_75t_R")
 
     lines += ["", "* trim codes and calibration controls"]
@@ -99,7 +103,7 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
 
     lines += ["", "* lane"]
     lines.append("Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4 ck8 ckf mid near_a near_b far_a far_b"
-                 f" {CODE_PORTS} chop clk_cal cmp cmp_fc q0 q1 q2 q3 q4 q5 q6 q7 rck2 rck2b"
+                 f" {CODE_PORTS} chop clk_cal cmp cmp_fc vdd_rx clock_present q0 q1 q2 q3 q4 q5 q6 q7 rck2 rck2b"
                  " vdd_tx vddio_tx vdd_rx vddio_rx vdd_fc vddio_fc 0 lane")
 
     lines += ["", "* neighbours, 0.4 V behind 50 ohm, and their far ends"]
@@ -112,6 +116,7 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     lines += [f"Xff{bit} 0 vbench rck2 q{bit} ffqn{bit} DFFHQNx1_ASAP7_75t_R" for bit in range(8)]
 
     probes = ["v(xlane.rx_pad)", "v(xlane.xrx.outp)", "v(xlane.xrx.outn)", "v(xlane.xrx.ck)", "v(rck2)",
+              "v(xlane.xrx.slicep)", "v(xlane.xrx.slicen)", "v(xlane.xrx.ckb)", "v(clock_present)",
               *[f"v(ffqn{bit})" for bit in range(8)],
               "i(vdd_tx)", "i(vddio_tx)", "i(vdd_rx)", "i(vddio_rx)", "i(vdd_fc)", "i(vddio_fc)"]
     lines += ["", f".tran 1p {stop:.4e} 0 3p", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -139,18 +144,23 @@ def main():
     args = parser.parse_args()
 
     folder, header, cells = spice.bench_inputs("lane", args.corner, args.folder, own_inputs)
+    settings = spice.corner(args.corner)
+
+    # slicer aperture at this corner, added to the ck crossings
+    slicer = aperture.slicer_aperture(header, cells, folder / "aperture", settings["vdd"])
 
     victim, words, neighbour_a, neighbour_b, stop = patterns()
 
     (folder / "lane.sp").write_text(deck(header, cells, words, victim, neighbour_a, neighbour_b, stop))
     spice.run(folder / "lane.sp", folder, minutes=35)
     data = measure.read_wrdata(folder / "lane.dat")
-    settings = spice.corner(args.corner)
-    figures = measure_lane(data, settings["vdd"], settings["params"]["vddio"], victim, HOLD_END + SETTLE)
+    figures = measure_lane(data, settings["vdd"], settings["params"]["vddio"], victim, HOLD_END + SETTLE,
+                           aperture_s=slicer["aperture_s"])
 
     print(f"prbs_bits = {figures['prbs_bits']}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.3g}")
+    print(f"slicer_aperture_ps = {slicer['aperture_s'] * 1e12:.4g}")
     for name in ("prbs_errors", "unsettled_reads", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
                  "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv"):
         print(f"{name} = {figures[name]:.6g}")

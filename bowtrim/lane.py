@@ -20,10 +20,14 @@ SEED_NEIGHBOUR_A = 0b1010101
 SEED_NEIGHBOUR_B = 0b0011001
 
 # schedule
+HOLD_START = 0.2e-9          # transmitter drives its first bit until here, so the run starts decided
 HOLD_END = 1.0e-9            # transmitter holds mid-level, forwarded clock stopped
 SETTLE = 2.0e-9              # clock running, divider and demultiplexers settle before compare
 PREFIX_BITS = 24             # received bits that fix the alignment and are never counted
 COMPARED_BITS = 128          # counted bits after the prefix (at least one PRBS7 period)
+
+# The slicers' inputs, behind the data delay; the eye and its centre are measured here.
+SLICER_INPUT = ("v(xlane.xrx.slicep)", "v(xlane.xrx.slicen)")
 
 # A flip-flop output read further than this from a rail counts as an error.
 LEVEL_MARGIN = 0.2
@@ -105,7 +109,7 @@ def measure_lane(data, vdd, vddio, sent, words_start, aperture_s=0.0):
     # within the receive latency (under 1.8 ns) before the word that holds it was read
     first = count["shift"] + PREFIX_BITS
     compared = sent[first:first + COMPARED_BITS]
-    slicer_input = data["v(xlane.xrx.outp)"] - data["v(xlane.xrx.outn)"]
+    slicer_input = data[SLICER_INPUT[0]] - data[SLICER_INPUT[1]]
     read = reads[PREFIX_BITS // 8]
     t_first = measure.find_first_bit(time, slicer_input, compared, UI, read - 1.8e-9, read - 0.05e-9, 1e-12)
     eye = measure.eye(time, slicer_input, t_first, UI, compared, 0.5e-12)

@@ -1,6 +1,7 @@
 * bowtrim receiver: termination, amplifier, offset trim path, slicers, clock path and demultiplexers
 .subckt receiver pad_d pad_cp pad_cn
 + c0 c1 c2 f0 f1 f2 f3 f4 f5 cc0 cc1 cc2 cf0 cf1 cf2 cf3 cf4 cf5 chop clk_cal cmp cmp_fc
++ clock_enable clock_present
 + q0 q1 q2 q3 q4 q5 q6 q7 ck2 ck2b vdd vddio vdd_fc vddio_fc vss
 
 * pads, termination and reference
@@ -12,13 +13,17 @@ Xref vddio ref vss reference
 Xamp pad_d ref outp outn vdd vss rx_amplifier
 Xcoarse c0 c1 c2 ref vddio vss coarse_dac
 Xfine f0 f1 f2 f3 f4 f5 ref vddio vss fine_dac
-Xaaf outp outn filtp filtn vss aaf
+Xaaf slicep slicen filtp filtn vss aaf
 Xchop filtp filtn chop chopp chopn vdd vss chopper
 Xcmp chopp chopn clk_cal cmp vdd vss cal_comparator
 
-* slicers, one deciding on each edge of ck
-Xslice_fall outp outn ck qf qfb vdd vss slicer
-Xslice_rise outp outn ckb qr qrb vdd vss slicer
+* data delay and slicers, one deciding on each edge of ck
+* The delay copies the clock path from the replica amplifier to ck, stage for stage, so the slicers
+* see the data limited to full swing as late as they see ck. The offset filter senses the slicer
+* input, so the trim nulls the whole path up to the slicers, the delay's offset included.
+Xdelay outp outn slicep slicen vdd vss data_delay
+Xslice_fall slicep slicen ck qf qfb vdd vss slicer
+Xslice_rise slicep slicen ckb qr qrb vdd vss slicer
 
 * clock pads and replica amplifier with its own trim, on the forwarded-clock rails
 * Both pads carry the clock, so they are AC-coupled and the replica's reference is trimmed on the
@@ -36,8 +41,13 @@ Xaaf_fc clkp clkn cfiltp cfiltn vss aaf
 Xchop_fc cfiltp cfiltn chop cchopp cchopn vdd_fc vss chopper
 Xcmp_fc cchopp cchopn clk_cal cmp_fc vdd_fc vss cal_comparator
 
-* slicer clocks and word clocks
-Xckbuf clkp clkn ck ckb vdd vss rx_clock_buffer
+* clock presence, shared clock buffer and spine, and this bit's local clock buffer
+Xdetect clkp clkn clock_enable clock_present run vdd vss clock_detect
+Xckbuf clkp clkn spine_p spine_n vdd_fc vss rx_clock_buffer
+Xspine spine_p spine_n tap_p tap_n run vss clock_fanout
+Xlocal tap_p tap_n run ck ckb vdd vss local_clock_buffer
+
+* word clocks
 Xdiv4 ck ckb ck4 ck4b vdd vss divider
 Xdiv2 ck4 ck4b ck2 ck2b vdd vss divider
 

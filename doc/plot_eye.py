@@ -26,7 +26,7 @@ def main():
                                 lane.HOLD_END + lane.SETTLE)
 
     # fold two UI around the eye centre, from the first compared bit on
-    slicer_input = (data["v(xlane.xrx.outp)"] - data["v(xlane.xrx.outn)"]) * 1e3
+    slicer_input = (data["v(xlane.xrx.slicep)"] - data["v(xlane.xrx.slicen)"]) * 1e3
     start = figures["t_first"] + (figures["centre_ui"] - 1.0) * lane.UI
     stop = start + lane.COMPARED_BITS * lane.UI
     grid = numpy.arange(start, stop, 0.25e-12)

@@ -51,8 +51,8 @@ def synthetic(flip_word=None, flip_bit=0, supply_ma=1.0, unsettled_word=None):
             bit_times[index] += LATE_EDGE
     levels = [AMPLITUDE if value else -AMPLITUDE for value in received]
     difference = ramp_steps(time, [0.0, *bit_times[1:]], levels, EDGE)
-    data["v(xlane.xrx.outp)"] = 0.25 + difference / 2
-    data["v(xlane.xrx.outn)"] = 0.25 - difference / 2
+    data["v(xlane.xrx.slicep)"] = 0.25 + difference / 2
+    data["v(xlane.xrx.slicen)"] = 0.25 - difference / 2
     data["v(xlane.xrx.ck)"] = VDD * (((time - SLICER_START - lane.UI / 2 - CLOCK_LATE) % (2 * lane.UI)) < lane.UI)
 
     # receive pad: hold level, then the data levels

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Clock detector: its input thresholds, and present and run across a clock burst on the pads."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bowtrim import kitcells, measure, spice  # noqa: E402
+from clock_hold import HIGH_LEVEL, HOLD_LEVEL, LOW_LEVEL, PAD_EDGE, UI  # noqa: E402
+
+CELLS = ["pad", "termination", "clock_coupling", "rx_amplifier", "clock_detect", "rx_clock_buffer", "clock_fanout"]
+KIT_CELLS = ["INVx2_ASAP7_75t_R"]
+
+# threshold ramp on a second detector, at the replica's common mode in the hold
+RAMP_SPAN = 0.1              # each way from zero
+RAMP_TIME = 40e-9            # per leg, 5 mV/ns
+
+# clock burst after the ramp
+CLOCK_START = 100e-9
+CLOCK_STOP = 160e-9
+STOP = CLOCK_STOP + 1.5e-6
+
+
+def pad_source(name, node, polarity, vddio):
+    """Thevenin source behind the 50 ohm line: hold level, a clock burst, hold level again."""
+    hold, high, low = 2 * HOLD_LEVEL * vddio, 2 * HIGH_LEVEL * vddio, 2 * LOW_LEVEL * vddio
+    points = [(0.0, hold), (CLOCK_START, hold)]
+    state = polarity
+    time = CLOCK_START
+    while time < CLOCK_STOP:
+        points.append((time + PAD_EDGE, high if state else low))
+        state = not state
+        time += UI
+        points.append((time, high if not state else low))
+    points.append((time + PAD_EDGE, hold))
+    return f"{name} {node} 0 pwl(" + " ".join(f"{t:.8e} {v:.6f}" for t, v in points) + ")"
+
+
+def deck(header, cells, vddio):
+    ramp = f"pwl(0 {RAMP_SPAN} {RAMP_TIME:.4e} {-RAMP_SPAN} {2 * RAMP_TIME:.4e} {RAMP_SPAN})"
+    lines = ["* clock detector across a clock burst", f".include {header}", ".param cwire=0.15f",
+             f".include {cells}", "",
+             "* supplies", "Vdd vdd 0 {vdd}", "Vddio vddio 0 {vddio}", "Vhigh high 0 {vdd}", "",
+             "* clock pads behind the 50 ohm line",
+             pad_source("Vclock_p", "source_p", True, vddio), pad_source("Vclock_n", "source_n", False, vddio),
+             "Rline_p source_p pad_p 50", "Rline_n source_n pad_n 50",
+             "Xpad_p pad_p 0 pad", "Xterm_p pad_p 0 termination", "Xpad_n pad_n 0 pad", "Xterm_n pad_n 0 termination", "",
+             "* coupling and replica, the trimmed reference at the quarter that biases inp",
+             "Vref ref 0 {vddio/4}",
+             "Xcouple pad_p pad_n ref coupled_p coupled_n vddio 0 clock_coupling",
+             "Xreplica coupled_p coupled_n clkp clkn vdd 0 rx_amplifier", "",
+             "* enable held high by the logic, through a kit inverter",
+             "Xenable 0 high 0 enable INVx2_ASAP7_75t_R", "",
+             "Xdetect clkp clkn enable present run vdd 0 clock_detect", "",
+             "* shared clock buffer and spine on the replica output, the bit's local buffer as its input load",
+             "Xbuffer clkp clkn spine_p spine_n vdd 0 rx_clock_buffer",
+             "Xspine spine_p spine_n tap_p tap_n run 0 clock_fanout",
+             "Ctap_p tap_p 0 {0.8f*cscale}", "Ctap_n tap_n 0 {0.8f*cscale}", "",
+             "* threshold ramp, a falling then a rising leg of inp - inn, on a second detector with the run wire's load",
+             "Bcommon common 0 v={(v(clkp) + v(clkn)) / 2}", f"Vramp ramp 0 {ramp}",
+             "Eramp_p ramp_p common ramp 0 0.5", "Eramp_n ramp_n common ramp 0 -0.5",
+             "Xprobe ramp_p ramp_n enable probe_present probe_run vdd 0 clock_detect",
+             "Cprobe_run probe_run 0 {62f*cscale}", "",
+             # seventeen digits for the same reason as in the hold bench
+             f".tran 1p {STOP:.4e} 0 10p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "set numdgt=17",
+             "wrdata presence.dat v(present) v(run) v(xdetect.integrator) v(xdetect.running) v(ramp) v(xprobe.open)"
+             " v(xprobe.running) v(probe_run)",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def own_inputs(folder, corner):
+    """Header and cell netlist for a run outside signoff, made as signoff makes them."""
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    cells = folder / "cells.spice"
+    cells.write_text("\n".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in CELLS)
+                     + "\n" + kitcells.netlist(KIT_CELLS))
+    return header, cells
+
+
+def once(times, what):
+    if times.size != 1:
+        raise measure.MeasurementError(f"{what} {times.size} times, once expected")
+    return times[0]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder")
+    args = parser.parse_args()
+
+    folder, header, cells = spice.bench_inputs("clock_presence", args.corner, args.folder, own_inputs)
+    settings = spice.corner(args.corner)
+    vdd, vddio = settings["vdd"], settings["params"]["vddio"]
+    (folder / "presence.sp").write_text(deck(header, cells, vddio))
+    spice.run(folder / "presence.sp", folder, minutes=20)
+    data = measure.read_wrdata(folder / "presence.dat")
+    time = data["time"]
+    if time[-1] < STOP * 0.999:
+        raise measure.MeasurementError(f"the run ends at {time[-1] * 1e9:.4g} ns, before {STOP * 1e9:.4g} ns")
+
+    # comparator thresholds, inp - inn where open rises on the falling leg and falls on the rising leg
+    legs = time < 2 * RAMP_TIME
+    opens = once(measure.crossings(time[legs], data["v(xprobe.open)"][legs], vdd / 2, "rise"), "open rose")
+    closes = once(measure.crossings(time[legs], data["v(xprobe.open)"][legs], vdd / 2, "fall"), "open fell")
+    threshold_open = numpy.interp(opens, time, data["v(ramp)"])
+    threshold_close = numpy.interp(closes, time, data["v(ramp)"])
+    print(f"threshold_open_mv = {threshold_open * 1e3:.4g}")
+    print(f"threshold_close_mv = {threshold_close * 1e3:.4g}")
+    print(f"hysteresis_mv = {(threshold_close - threshold_open) * 1e3:.4g}")
+
+    # One flip of open, as from a blip, shares the fast pump once. That must leave running below the
+    # level at which run rises while the clock runs.
+    print(f"running_single_flip_v = {data['v(xprobe.running)'][legs].max():.4g}")
+    print(f"run_single_flip_max_v = {data['v(probe_run)'][legs].max():.4g}")
+
+    # present, its delays and the integrator levels at which the Schmitt trigger switches
+    rise = once(measure.crossings(time, data["v(present)"], vdd / 2, "rise"), "present rose")
+    fall = once(measure.crossings(time, data["v(present)"], vdd / 2, "fall"), "present fell")
+    integrator = data["v(xdetect.integrator)"]
+    print(f"present_rise_ns = {(rise - CLOCK_START) * 1e9:.4g}")
+    print(f"present_fall_us = {(fall - CLOCK_STOP) * 1e6:.4g}")
+    upper, lower = numpy.interp(rise, time, integrator), numpy.interp(fall, time, integrator)
+    print(f"schmitt_rise_v = {upper:.4g}")
+    print(f"schmitt_fall_v = {lower:.4g}")
+    print(f"schmitt_hysteresis_mv = {(upper - lower) * 1e3:.4g}")
+    print(f"integrator_peak_v = {integrator.max():.4g}")
+
+    # run
+    start = once(measure.crossings(time, data["v(run)"], vdd / 2, "rise"), "run rose")
+    stop = once(measure.crossings(time, data["v(run)"], vdd / 2, "fall"), "run fell")
+    print(f"run_rise_ns = {(start - CLOCK_START) * 1e9:.4g}")
+    print(f"running_at_run_rise_v = {numpy.interp(start, time, data['v(xdetect.running)']):.4g}")
+    print(f"run_fall_ns = {(stop - CLOCK_STOP) * 1e9:.4g}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.3g}")
+
+
+if __name__ == "__main__":
+    main()

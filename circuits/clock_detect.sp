@@ -1,0 +1,80 @@
+* Forwarded-clock presence with hysteresis for the logic, and the run level of the local clock buffers
+.subckt clock_detect inp inn enable present run vdd vss
+
+* junction rule: fin pitch by gate spacing per fin, perimeter on the three edges away from the gate
+.func sd_area(fins) {fins*27n*34n}
+.func sd_perimeter(fins) {fins*27n+68n}
+
+* comparator with hysteresis and a built-in offset
+* The cross pair is stronger than the diodes, which gives the hysteresis, and the wider inn device
+* shifts both thresholds negative, to about -62 and -27 mV. With the clock stopped the comparator
+* therefore rests with open low, and it flips only when inp falls 62 mV below inn, which noise and a
+* short blip on the stopped clock pads do not reach.
+Np_hyst_p hyst_n inp vdd vdd pmos_slvt l=20n nfin=8 asej={sd_area(8)} adej={sd_area(8)} psej={sd_perimeter(8)} pdej={sd_perimeter(8)}   $ 8 against 10 fins gives the offset
+Np_hyst_n hyst_p inn vdd vdd pmos_slvt l=20n nfin=10 asej={sd_area(10)} adej={sd_area(10)} psej={sd_perimeter(10)} pdej={sd_perimeter(10)}
+Nn_diode_p hyst_p hyst_p vss vss nmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}   $ 4 diode fins against 7 cross fins sets the hysteresis
+Nn_diode_n hyst_n hyst_n vss vss nmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
+Nn_cross_p hyst_p hyst_n vss vss nmos_lvt l=20n nfin=7 asej={sd_area(7)} adej={sd_area(7)} psej={sd_perimeter(7)} pdej={sd_perimeter(7)}
+Nn_cross_n hyst_n hyst_p vss vss nmos_lvt l=20n nfin=7 asej={sd_area(7)} adej={sd_area(7)} psej={sd_perimeter(7)} pdej={sd_perimeter(7)}
+
+* detector clock, open is high while inp is below inn
+Np_open_b open_b hyst_n vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}   $ small, to load the comparator little
+Nn_open_b open_b hyst_n vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Np_open open open_b vdd vdd pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}   $ drives both pumps
+Nn_open open open_b vss vss nmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}
+Np_dummy_p dummy hyst_p vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}   $ same inverter on hyst_p as on hyst_n, its output unused
+Nn_dummy_p dummy hyst_p vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+
+* running, a fast pump on a small integrator
+* It rises within a few cycles of open and falls a few ns after the last one, so the local clock
+* buffers stop their clocks soon after the forwarded clock stops, whatever the logic does.
+Np_fast_charge fast_pump open vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}   $ about 25 ps with the pump capacitor
+Np_fast_share running open_b fast_pump vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Cfast_pump fast_pump vss {10f*cscale}   $ 40% of the way to vdd per cycle, run within about three cycles
+Crunning running vss {15f*cscale}
+Rrunning running vss {200k*rscale}   $ 3 ns, and the bleed current dwarfs any switch leakage
+Np_run_enable run_n enable vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}   $ NAND of enable and running, the ripple is far from its trip point
+Np_run_running run_n running vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
+Nn_run_enable run_n enable run_stack vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Nn_run_running run_stack running vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Np_run run run_n vdd vdd pmos_lvt l=20n nfin=8 asej={sd_area(8)} adej={sd_area(8)} psej={sd_perimeter(8)} pdej={sd_perimeter(8)}   $ drives the run wire along the spine to 16 bits
+Nn_run run run_n vss vss nmos_lvt l=20n nfin=8 asej={sd_area(8)} adej={sd_area(8)} psej={sd_perimeter(8)} pdej={sd_perimeter(8)}
+
+* presence, a slow pump on a large integrator
+* Both switch paths are stacks of two rvt devices, so their leakage stays far under the bleed at 100 C.
+Np_charge_top charge_mid open vdd vdd pmos_rvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}   $ about 40 ps with the pump capacitor
+Np_charge_bottom pump open charge_mid vdd pmos_rvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Np_share_top share_mid open_b pump vdd pmos_rvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Np_share_bottom integrator open_b share_mid vdd pmos_rvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Cpump pump vss {4f*cscale}   $ 2% of the integrator per cycle, present within about 30 ns
+Cintegrator integrator vss {200f*cscale}
+Rbleed integrator vss {2.5meg*rscale}   $ 0.5 us with the integrator, absent within 1 us at every corner
+
+* Schmitt trigger
+Np_schmitt_top schmitt_p integrator vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}   $ equal stacks, the feedback pair sets the two thresholds
+Np_schmitt_bottom absent integrator schmitt_p vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Np_schmitt_feedback schmitt_p absent vss vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
+Nn_schmitt_top absent integrator schmitt_n vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Nn_schmitt_bottom schmitt_n integrator vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+Nn_schmitt_feedback schmitt_n absent vdd vss nmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
+
+* output
+Np_present present absent vdd vdd pmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}   $ drives a logic input
+Nn_present present absent vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
+
+* wire loads
+Cw_hyst_p hyst_p vss {cwire*cscale}
+Cw_hyst_n hyst_n vss {cwire*cscale}
+Cw_open_b open_b vss {cwire*cscale}
+Cw_open open vss {cwire*cscale}
+Cw_dummy dummy vss {cwire*cscale}
+Cw_run_n run_n vss {cwire*cscale}
+Cw_run_stack run_stack vss {cwire*cscale}
+Cw_charge_mid charge_mid vss {cwire*cscale}
+Cw_share_mid share_mid vss {cwire*cscale}
+Cw_schmitt_p schmitt_p vss {cwire*cscale}
+Cw_schmitt_n schmitt_n vss {cwire*cscale}
+Cw_absent absent vss {cwire*cscale}
+Cw_present present vss {cwire*cscale}
+Cw_run run vss {cwire*cscale}
+.ends clock_detect
