@@ -60,6 +60,7 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     # lower, the eye width 0.008 UI narrower, the sampling offset 0.006 UI later and the energy
     # 0.1% higher, so the faster deck errs on the side of a smaller eye.
     lines += [".option reltol=3e-3 trtol=10"]
+
     lines += [f".include {ROOT}/circuits/transmitter.sp", f".include {ROOT}/circuits/receiver.sp",
               f".include {ROOT}/circuits/lane.sp",
               f".include {ROOT}/channel/data_channel.sp", f".include {ROOT}/channel/clock_channel.sp", ""]
@@ -85,13 +86,16 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     first_clock = HOLD_END + CK8_DELAY + CKF_EXTRA
     lines += [clock("Vckf", "src_ckf", 2 * UI, first_clock, EDGE), "Xbckf 0 vbench src_ckf ckf INVx4_ASAP7_75t_R"]
 
-    # In the hold the data path rests near its trip point, where the evaluating slicer has no DC
-    # solution that Newton's method finds reliably. The transmitter therefore drives its first bit
-    # for a moment before the hold, so the operating point is taken with every decision made.
-    lines += ["", "* first bit, mid-level hold, then mission"]
+    # In the hold the data path rests at its trip point, where the slicer that evaluates has no DC
+    # solution that Newton's method finds reliably. The data driver therefore holds its first bit
+    # for a moment before it joins the hold, so the operating point is taken with every decision
+    # made. The forwarded clock's drivers hold from the start.
+    lines += ["", "* first data bit, mid-level hold, then mission"]
     lines.append(f"Vmid src_mid 0 pwl(0 {{vdd}} {HOLD_START:.4e} {{vdd}} {HOLD_START + EDGE:.4e} 0"
                  f" {HOLD_END:.4e} 0 {HOLD_END + EDGE:.4e} {{vdd}})")
     lines.append("Xbmid 0 vbench src_mid mid INVx2_ASAP7_75t_R")
+    lines.append(f"Vmid_clock src_mid_clock 0 pwl(0 0 {HOLD_END:.4e} 0 {HOLD_END + EDGE:.4e} {{vdd}})")
+    lines.append("Xbmid_clock 0 vbench src_mid_clock mid_clock INVx2_ASAP7_75t_R")
 
     lines += ["", "* trim codes and calibration controls"]
     codes = [(COARSE_CODE >> bit) & 1 for bit in range(3)] + [(FINE_CODE >> bit) & 1 for bit in range(6)]
@@ -102,7 +106,7 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
               "Xbclk_cal 0 vbench src_clk_cal clk_cal INVx2_ASAP7_75t_R"]
 
     lines += ["", "* lane"]
-    lines.append("Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4 ck8 ckf mid near_a near_b far_a far_b"
+    lines.append("Xlane d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4 ck8 ckf mid mid_clock near_a near_b far_a far_b"
                  f" {CODE_PORTS} chop clk_cal cmp cmp_fc vdd_rx clock_present q0 q1 q2 q3 q4 q5 q6 q7 rck2 rck2b"
                  " vdd_tx vddio_tx vdd_rx vddio_rx vdd_fc vddio_fc 0 lane")
 
@@ -163,7 +167,10 @@ def main():
     print(f"slicer_aperture_ps = {slicer['aperture_s'] * 1e12:.4g}")
     for name in ("prbs_errors", "unsettled_reads", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
                  "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv"):
-        print(f"{name} = {figures[name]:.6g}")
+        if figures[name] is None:
+            print(f"{name} not printed: the eye at the slicer input is closed, so it has no centre", file=sys.stderr)
+        else:
+            print(f"{name} = {figures[name]:.6g}")
 
 
 if __name__ == "__main__":

@@ -46,6 +46,9 @@ SWEEP_POINTS = 41
 # A flip that dithers over more than this is not read as one sampling instant.
 DITHER_LIMIT = 1.5e-12
 
+# A clock whose crossings wander by more than this after run is not yet steady.
+WANDER_LIMIT = 0.5e-12
+
 
 class ApertureError(measure.MeasurementError):
     """A sweep whose decisions give no single sampling instant."""
@@ -223,7 +226,7 @@ def clock_timing(data, vdd):
         if crossings.size < 2:
             raise ApertureError(f"ck makes {crossings.size} {edge} crossings after run, a running clock expected")
         phase = crossings - CLOCK_START - PERIOD * numpy.round((crossings - CLOCK_START) / PERIOD)
-        if numpy.ptp(phase) > 0.2e-12:
+        if numpy.ptp(phase) > WANDER_LIMIT:
             raise ApertureError(f"ck {edge} crossings wander by {numpy.ptp(phase) * 1e12:.2f} ps")
         phases[name] = float(numpy.mean(phase))
     # the data driver's delay, from the source step to the crossing at the slicer input

@@ -20,7 +20,7 @@ SEED_NEIGHBOUR_A = 0b1010101
 SEED_NEIGHBOUR_B = 0b0011001
 
 # schedule
-HOLD_START = 0.2e-9          # transmitter drives its first bit until here, so the run starts decided
+HOLD_START = 0.2e-9          # data driver leaves its first bit for the hold here
 HOLD_END = 1.0e-9            # transmitter holds mid-level, forwarded clock stopped
 SETTLE = 2.0e-9              # clock running, divider and demultiplexers settle before compare
 PREFIX_BITS = 24             # received bits that fix the alignment and are never counted
@@ -117,7 +117,11 @@ def measure_lane(data, vdd, vddio, sent, words_start, aperture_s=0.0):
     # sampling instants: every edge of the slicer clock lies on one slicer's decision
     clock_edges = measure.crossings(time, data["v(xlane.xrx.ck)"], vdd / 2, "both") + aperture_s
     window = clock_edges[(clock_edges > t_first) & (clock_edges < t_first + COMPARED_BITS * UI)]
-    offset, spread = measure.sampling_offset_ui(window, t_first, UI, eye["centre_ui"])
+    # A closed eye has no centre, so the sampling offset is left out rather than given a value.
+    if eye["width_ui"] > 0:
+        offset, spread = measure.sampling_offset_ui(window, t_first, UI, eye["centre_ui"])
+    else:
+        offset, spread = None, None
 
     # energy over whole PRBS periods of the compared window, forwarded clock at one sixteenth
     start = reads[0]

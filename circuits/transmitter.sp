@@ -1,5 +1,5 @@
 * bowtrim transmitter: serializer tree, predriver, driver and forwarded-clock launch
-.subckt transmitter d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4 ck8 ckf mid pad_d pad_cp pad_cn
+.subckt transmitter d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4 ck8 ckf mid mid_clock pad_d pad_cp pad_cn
 + vdd vddio vdd_fc vddio_fc vss
 
 * stage clocks
@@ -26,9 +26,9 @@ Xpad pad_d vss pad
 * forwarded clock, on its own rails so the lane bench can count it at one sixteenth
 Xbuf_fc ckf cf cfb vdd_fc vss tx_clock_buffer
 Xfinal_fc vdd_fc vss cf cfb fck fckb vdd_fc vss ser_final
-Xpre_cp fck mid up_pa dn_pa up_pb dn_pb vdd_fc vss predriver
+Xpre_cp fck mid_clock up_pa dn_pa up_pb dn_pb vdd_fc vss predriver
 Xdrv_cp up_pa dn_pa up_pb dn_pb pad_cp vddio_fc vss sst_driver
-Xpre_cn fckb mid up_na dn_na up_nb dn_nb vdd_fc vss predriver
+Xpre_cn fckb mid_clock up_na dn_na up_nb dn_nb vdd_fc vss predriver
 Xdrv_cn up_na dn_na up_nb dn_nb pad_cn vddio_fc vss sst_driver
 Xpad_cp pad_cp vss pad
 Xpad_cn pad_cn vss pad

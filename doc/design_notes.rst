@@ -112,13 +112,27 @@ rx_amplifier gain at a crossed corner
    gives 1.535 there and keeps 13.1 GHz or more at the locked corners.
 
 sampling instant with junctions
-   With junctions and the faster amplifier the slicer clock crosses 0.21, 0.31, 0.28 and 0.16 UI
-   after the eye centre at tt, ss_hot, ss_cold and ff_cold, and the lane makes 11 and 7 errors in
-   128 bits at ss_hot and ss_cold with the eye still 164 and 215 mV tall. Four gain stages between
-   the amplifier and the slicers delayed the data by about 25 ps, short of the 46 ps that the clock
-   path took once it carried a 16-lane spine. A data path copied stage by stage from the clock path
-   balanced a skew bench within 0.14 UI, but in the lane it sampled from -0.34 to +0.49 UI off the
-   centre at twice the energy, so the first-cut clock path stays and the match is open.
+   With junctions and the faster amplifier the slicer clock crossed 0.21, 0.31, 0.28 and 0.16 UI
+   after the eye centre at tt, ss_hot, ss_cold and ff_cold, and the lane made 11 and 7 errors in
+   128 bits at the slow corners. Four gain stages between the amplifier and the slicers delayed
+   the data by about 25 ps, short of the 46 ps that the clock path took once it carried a 16-lane
+   spine. A data path copied from the clock path with resistor-loaded stages in place of the
+   local CMOS buffer balanced a skew bench but lost the eye at ss_hot (0.47 UI), where those
+   stages had a gain near one and their delay did not follow the CMOS stages'. The data delay now
+   carries a copy of the clock driver itself, so the data and ck pass the same stages from the
+   spine tap to the slicers.
+
+data delay polarity
+   The first lane with the clock driver copy made 65 errors in 128 bits with the data passing
+   cleanly. The driver inverts, so the slicers saw the complement. Its outputs are crossed in
+   data_delay.
+
+data delay gate
+   The data delay first used the whole local clock buffer with run tied high. Its gate latches then
+   had no clear, so the operating point had to choose their state, and after power-up the copy
+   could stay shut until the data toggled twice, which would blind the calibration in the hold. The
+   buffer was split into clock_driver and clock_gate, and the data delay takes the driver alone with
+   its enables tied on.
 
 slicer hysteresis
    5 mV decisions followed the latch's previous state. The NOR latch was driven straight from the
@@ -136,9 +150,10 @@ slicer operating point
    because the latch was solved while evaluating. The slicer benches start with ck high, in reset.
 
 rx_clock_buffer delay spread
-   The delay ranged from 7 to 26 ps over the corners. The coupling high-pass (20 kohm, 10 fF, about
-   4 GHz) added a phase lead that moved with rscale, cscale and gain. It went to 100 kohm and 20 fF,
-   which leaves a lead of about 1 ps.
+   The first cut's AC-coupled inverter buffer ranged from 7 to 26 ps over the corners, and its
+   self-bias sat at the trip point while the clock was stopped, so a 10 mV blip gave a full ck
+   pulse. It was replaced by the DC-coupled shared buffer, the spine and the gated local driver,
+   whose gate holds ck high and ckb low until the clock detector sees the clock.
 
 cal_comparator offset and hysteresis
    The comparator tripped the wrong way at +0.2 to +4 mV with no mismatch. Its NOR latch loaded the
@@ -189,6 +204,25 @@ lane operating point
    in about a minute. It adds about 0.07 uA a node and moves the highest-impedance nodes (the
    anti-aliasing filter and the clock buffer's self-bias) by under 1%. At tt the eye moved from
    191.3 to 190.3 mV and the energy from 0.123 to 0.126 pJ/bit against a run with 1 Gohm.
+
+lane operating point in the hold
+   With the data limited to full swing, the data path rests at its trip point in the mid-level
+   hold, and the slicer that evaluates there sees no input. The operating point then failed at one
+   corner or another, in every arrangement of the driver copy's outputs and of the filter's input
+   that was tried, and also with a node set on that slicer's latch. rshunt at 1 Mohm converged but
+   held the divider and the kit flip-flops' internal nodes off the rails (the word clock peaked at
+   0.565 V and the flip-flops stopped), so it was dropped. Starting both transmit drivers from a
+   driven level converged but left the clock gate half open after the hold (ck parked, ckb
+   toggling). The transmitter's forwarded-clock predrivers now take their own hold input
+   (mid_clock), and the lane bench lets the data driver hold its first bit for 0.2 ns before it
+   joins the hold, so the operating point is taken with every decision made while the clock pads
+   rest at the hold level from the start.
+
+slicer aperture with full-swing data
+   The aperture sweep first found no step at the slicer input: the data now pass the driver copy,
+   which takes about 23 ps at tt and passes no pulse much shorter than a UI. The aperture bench
+   measures the driver's delay in its timing run, places each step by it, gives every slot a whole
+   clock period, and toggles the data a few times before the first step so the copy is settled.
 
 kit cell conversion
    Every deck naming a kit cell failed with "could not find a valid modelname". The conversion to

@@ -140,3 +140,17 @@ def test_too_few_words_fails():
     short = {name: values[keep] for name, values in data.items()}
     with pytest.raises(measure.MeasurementError):
         lane.measure_lane(short, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)
+
+
+def test_closed_eye_has_no_sampling_offset():
+    sent, data = synthetic()
+
+    # every other bit of the slicer input held at the wrong level closes the eye
+    difference = data["v(xlane.xrx.slicep)"] - data["v(xlane.xrx.slicen)"]
+    wrong = ((data["time"] - SLICER_START) // (2 * lane.UI)) % 3 == 0
+    difference = numpy.where(wrong, -difference, difference)
+    data["v(xlane.xrx.slicep)"] = 0.25 + difference / 2
+    data["v(xlane.xrx.slicen)"] = 0.25 - difference / 2
+    result = lane.measure_lane(data, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)
+    assert result["eye_width_ui"] == 0
+    assert result["sampling_offset_ui"] is None and result["sampling_spread_ui"] is None

@@ -15,14 +15,20 @@ Package: 12 mm coupled stripline, 4 dB at 8 GHz, a neighbour line on each side o
 
 Receiver
   pad -> termination (50 ohm)
-      -> rx_amplifier (against ref) -> slicer on ck falling -> demux -> q0 q2 q4 q6
-                                    -> slicer on ck rising  -> demux -> q1 q3 q5 q7
-                                    -> aaf -> chopper -> cal_comparator (500 MHz) -> logic
+      -> rx_amplifier (against ref) -> data_delay -> slicer on ck falling -> demux -> q0 q2 q4 q6
+                                                  -> slicer on ck rising  -> demux -> q1 q3 q5 q7
+                                                  -> aaf -> chopper -> cal_comparator (500 MHz) -> logic
   ref <- reference (vddio/4) + coarse_dac + fine_dac (offset trim currents)
 
   pad pair -> terminations -> clock_coupling (AC, biased from ref_fc and a fixed quarter)
-           -> replica rx_amplifier (own DACs and trim path) -> rx_clock_buffer -> ck/ckb
+           -> replica rx_amplifier (own DACs and trim path) -> rx_clock_buffer (shared by 16 bits)
+           -> clock_fanout (spine to 16 bits) -> local_clock_buffer (clock_driver + clock_gate) -> ck/ckb
            ck/ckb -> divider (4 GHz) -> divider (2 GHz, word clock)
+  replica output -> clock_detect -> clock_present (logic), run (every clock_gate)
+
+  data_delay copies the clock path after the replica amplifier: the shared buffer's first stage at
+  half size, the spine driver and spine at an eighth, and a clock_driver with its enables tied on,
+  so the slicers see the data limited to full swing as late as they see ck.
 ```
 
 The neighbouring lines of the channel carry their own PRBS patterns in every lane run. The logic, the Python model and the IBIS-AMI view are not built yet (see Open items).
