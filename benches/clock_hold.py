@@ -142,15 +142,6 @@ def deck(header, cells, vddio):
     return "\n".join(lines) + "\n"
 
 
-def own_inputs(folder, corner):
-    """Header and cell netlist for a run outside signoff, made as signoff makes them."""
-    header = folder / "header.spice"
-    header.write_text(spice.header(corner))
-    cells = folder / "cells.spice"
-    cells.write_text("\n".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in CELLS) + "\n")
-    return header, cells
-
-
 def first_after(times, moment, what):
     later = times[times > moment]
     if later.size == 0:
@@ -184,7 +175,7 @@ def main():
     parser.add_argument("--folder")
     args = parser.parse_args()
 
-    folder, header, cells = spice.bench_inputs("clock_hold", args.corner, args.folder, own_inputs)
+    folder, header, cells = spice.bench_inputs("clock_hold", args.corner, args.folder, spice.block_inputs(CELLS))
     settings = spice.corner(args.corner)
     vdd, vddio = settings["vdd"], settings["params"]["vddio"]
     (folder / "hold.sp").write_text(deck(header, cells, vddio))

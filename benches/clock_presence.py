@@ -12,7 +12,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bowtrim import kitcells, measure, spice  # noqa: E402
+from bowtrim import measure, spice  # noqa: E402
 from clock_hold import HIGH_LEVEL, HOLD_LEVEL, LOW_LEVEL, PAD_EDGE, UI  # noqa: E402
 
 CELLS = ["pad", "termination", "clock_coupling", "rx_amplifier", "clock_detect", "rx_clock_buffer", "clock_fanout"]
@@ -77,16 +77,6 @@ def deck(header, cells, vddio):
     return "\n".join(lines) + "\n"
 
 
-def own_inputs(folder, corner):
-    """Header and cell netlist for a run outside signoff, made as signoff makes them."""
-    header = folder / "header.spice"
-    header.write_text(spice.header(corner))
-    cells = folder / "cells.spice"
-    cells.write_text("\n".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in CELLS)
-                     + "\n" + kitcells.netlist(KIT_CELLS))
-    return header, cells
-
-
 def once(times, what):
     if times.size != 1:
         raise measure.MeasurementError(f"{what} {times.size} times, once expected")
@@ -99,7 +89,7 @@ def main():
     parser.add_argument("--folder")
     args = parser.parse_args()
 
-    folder, header, cells = spice.bench_inputs("clock_presence", args.corner, args.folder, own_inputs)
+    folder, header, cells = spice.bench_inputs("clock_presence", args.corner, args.folder, spice.block_inputs(CELLS, KIT_CELLS))
     settings = spice.corner(args.corner)
     vdd, vddio = settings["vdd"], settings["params"]["vddio"]
     (folder / "presence.sp").write_text(deck(header, cells, vddio))

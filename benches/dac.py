@@ -92,22 +92,13 @@ def settle_deck(header, cells, title):
     return "\n".join(lines) + "\n"
 
 
-def own_inputs(folder, corner):
-    """Header and cell netlist for a run outside signoff, made as signoff makes them."""
-    header = folder / "header.spice"
-    header.write_text(spice.header(corner))
-    cells = folder / "cells.spice"
-    cells.write_text("\n".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in CELLS) + "\n")
-    return header, cells
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder")
     args = parser.parse_args()
 
-    folder, header, cells = spice.bench_inputs("dac", args.corner, args.folder, own_inputs)
+    folder, header, cells = spice.bench_inputs("dac", args.corner, args.folder, spice.block_inputs(CELLS))
     netlist = cells.read_text()
 
     # one run per seed, every code in it

@@ -103,3 +103,18 @@ def bench_inputs(bench, corner, folder, own_inputs):
     header, cells = own_inputs(folder, corner)
     return folder, header, cells
 
+
+def block_inputs(blocks, kit_cells=()):
+    """An own_inputs for bench_inputs: the corner header and the named blocks' netlists, kit cells last."""
+    from bowtrim import kitcells
+
+    def own_inputs(folder, corner):
+        header_path = folder / "header.spice"
+        header_path.write_text(header(corner))
+        cells = folder / "cells.spice"
+        text = "\n".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in blocks) + "\n"
+        if kit_cells:
+            text += kitcells.netlist(list(kit_cells))
+        cells.write_text(text)
+        return header_path, cells
+    return own_inputs

@@ -459,9 +459,8 @@ Receive amplifier, trim and clock path
 --------------------------------------
 
 The receive amplifier, the trim DACs and reference and the clock coupling were redesigned in the
-same change, and their crossings follow here. The receive clock path keeps its first-cut buffer
-until its idle state, presence detection and fanout are built (pending rows clock-idle-state,
-clock-present and clock-fanout), so its crossings are not run yet.
+same change, and their crossings follow here. The receive clock path was rebuilt after these runs,
+and its crossings are in the next section.
 
 We ran the receive amplifier, the trim DACs with their reference, the clock replica's input
 coupling and the calibration filter once at each device crossing of ``bowtrim/crossings.toml``. At
@@ -653,3 +652,322 @@ The amplifier's gain miss at ss_hot_passives_low was mended by raising its loads
 then gave a gain of 1.535, 17.4 GHz and 216 mV of output common mode, and the locked corners kept
 13.1 GHz or more (see the design review).
 
+
+Receive clock path and data delay
+---------------------------------
+
+The receive clock path runs from the replica amplifier through the shared CML buffer
+(rx_clock_buffer) and the 16-lane spine (clock_fanout) to each bit's local clock buffer, which is a
+clock_driver behind a clock_gate. The clock detector (clock_detect) on the replica output drives run
+for every clock gate and clock_present for the logic. The data delay (data_delay) copies the path
+after the amplifier at a smaller scale and ends in its own clock_driver, whose full-swing outputs
+feed the slicers.
+
+We ran the skew and presence benches once at each of the eight crossings, and the hold bench at
+ss_hot_passives_low and ff_hot_low_supply. Every run was made from the project root as
+``.venv/bin/python COMMAND --folder FOLDER``, with one folder under ``/tmp/runs/crossings`` for
+each run, on the circuits and benches of commit c4e6f58. The skew bench was also run at the four
+locked corners for reference.
+
+With the slicer's aperture added, the slicer clock must sit within 0.1 UI of the eye centre. The
+skew bench gives the crossing of ck alone (skew_ui), and the slicer samples about 5 to 8 ps (0.08
+to 0.13 UI) after it, so skew_ui should lie near -0.08 to -0.12 UI. Clock-present must fall within
+1 us of the last clock edge. The detector's comparator needs at least 10 mV of hysteresis and its
+Schmitt trigger at least 50 mV. In the hold, ck, ckb, ck4 and ck2 must not toggle. At the clock
+start no clock may make a runt (a pulse shorter than 0.7 of its half period), and the first word
+clock period must lie within 490 to 510 ps.
+
+Skew
+~~~~
+
+The skew bench fails its operating point at six of the eight crossings and at all four locked
+corners, so it printed figures only at the two fast crossings. ngspice reports "Transient op
+failed, timestep too small" after gmin and source stepping have failed, with every node that no
+source sets at NaN. The lane deck and the hold bench set rshunt to 10 Mohm for the same reason,
+and the skew deck does not. We therefore also ran a copy of ``benches/clock_skew.sp`` with
+``.option rshunt=1e7`` added ahead of its ``.tran`` line
+(``/tmp/runs/crossings/scratch/clock_skew_rshunt.sp``). At the fast crossings the copy moves no
+figure by more than 0.05 ps. It converges at ss_hot_passives_low and at both ss_hot_far_vddio
+crossings, and it still fails at ss_cold_passives_low, at both tt_far_vddio crossings and at tt.
+
+The data pulses are the intervals between data crossings at the slicer input. The pads carry a
+clean alternating pattern, so any difference between the two is pulse-width distortion in the data
+path, and the shorter pulse is the widest eye the slicer can see. data_delay_ps takes the first
+crossing at the slicer input after the amplifier's rising crossing. When the delay from the
+amplifier to the slicer exceeds a UI, that crossing belongs to the previous bit, so the table then
+gives the delays from pad to slicer read from the log instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 46 8 16
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Target met
+     - Command
+   * - clock_skew
+     - ss_hot_passives_low
+     - the operating point fails (trouble with node xrx.slicep), nothing is printed
+     - cannot run
+     - ``benches/sim.py benches/clock_skew.sp --corner ss_hot_passives_low``
+   * - clock_skew
+     - ss_cold_passives_low
+     - the operating point fails (trouble with node xrx.ref), nothing is printed
+     - cannot run
+     - ``benches/sim.py benches/clock_skew.sp --corner ss_cold_passives_low``
+   * - clock_skew
+     - ff_hot_low_supply
+     - skew -3.78 ps (-0.060 UI), amplifier 5.39 ps, data delay 50.64 ps, replica 5.07 ps, shared
+       buffer 15.07 ps, spine 6.45 ps, local ck 26.45 ps (ckb 27.39 ps), ck against ckb 0.94 ps, ck
+       duty 46.2%, data pulses 54.2 and 70.8 ps
+     - yes
+     - ``benches/sim.py benches/clock_skew.sp --corner ff_hot_low_supply``
+   * - clock_skew
+     - ff_hot_low_supply_passives_low
+     - skew -5.29 ps (-0.085 UI), amplifier 4.58 ps, data delay 49.99 ps, replica 4.23 ps, shared
+       buffer 10.93 ps, spine 2.92 ps, local ck 29.31 ps (ckb 28.76 ps), ck against ckb 1.41 ps, ck
+       duty 47.0%, data pulses 68.9 and 56.1 ps
+     - yes
+     - ``benches/sim.py benches/clock_skew.sp --corner ff_hot_low_supply_passives_low``
+   * - clock_skew
+     - tt_far_vddio_high
+     - the operating point fails (trouble with node xrx.ref), nothing is printed
+     - cannot run
+     - ``benches/sim.py benches/clock_skew.sp --corner tt_far_vddio_high``
+   * - clock_skew
+     - tt_far_vddio_low
+     - the operating point fails (trouble with node xrx.ref), nothing is printed
+     - cannot run
+     - ``benches/sim.py benches/clock_skew.sp --corner tt_far_vddio_low``
+   * - clock_skew
+     - ss_hot_far_vddio_high
+     - the operating point fails (trouble with node xrx.xamp.stack_p), nothing is printed
+     - cannot run
+     - ``benches/sim.py benches/clock_skew.sp --corner ss_hot_far_vddio_high``
+   * - clock_skew
+     - ss_hot_far_vddio_low
+     - the operating point fails (trouble with node pad_d), nothing is printed
+     - cannot run
+     - ``benches/sim.py benches/clock_skew.sp --corner ss_hot_far_vddio_low``
+   * - clock_skew
+     - tt, ss_hot, ss_cold and ff_cold (locked)
+     - the operating point fails at each, nothing is printed
+     - cannot run
+     - ``benches/sim.py benches/clock_skew.sp --corner tt``, and the same at the other three
+   * - copy with rshunt
+     - ss_hot_passives_low
+     - the data never cross at the slicer input after 2 ns, so no skew is printed. The data copy's
+       tap swings 29 to 36 mV each way against 58 to 64 mV at the clock's own tap, and its driver
+       does not regenerate (slicep 0.04 to 0.56 V, slicen 0.59 to 0.68 V). ck against ckb 22.6 ps,
+       ckb never below 0.25 V, ck duty 51.6%
+     - no
+     - ``benches/sim.py clock_skew_rshunt.sp --corner ss_hot_passives_low``
+   * - copy with rshunt
+     - ff_hot_low_supply
+     - skew -3.77 ps (-0.060 UI), every other figure within 0.05 ps of the bench's own run
+     - yes
+     - ``benches/sim.py clock_skew_rshunt.sp --corner ff_hot_low_supply``
+   * - copy with rshunt
+     - ff_hot_low_supply_passives_low
+     - skew -5.28 ps (-0.084 UI), every other figure within 0.05 ps of the bench's own run
+     - yes
+     - ``benches/sim.py clock_skew_rshunt.sp --corner ff_hot_low_supply_passives_low``
+   * - copy with rshunt
+     - ss_hot_far_vddio_high
+     - skew -8.62 ps (-0.138 UI), amplifier 6.82 ps, data delay not valid (24.12 ps printed, the
+       previous bit), pad to slicer 69.8 ps rising and 93.4 ps falling, replica 6.35 ps, shared
+       buffer 14.75 ps, spine 6.39 ps, local ck 42.53 ps (ckb 40.91 ps), ck against ckb 2.57 ps, ck
+       duty 46.9%, data pulses 38.9 and 86.1 ps
+     - yes
+     - ``benches/sim.py clock_skew_rshunt.sp --corner ss_hot_far_vddio_high``
+   * - copy with rshunt
+     - ss_hot_far_vddio_low
+     - skew -9.64 ps (-0.154 UI), amplifier 7.05 ps, data delay not valid (12.13 ps printed, the
+       previous bit), pad to slicer 79.3 ps rising and 81.7 ps falling, replica 6.42 ps, shared
+       buffer 14.71 ps, spine 6.39 ps, local ck 42.24 ps (ckb 40.62 ps), ck against ckb 2.56 ps, ck
+       duty 46.7%, data pulses 60.1 and 64.9 ps
+     - yes
+     - ``benches/sim.py clock_skew_rshunt.sp --corner ss_hot_far_vddio_low``
+   * - copy with rshunt
+     - ss_cold_passives_low, tt_far_vddio_high, tt_far_vddio_low and tt (locked)
+     - the operating point fails at each, nothing is printed
+     - cannot run
+     - ``benches/sim.py clock_skew_rshunt.sp --corner ss_cold_passives_low``, and the same at the
+       other three
+
+With 5 to 8 ps of aperture the four skews come to +0.020 to +0.068 UI at ff_hot_low_supply,
+-0.005 to +0.043 UI at ff_hot_low_supply_passives_low, -0.058 to -0.010 UI at
+ss_hot_far_vddio_high and -0.074 to -0.026 UI at ss_hot_far_vddio_low. All lie within 0.1 UI,
+although only ff_hot_low_supply_passives_low sits inside -0.08 to -0.12 UI before the aperture. The
+swings at ss_hot_passives_low come from a second run of the copy that also wrote the slicer input,
+the data copy's tap and ck and ckb to a file.
+
+Presence
+~~~~~~~~
+
+The thresholds are those of a second detector on a slow ramp of its input (5 mV/ns) at the
+replica's common mode in the hold, open where open rises and close where it falls. The last
+figure is the highest level of that detector's run wire after a single flip of open, which must
+stay well below the level at which run rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 46 8 16
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Target met
+     - Command
+   * - clock_presence
+     - ss_hot_passives_low
+     - thresholds -54.21 and -50.01 mV, hysteresis 4.19 mV, Schmitt hysteresis 111.8 mV, present
+       falls 0.269 us after the last edge, run after one flip 0.14 mV
+     - no (hysteresis)
+     - ``benches/clock_presence.py --corner ss_hot_passives_low``
+   * - clock_presence
+     - ss_cold_passives_low
+     - thresholds -60.67 and -15.58 mV, hysteresis 45.09 mV, Schmitt hysteresis 141.2 mV, present
+       falls 0.290 us after the last edge, run after one flip 0.003 mV
+     - yes
+     - ``benches/clock_presence.py --corner ss_cold_passives_low``
+   * - clock_presence
+     - ff_hot_low_supply
+     - thresholds -50.69 and -45.02 mV, hysteresis 5.67 mV, Schmitt hysteresis 109.3 mV, present
+       falls 0.631 us after the last edge, run after one flip 178 mV
+     - no (hysteresis)
+     - ``benches/clock_presence.py --corner ff_hot_low_supply``
+   * - clock_presence
+     - ff_hot_low_supply_passives_low
+     - thresholds -48.77 and -47.34 mV, hysteresis 1.43 mV, Schmitt hysteresis 109.0 mV, present
+       falls 0.280 us after the last edge, run after one flip 662 mV (run rises)
+     - no (hysteresis, run)
+     - ``benches/clock_presence.py --corner ff_hot_low_supply_passives_low``
+   * - clock_presence
+     - tt_far_vddio_high
+     - thresholds -60.78 and -26.74 mV, hysteresis 34.04 mV, Schmitt hysteresis 135.2 mV, present
+       falls 0.453 us after the last edge, run after one flip 0.009 mV
+     - yes
+     - ``benches/clock_presence.py --corner tt_far_vddio_high``
+   * - clock_presence
+     - tt_far_vddio_low
+     - thresholds -60.23 and -29.09 mV, hysteresis 31.14 mV, Schmitt hysteresis 134.8 mV, present
+       falls 0.452 us after the last edge, run after one flip 0.010 mV
+     - yes
+     - ``benches/clock_presence.py --corner tt_far_vddio_low``
+   * - clock_presence
+     - ss_hot_far_vddio_high
+     - thresholds -57.23 and -43.74 mV, hysteresis 13.49 mV, Schmitt hysteresis 111.1 mV, present
+       falls 0.581 us after the last edge, run after one flip 0.13 mV
+     - yes
+     - ``benches/clock_presence.py --corner ss_hot_far_vddio_high``
+   * - clock_presence
+     - ss_hot_far_vddio_low
+     - thresholds -56.40 and -45.87 mV, hysteresis 10.53 mV, Schmitt hysteresis 110.4 mV, present
+       falls 0.581 us after the last edge, run after one flip 0.16 mV
+     - yes
+     - ``benches/clock_presence.py --corner ss_hot_far_vddio_low``
+
+Hold and restart
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 46 8 16
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Target met
+     - Command
+   * - clock_hold
+     - ss_hot_passives_low
+     - no transition of ck, ckb, ck4 or ck2 in the hold or after parking, detector input down to
+       -26.9 mV and present at most 0.02 mV in the hold. run rises 0.74 ns after the clock start
+       and ck is released 785 ps after the first pad edge. ck makes 1 runt (its first low pulse,
+       38.5 ps) and ckb 25 (low pulses of 36.5 to 42.5 ps all through the burst), ck4 and ck2
+       none, first word clock period 500 ps. ckb toggles twice while stopping
+     - no (runts)
+     - ``benches/clock_hold.py --corner ss_hot_passives_low``
+   * - clock_hold
+     - ff_hot_low_supply
+     - no transition of ck, ckb, ck4 or ck2 in the hold or after parking, detector input down to
+       -53.6 mV and present at most 0.03 mV in the hold. run rises 0.60 ns after the clock start
+       and ck is released 637 ps after the first pad edge. No runts (shortest ck pulse 60.2 ps, ckb
+       61.3 ps), first word clock period 500 ps, no transition while stopping
+     - yes
+     - ``benches/clock_hold.py --corner ff_hot_low_supply``
+
+Misses and notes
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 30 24
+
+   * - Bench
+     - Crossing
+     - Figure
+     - Limit
+   * - clock_skew
+     - ss_hot_passives_low, ss_cold_passives_low, both tt_far_vddio and both ss_hot_far_vddio, and
+       the four locked corners
+     - the operating point fails, nothing is printed
+     - the bench runs
+   * - clock_skew, copy with rshunt
+     - ss_hot_passives_low
+     - no data crossing at the slicer input, ck against ckb 22.6 ps
+     - the data reach the slicers
+   * - clock_presence
+     - ss_hot_passives_low
+     - hysteresis 4.19 mV
+     - 10 mV or more
+   * - clock_presence
+     - ff_hot_low_supply
+     - hysteresis 5.67 mV
+     - 10 mV or more
+   * - clock_presence
+     - ff_hot_low_supply_passives_low
+     - hysteresis 1.43 mV, and run rises to 662 mV after one flip of open
+     - 10 mV or more, and run stays low after one flip
+   * - clock_hold
+     - ss_hot_passives_low
+     - 1 runt on ck (38.5 ps) and 25 on ckb (36.5 ps at the shortest)
+     - no runts
+
+The detector loses its hysteresis at 100 C, and more so with the passives low. The open threshold
+stays between -48.8 and -60.8 mV at every crossing, while the close threshold moves from -15.6 mV
+at ss_cold_passives_low to -47.3 mV at ff_hot_low_supply_passives_low. At ss_hot_far_vddio_low the
+hysteresis passes by 0.5 mV. With the thresholds this close together, a single flip of open at
+ff_hot_low_supply_passives_low charged running to 0.316 V and run rose to 662 mV for 0.64 ns. At
+ff_hot_low_supply the same flip took run to 178 mV. The Schmitt trigger keeps 109 to 141 mV of
+hysteresis and present falls within 0.27 to 0.63 us everywhere.
+
+The hold at ff_hot_low_supply has less margin than its clean count suggests. The 10 mV blip drives
+the detector input to -53.6 mV, past the -50.7 mV open threshold that the presence bench finds at
+the same crossing. open stays at 3 mV only because the blip lasts 50 ps.
+
+At ss_hot_passives_low the local clock buffer's outputs are far from complementary. In the hold
+bench ck is high for about 75 ps of each 125 ps cycle and ckb for about 88 ps, so every low pulse of
+ckb is a runt. The copy of the skew deck shows the same at this crossing, with ck and ckb 22.6 ps
+apart and ckb never below 0.25 V. Its ck duty of 51.6% is read from the single cycle after 2 ns,
+while the hold bench sees about 60% over its 4 ns burst. The data delay's own driver passes no data
+there, and the data copy's tap swings only about half as far as the clock's. The two ckb transitions
+while stopping are those of the pending row clock-stop-unannounced, since the hold bench leaves the
+enable high when the clock stops.
+
+The data path's pulse-width distortion grows with the low receive rail at ss_hot. The skew deck
+holds no far driver, so the two ss_hot_far_vddio crossings differ there only in this die's vddio.
+The data pulses at the slicer input are 38.9 and 86.1 ps at ss_hot_far_vddio_high (0.38 V)
+against 60.1 and 64.9 ps at ss_hot_far_vddio_low (0.42 V), so the eye at the slicer is at most
+0.62 UI wide at the first. The lane's errors at ss_hot (pending row prbs_errors) come from the same
+driver copy.
+
+The skew deck's shared_uw multiplies by the vdd node vector, so it prints a vector and
+``sim.py`` drops it. The average current from vdd_fc is still printed as fc_current (6.62 mA at
+ff_hot_low_supply and 8.64 mA at ff_hot_low_supply_passives_low).
+
+The skew bench took 1.75 and 1.81 CPU minutes where it ran and 0.35 to 0.52 where its operating
+point failed, the copy with rshunt 1.17 to 1.69, the presence bench 3.16 to 4.01 and the hold
+bench 2.12 and 2.21. No circuit or bench was changed for these runs.

@@ -312,25 +312,40 @@ are numbered on from the first review.
      - The sampling instant was late by 0.08 to 0.21 UI, and its figure left out the slicer's
        aperture. Nothing in the data path matched the receive clock buffer.
      - fails the project's sampling_offset row
-     - Not closed. A data path that tracks the clock path was tried twice after the first cut (pending
-       row sampling_offset gives the three attempts and their figures). The transmitter still
-       launches the clock in quadrature.
-     - The lane's sampling_offset_ui at four corners: +0.207, +0.310, +0.276 and +0.164 UI
-       (crossing only), with 11 and 7 errors in 128 bits at ss_hot and ss_cold. Rows
-       sampling_offset and prbs_errors stand on the pending list.
+     - The data delay copies the clock path after the replica amplifier: the shared buffer's first
+       stage at half size, the spine driver and spine at an eighth, and the clock driver itself
+       with its enables tied on. The slicers therefore see the data limited to full swing one
+       driver after the tap, as they see ck, at every corner. The lane adds the slicer's aperture,
+       measured at its own corner with the same driver feeding the slicers
+       (``bowtrim/aperture.py``, 4.0 to 6.3 ps). Closed at tt, ss_cold and ff_cold; at ss_hot the
+       copy closes the eye (pending rows prbs_errors, eye_height, eye_width, sampling_offset).
+     - The lane's sampling_offset_ui, aperture included: -0.011, -0.034 and +0.018 UI at tt,
+       ss_cold and ff_cold (``python3 benches/lane.py --corner C`` on commit c4e6f58); none at
+       ss_hot, where the eye at the slicer input is closed and the lane makes 10 errors in 128 bits.
    * - 12
      - The receive clock path had no defined state while the forwarded clock was stopped. A 10 mV,
        50 ps blip on the clock pads gave a full ck pulse.
      - breaks the clock-quiet rule of calibration
-     - Not closed. A DC-coupled first stage compared clkp with clkn and a detector with hysteresis
-       held it until the clock was present, but neither was finished in the lane.
-     - Pending rows clock-idle-state and clock-present; the hold bench is not built.
+     - The shared buffer is DC-coupled from the replica amplifier, and a clock detector (comparator
+       with hysteresis and a built-in offset, a fast pump for run and a slow one for
+       clock_present behind a Schmitt trigger) gates every local driver: while run is low, ck is
+       held high and ckb low, the state in which the dividers hold, and two latches clocked by the
+       driver's own edges open and close the gate between edges. An unannounced stop still lets
+       ckb toggle twice before run falls (pending row clock-stop-unannounced).
+     - ``benches/clock_hold.py`` (1 mV rms seeded noise, seeds amber and basalt, and a 10 mV, 50
+       ps blip on the clock pads) at ss_hot and ff_cold in ``signoff run``: no transition of ck,
+       ckb, ck4 or ck2 in the hold, no runt and a first word-clock period of 500 ps at the start.
+       ``benches/clock_presence.py``: present falls 0.30 to 0.64 us after the clock stops, detector
+       hysteresis 13.5 to 53 mV, Schmitt hysteresis 111 to 145 mV over four corners.
    * - 13
      - The clock path drove one lane only, while one forwarded clock serves 16 data bits.
      - degrades sampling and energy
-     - Not closed. A spine of 16 lanes at a 25 um pitch (M7, 1 ohm and 0.25 fF per um) with the
-       inputs of 15 more local buffers was modelled but is not in the lane.
-     - Pending row clock-fanout.
+     - The shared buffer sits on the forwarded-clock rails and drives a spine of two branches of 8
+       lanes at a 25 um pitch (M7, 1 ohm and 0.25 fF per um) with the inputs of 15 more local
+       drivers (``circuits/clock_fanout.sp``); the simulated bit takes a tap near the mean delay.
+       The lane counts the forwarded-clock rails at one sixteenth.
+     - The lane bench at four corners (energy 0.284 pJ/bit at tt); ``benches/clock_skew.sp``
+       gives each stage's delay.
    * - 14
      - The lane bench read the received word by interpolating the demultiplexer outputs at an ideal
        word-clock crossing.
@@ -366,9 +381,10 @@ are numbered on from the first review.
      - The lane took 25 to 28 CPU minutes a corner in CI, and the whole run with faults had no single
        bound.
      - CI past its 120 minutes on 2 cores
-     - The lane deck steps up to 3 ps at reltol 3e-3 and trtol 10, which halves its CPU time within
-       a stated tolerance of the figures. The README keeps a table of CPU minutes per bench and corner
-       from the last CI run, under one bound of 160 CPU minutes.
+     - The lane deck steps up to 3 ps at reltol 3e-3 and trtol 10. With the new clock path the lane
+       deck takes 10.6 CPU minutes at tt against 27.9 for the first cut's, but 61% of the same deck
+       at the first settings (pending row lane-speed). The README keeps a table of CPU minutes per
+       bench and corner from the last CI run, under one bound of 160 CPU minutes.
      - The README's CPU table (the clean-clone run of ``bash .ci/run``).
 
 Findings of the second review
@@ -384,22 +400,18 @@ Findings of the second review
      - What was done
    * - 1
      - Nothing in the data path matches the receive clock buffer's delay, so the clock samples late.
-     - open
-     - The lane bench prints sampling_offset_ui. The clock crossing lies 0.08 to 0.21 UI after the
-       eye centre over the corners, and the slicer's own aperture adds 1 to 3 ps
-       (``benches/slicer.sp``). The buffer's delay is 18 to 28 ps (``benches/rx_clock_buffer.sp``).
-       The project's row sampling_offset holds the figure to 0.1 UI. With junctions it fails at every
-       corner and the lane errs at the slow corners (finding 11), so both rows stand on the pending
-       list.
+     - open at ss_hot
+     - The data delay copies the clock path (finding 11), and the lane adds the slicer's aperture
+       measured at its own corner. The sampling offset is -0.011, -0.034 and +0.018 UI at tt,
+       ss_cold and ff_cold. At ss_hot the copy closes the eye and the lane errs, so the rows stand
+       on the pending list there.
    * - 2
      - While the forwarded clock is stopped, the receive clock buffer sits at its trip point, so noise
        can toggle it and the clock never looks quiet.
-     - open
-     - The first-cut buffer is self-biased at its trip point, which is the case described: in the
-       lane's operating point at tt, taken in the hold with the forwarded clock stopped, ck rests
-       near mid-rail (0.34 V with ck and ckb equal when every node has 1 Gohm to ground, 0.56 V
-       with 10 Mohm), so the buffer has no firm idle state. This is finding 12, still open (pending
-       rows clock-idle-state and clock-present).
+     - closed
+     - The gated local driver holds ck high and ckb low until the clock detector sees the clock
+       (finding 12). ``benches/clock_hold.py`` shows no transition in the hold at ss_hot and
+       ff_cold with 1 mV rms noise and a 10 mV blip on the pads.
    * - 3
      - The receiver cannot tell when a retraining burst starts or ends, so it can track on idle data.
      - not built yet

@@ -40,14 +40,15 @@ Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 bits compared (prbs_bits) | 127 or more | 128 | 128 | 128 | 128 |
-| Bit errors (prbs_errors) | 0 | 0 | **11** | **7** | 0 |
-| Eye height at the slicer input, differential (mV) | 80 or more at ss | 236.8 | 163.8 | 215.4 | 255.3 |
-| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.768 | 0.648 | 0.672 | 0.792 |
-| Lane energy (pJ/bit) | 0.7 or less at tt | 0.167 | 0.124 | 0.122 | 0.232 |
-| Sampling offset from the eye centre (UI) | within 0.1 (own row) | **+0.207** | **+0.310** | **+0.276** | **+0.164** |
-| Hold level minus data mid-swing at the receive pad (mV) | none | +1.03 | +1.49 | +1.61 | +0.95 |
+| Bit errors (prbs_errors) | 0 | 0 | **10** | 0 | 0 |
+| Eye height at the slicer input, differential (mV) | 80 or more at ss | 1383 | **closed (-198)** | 1186 | 1480 |
+| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.760 | **0** | 0.552 | 0.800 |
+| Lane energy (pJ/bit) | 0.7 or less at tt | 0.284 | 0.209 | 0.204 | 0.399 |
+| Sampling offset from the eye centre, aperture included (UI) | within 0.1 (own row) | -0.011 | **none** | -0.034 | +0.018 |
+| Slicer aperture after the ck crossing (ps) | none | 5.16 | 7.61 | 6.32 | 3.98 |
+| Hold level minus data mid-swing at the receive pad (mV) | none | +1.16 | +1.64 | +1.77 | +1.15 |
 
-Every figure is schematic (no layout), from the lane bench `benches/lane.py` in the clean-clone run of `bash .ci/run` on commit 52556d0 (`signoff run signoff/lane.toml`), and `python3 benches/lane.py --corner C` gives the same figures. The bold figures miss their limit and stand on the pending list. With junctions on every device the eye stays open at the slow corners, but the slicer clock crosses 0.28 to 0.31 UI after the eye centre there and the lane makes errors, because nothing in the data path matches the receive clock buffer. The eye is measured over the 128 compared bits, and the sampling offset is the crossing of the slicer clock at vdd/2 against the centre of the open eye, without the slicer's own aperture of 3.6 to 6.1 ps (`benches/slicer.sp`), which would add to it. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.126 to 0.167 pJ/bit at tt when the amplifier was scaled 2.5 times for its offset. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point. On the first cut that added about 0.003 pJ/bit and took 1 mV off the eye at tt, and it was not measured again with junctions.
+Every figure is schematic (no layout), from `python3 benches/lane.py --corner C` on commit c4e6f58, the lane bench that `signoff run signoff/lane.toml` runs. The bold figures miss their limit and stand on the pending list. The slicers see the data limited to full swing by the data delay's copy of the clock driver, so where the eye is open its height is that driver's swing; the amplifier's own eye at ss_hot is 175 mV and 0.70 UI. At ss_hot the copy's regenerative input stage turns the small, pattern-dependent swing at its tap into pattern-dependent delay, the eye at the slicer input closes and the lane makes 10 errors in 128 bits. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.284 pJ/bit at tt with the clock path's fanout and the data delay. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58) it adds 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset; at the 0 C corners the deck finds no operating point with 1 Gohm, so its effect there is not measured.
 
 ![Slicer input eye at tt](doc/eye_tt.png)
 
@@ -74,6 +75,8 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 | driver | `benches/driver.sp`, predriver and driver into pad and termination | driver_one_level, driver_impedance, driver_pullup (own, from the plan) |
 | amplifier | `benches/amplifier.sp`, amplifier with both slicers and the filter as load | amplifier_gain, amplifier_bandwidth (own, from the plan) |
 | dac | `benches/dac.py`, both trim DACs over the nominal devices and 17 named seeds | fine_lsb, coarse_step_low, coarse_step_high, dac_dnl, trim_margin (own, from the plan) |
+| clock_hold | `benches/clock_hold.py`, the receiver with 1 mV rms seeded noise and a 10 mV blip on the stopped clock pads, then the clock start | clock_hold_ck, clock_hold_ckb, clock_hold_ck4, clock_hold_ck2, clock_hold_present, clock_start_runts, clock_start_ck2_runts, clock_start_word_period (own) |
+| clock_presence | `benches/clock_presence.py`, the clock detector behind the replica amplifier | clock_present_fall, clock_detect_hysteresis, clock_present_hysteresis (own) |
 
 One planted fault, `tests/faults/driver_pullup_at_typical.patch`, sizes the driver's pull-up at the typical corner. The run applies it to a copy and expects driver_one_level to fail at the slow corners.
 
@@ -98,7 +101,7 @@ CI has 120 minutes on a machine that may have only 2 cores, so the whole run, fa
 
 The unit tests take about half a minute and the venv about a minute, so the whole run takes about 86 CPU minutes (the user time of `bash .ci/run`), and it took 22 minutes of wall time on 8 cores.
 
-One lane corner took 27.9 CPU minutes at tt on the first cut (`time .venv/bin/python benches/lane.py --corner tt`, commit 132cf64). The same deck with junctions took 26.8 CPU minutes at its first settings (a 1 ps step cap, 18,134 time points) and 13.8 with a 3 ps cap, reltol 3e-3 and trtol 10 (9,048 time points), each from `time ngspice -b lane.sp` on a deck that `benches/lane.py` wrote. That is 49.5% of the first cut's time but 51.5% of the like-for-like run, so the halving stands on the pending list as a near miss. The figures of the faster deck lie within 3.2 mV (1.4%, smaller) of eye height, 0.008 UI of eye width, 0.006 UI of sampling offset and 0.1% of energy of the slower run at tt.
+One lane corner took 27.9 CPU minutes at tt on the first cut (`time .venv/bin/python benches/lane.py --corner tt`, commit 132cf64). On commit c4e6f58 the lane deck alone takes 10.6 CPU minutes at tt with a 3 ps step cap, reltol 3e-3 and trtol 10 (8,971 time points), and 17.4 at the first settings, a 1 ps cap and default tolerances (18,133 time points), each from `time ngspice -b lane.sp` on the deck that `benches/lane.py` wrote. That is 38% of the first cut's time, but only 61% of the like-for-like run, because the new clock path made the slow deck faster too, so the halving stands on the pending list. The faster deck's figures lie within 4.6 mV (0.33%, smaller) of eye height, 0.008 UI of eye width, 0.003 UI of sampling offset and 0.04% of energy of the slower run at tt. The lane bench also runs the slicer's aperture bench at its corner, about 1.5 CPU minutes.
 
 ## Interface
 
@@ -142,4 +145,4 @@ q0 to q7 hold the received bits in time order, but the receive divider has no re
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending`, with its reason. With junctions on every device the lane samples 0.16 to 0.31 UI after the eye centre, and at ss_hot and ss_cold that costs 11 and 7 errors in 128 bits, so prbs_errors and sampling_offset stand on the pending list until the receive clock path is matched by the data path. The receive clock path's idle state, clock presence and fanout are not built either. The logic and its bench, the Python model, the offset bench, the IBIS-AMI view and the flow follow in later work.
+Everything not met or not built stands in `signoff/pending`, with its reason. At ss_hot the data delay closes the eye at the slicer input and the lane makes 10 errors in 128 bits, so prbs_errors, eye_height, eye_width and sampling_offset stand on the pending list there. The clock gate's start and an unannounced clock stop are listed with the clock detector's mismatch. The logic and its bench, the Python model, the offset bench, the IBIS-AMI view and the flow follow in later work.
