@@ -354,7 +354,7 @@ point by successive approximation, and sums the pairs' shares in quadrature.
 Misses
 ------
 
-We count a latch margin under 1 ps as a miss, because a few millivolts of mismatch or supply noise
+A latch margin under 1 ps counts as a miss, because a few millivolts of mismatch or supply noise
 move an edge by more than that.
 
 .. list-table::
@@ -462,9 +462,9 @@ The receive amplifier, the trim DACs and reference and the clock coupling were r
 same change, and their crossings follow here. The receive clock path was rebuilt after these runs,
 and its crossings are in the next section.
 
-We ran the receive amplifier, the trim DACs with their reference, the clock replica's input
-coupling and the calibration filter once at each device crossing of ``bowtrim/crossings.toml``. At
-the four vddio crossings we ran the driver through the channel and the DAC bench. Every run was made
+The receive amplifier, the trim DACs with their reference, the clock replica's input coupling and
+the calibration filter were run once at each device crossing of ``bowtrim/crossings.toml``. At the
+four vddio crossings the driver through the channel and the DAC bench were run. Every run was made
 from the project root as ``.venv/bin/python COMMAND --folder /tmp/crossings_rx/NAME``, one run folder
 each, with the command named in the table. The circuits and benches were those of commit 762885c,
 with the working copy's ``benches/amplifier.sp`` (corner parameters taken only from the header).
@@ -627,8 +627,8 @@ Misses and notes:
 
 - The amplifier's gain is 1.487 at ss_hot_passives_low against 1.5 (1.471 in the DAC bench's DC
   sweep at its offset crossing). The slow pair at 100 C sets the lowest gm, and the loads are 20% low
-  at this crossing while the locked slow corners have them 20% high (gain 1.896 at ss_hot). We tried
-  a scratch copy of the amplifier with the loads raised from 1.4 to 1.48 kohm: gain 1.535 at
+  at this crossing while the locked slow corners have them 20% high (gain 1.896 at ss_hot). A scratch
+  copy of the amplifier was tried with the loads raised from 1.4 to 1.48 kohm: gain 1.535 at
   ss_hot_passives_low, and bandwidth 13.50 GHz at ss_hot and 13.14 GHz at ss_cold (13.88 and
   13.53 GHz with 1.4 kohm), with the output common mode 1.3 to 2.1 mV higher. That copy is not in
   the project.
@@ -663,7 +663,7 @@ for every clock gate and clock_present for the logic. The data delay (data_delay
 after the amplifier at a smaller scale and ends in its own clock_driver, whose full-swing outputs
 feed the slicers.
 
-We ran the skew and presence benches once at each of the eight crossings, and the hold bench at
+The skew and presence benches were run once at each of the eight crossings, and the hold bench at
 ss_hot_passives_low and ff_hot_low_supply. Every run was made from the project root as
 ``.venv/bin/python COMMAND --folder FOLDER``, with one folder under ``/tmp/runs/crossings`` for
 each run, on the circuits and benches of commit c4e6f58. The skew bench was also run at the four
@@ -684,7 +684,7 @@ The skew bench fails its operating point at six of the eight crossings and at al
 corners, so it printed figures only at the two fast crossings. ngspice reports "Transient op
 failed, timestep too small" after gmin and source stepping have failed, with every node that no
 source sets at NaN. The lane deck and the hold bench set rshunt to 10 Mohm for the same reason,
-and the skew deck does not. We therefore also ran a copy of ``benches/clock_skew.sp`` with
+and the skew deck does not. A copy of ``benches/clock_skew.sp`` was therefore also run with
 ``.option rshunt=1e7`` added ahead of its ``.tran`` line
 (``/tmp/runs/crossings/scratch/clock_skew_rshunt.sp``). At the fast crossings the copy moves no
 figure by more than 0.05 ps. It converges at ss_hot_passives_low and at both ss_hot_far_vddio
