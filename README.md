@@ -48,7 +48,7 @@ Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at
 | Slicer aperture after the ck crossing (ps) | none | 5.16 | 7.61 | 6.32 | 3.98 |
 | Hold level minus data mid-swing at the receive pad (mV) | none | +1.16 | +1.64 | +1.77 | +1.15 |
 
-Every figure is schematic (no layout), from `python3 benches/lane.py --corner C` on commit c4e6f58, the lane bench that `signoff run signoff/lane.toml` runs. The bold figures miss their limit and stand on the pending list. The slicers see the data limited to full swing by the data delay's copy of the clock driver, so where the eye is open its height is that driver's swing; the amplifier's own eye at ss_hot is 175 mV and 0.70 UI. At ss_hot the copy's regenerative input stage turns the small, pattern-dependent swing at its tap into pattern-dependent delay, the eye at the slicer input closes and the lane makes 10 errors in 128 bits. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.284 pJ/bit at tt with the clock path's fanout and the data delay. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58) it adds 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset; at the 0 C corners the deck finds no operating point with 1 Gohm, so its effect there is not measured.
+Every figure is schematic (no layout), from the lane bench `benches/lane.py` in the clean-clone run of `bash .ci/run` on commit f6bebf9 (`signoff run signoff/lane.toml`), and `python3 benches/lane.py --corner C` on commit c4e6f58 gave the same figures. The bold figures miss their limit and stand on the pending list. The slicers see the data limited to full swing by the data delay's copy of the clock driver, so where the eye is open its height is that driver's swing; the amplifier's own eye at ss_hot is 175 mV and 0.70 UI. At ss_hot the copy's regenerative input stage turns the small, pattern-dependent swing at its tap into pattern-dependent delay, the eye at the slicer input closes and the lane makes 10 errors in 128 bits. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.284 pJ/bit at tt with the clock path's fanout and the data delay. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58) it adds 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset. On the first cut the deck found no operating point at the 0 C corners with 1 Gohm; that was not tried again, so the effect there is not measured.
 
 ![Slicer input eye at tt](doc/eye_tt.png)
 
@@ -89,17 +89,19 @@ One planted fault, `tests/faults/driver_pullup_at_typical.patch`, sizes the driv
 
 ## CPU time
 
-CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit 52556d0, on 8 cores. The lane and the DAC bench print their own CPU time. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from its run folder.
+CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit f6bebf9, on 8 cores. The lane, the DAC bench and the two clock benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Time-out |
 |---|---|---|---|---|---|
-| lane (CPU minutes) | 15.8 | 14.7 | 15.5 | 16.8 | 40 |
-| driver (minutes) | 3.5 | 2.7 | 4.0 | 8.0 | 20 |
+| lane (CPU minutes, the aperture bench included) | 9.57 | 9.37 | 10.2 | 9.86 | 40 |
+| driver (minutes) | 0.8 | 0.6 | 1.0 | 2.0 | 20 |
 | amplifier (minutes) | under 0.1 | under 0.1 | under 0.1 | under 0.1 | 10 |
-| dac (CPU minutes) | 0.4 | 0.3 | 0.7 | 0.7 | 10 |
-| driver fault, driver_one_level at the slow corners (minutes) | | 2.5 | 2.5 | | 20 |
+| dac (CPU minutes) | 0.14 | 0.09 | 0.22 | 0.22 | 10 |
+| clock_hold (CPU minutes) | | 1.57 | | 1.73 | 10 |
+| clock_presence (CPU minutes) | 2.12 | 2.42 | 2.69 | 2.69 | 10 |
+| driver fault, driver_one_level at the slow corners (minutes, both corners) | | 1.1 | | | 20 |
 
-The unit tests take about half a minute and the venv about a minute, so the whole run takes about 86 CPU minutes (the user time of `bash .ci/run`), and it took 22 minutes of wall time on 8 cores.
+The unit tests take about a quarter of a minute and the venv about a minute, so the whole run took 60 CPU minutes (the user time of `bash .ci/run`) and 12 minutes of wall time on 8 cores.
 
 One lane corner took 27.9 CPU minutes at tt on the first cut (`time .venv/bin/python benches/lane.py --corner tt`, commit 132cf64). On commit c4e6f58 the lane deck alone takes 10.6 CPU minutes at tt with a 3 ps step cap, reltol 3e-3 and trtol 10 (8,971 time points), and 17.4 at the first settings, a 1 ps cap and default tolerances (18,133 time points), each from `time ngspice -b lane.sp` on the deck that `benches/lane.py` wrote. That is 38% of the first cut's time, but only 61% of the like-for-like run, because the new clock path made the slow deck faster too, so the halving stands on the pending list. The faster deck's figures lie within 4.6 mV (0.33%, smaller) of eye height, 0.008 UI of eye width, 0.003 UI of sampling offset and 0.04% of energy of the slower run at tt. The lane bench also runs the slicer's aperture bench at its corner, about 1.5 CPU minutes.
 
