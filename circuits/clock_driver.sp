@@ -6,8 +6,9 @@
 .func sd_perimeter(fins) {fins*27n+68n}
 
 * input stage
-* The cross pair is a little stronger than the diodes, so the stage regenerates the spine's small
-* swing at every corner, with a few mV of hysteresis.
+* The cross pair, 12 fins against the diodes' 8, raises the stage's gain on the spine's small swing.
+* With its input balanced the stage still settles in the middle (the clock hold bench's unannounced
+* stop), so it holds no state of its own and the gate must park ck.
 Np_in_p stage_n inp vdd vdd pmos_slvt l=20n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}   $ 16 of these inputs hang on the spine
 Np_in_n stage_p inn vdd vdd pmos_slvt l=20n nfin=16 asej={sd_area(16)} adej={sd_area(16)} psej={sd_perimeter(16)} pdej={sd_perimeter(16)}
 Nn_diode_p stage_p stage_p vss vss nmos_lvt l=20n nfin=8 asej={sd_area(8)} adej={sd_area(8)} psej={sd_perimeter(8)} pdej={sd_perimeter(8)}   $ 8 diode fins against 12 cross fins
