@@ -4,11 +4,14 @@
 .include circuits/reference.sp
 .include circuits/coarse_dac.sp
 .include circuits/fine_dac.sp
+.include circuits/data_delay.sp
+.include circuits/clock_driver.sp
 .include circuits/slicer.sp
 .include circuits/aaf.sp
 .param cwire=0.15f
 
 * supplies
+* The delay and the slicers have their own rail, so amplifier_power_uw stays the amplifier's.
 Vdd_amp vdd_amp 0 {vdd}
 Vdd_load vdd_load 0 {vdd}
 Vddio vddio 0 {vddio}
@@ -25,14 +28,14 @@ Rpad source inp {25*rscale}
 
 Xamp inp ref outp outn vdd_amp 0 rx_amplifier
 
-* both slicers as load, clocks held high (reset) and low (evaluating) so both states load it
+* load as in the receiver, the data delay with both slicers and the filter on its outputs
+* One slicer clock is held high (reset) and one low (evaluating), so both states are seen.
+Xdelay outp outn slicep slicen vdd_load 0 data_delay
 Vck_high ck_high 0 {vdd}
 Vck_low ck_low 0 0
-Xslice_reset outp outn ck_high q_reset qb_reset vdd_load 0 slicer
-Xslice_evaluate outp outn ck_low q_evaluate qb_evaluate vdd_load 0 slicer
-
-* anti-aliasing filter
-Xaaf outp outn aaf_p aaf_n 0 aaf
+Xslice_reset slicep slicen ck_high q_reset qb_reset vdd_load 0 slicer
+Xslice_evaluate slicep slicen ck_low q_evaluate qb_evaluate vdd_load 0 slicer
+Xaaf slicep slicen aaf_p aaf_n 0 aaf
 
 * transfer over the pad swing, +-100 mV around the reference
 .dc Vpad -0.1 0.1 0.005

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Clock detector: its input thresholds, and present and run across a clock burst on the pads."""
+"""Clock detector: its input thresholds, nominal and over the named seeds, and present and run across a clock burst."""
 
 import argparse
 import os
@@ -12,7 +12,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bowtrim import measure, spice  # noqa: E402
+from bowtrim import measure, mismatch, seeds, spice  # noqa: E402
 from clock_hold import HIGH_LEVEL, HOLD_LEVEL, LOW_LEVEL, PAD_EDGE, UI  # noqa: E402
 
 CELLS = ["pad", "termination", "clock_coupling", "rx_amplifier", "clock_detect", "rx_clock_buffer", "clock_fanout"]
@@ -26,6 +26,15 @@ RAMP_TIME = 40e-9            # per leg, 5 mV/ns
 CLOCK_START = 100e-9
 CLOCK_STOP = 160e-9
 STOP = CLOCK_STOP + 1.5e-6
+
+# hold common mode, read over the end of the ramp
+COMMON_FROM = 80e-9
+
+# The seeded ramp reaches further down than the probe's, because a seed can put the open threshold
+# below -100 mV at ss_hot. It runs at the probe's 5 mV/ns.
+SEED_TOP = 0.05
+SEED_BOTTOM = -0.15
+SEED_LEG = 40e-9
 
 
 def pad_source(name, node, polarity, vddio):
@@ -72,8 +81,24 @@ def deck(header, cells, vddio):
              f".tran 1p {STOP:.4e} 0 10p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
              "set numdgt=17",
              "wrdata presence.dat v(present) v(run) v(xdetect.integrator) v(xdetect.running) v(ramp) v(xprobe.open)"
-             " v(xprobe.running) v(probe_run)",
+             " v(xprobe.running) v(probe_run) v(common)",
              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def seed_deck(header, cells, common):
+    """The detector alone with its mismatch, inp - inn falling from SEED_TOP to SEED_BOTTOM and back."""
+    ramp = f"pwl(0 {SEED_TOP} {SEED_LEG:.4e} {SEED_BOTTOM} {2 * SEED_LEG:.4e} {SEED_TOP})"
+    lines = ["* clock detector with mismatch at the replica's hold common mode", f".include {header}",
+             ".param cwire=0.15f", f".include {cells}", "",
+             "* supply, enable tied high", "Vdd vdd 0 {vdd}", "",
+             "* inp - inn about the common mode",
+             f"Vcommon common 0 {common:.6f}", f"Vramp ramp 0 {ramp}",
+             "Eramp_p ramp_p common ramp 0 0.5", "Eramp_n ramp_n common ramp 0 -0.5", "",
+             "Xprobe ramp_p ramp_n vdd probe_present probe_run vdd 0 clock_detect",
+             "Cprobe_run probe_run 0 {62f*cscale}", "",
+             f".tran 1p {2 * SEED_LEG:.4e} 0 10p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+             "wrdata seed.dat v(ramp) v(xprobe.open) v(probe_run)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -81,6 +106,35 @@ def once(times, what):
     if times.size != 1:
         raise measure.MeasurementError(f"{what} {times.size} times, once expected")
     return times[0]
+
+
+def thresholds(time, ramp, opened, level):
+    """inp - inn where open rises on the falling leg and where it falls on the rising leg."""
+    rise = once(measure.crossings(time, opened, level, "rise"), "open rose")
+    fall = once(measure.crossings(time, opened, level, "fall"), "open fell")
+    if fall < rise:
+        raise measure.MeasurementError("open fell before it rose, so it did not rest low at the top of the ramp")
+    return numpy.interp(rise, time, ramp), numpy.interp(fall, time, ramp)
+
+
+def seed_spread(folder, header, netlist, common, vdd):
+    """Open and close thresholds and the run level after one flip, for each named seed."""
+    found = {}
+    for name in seeds.NAMES:
+        seed_folder = folder / "seeds" / name
+        seed_folder.mkdir(parents=True, exist_ok=True)
+        (seed_folder / "cells.spice").write_text(mismatch.apply(netlist, name, ["clock_detect"])[0])
+        (seed_folder / "seed.sp").write_text(seed_deck(header, seed_folder / "cells.spice", common))
+        spice.run(seed_folder / "seed.sp", seed_folder, minutes=5)
+        data = measure.read_wrdata(seed_folder / "seed.dat")
+        if data["time"][-1] < 2 * SEED_LEG * 0.999:
+            raise measure.MeasurementError(f"seed {name} ends at {data['time'][-1] * 1e9:.4g} ns")
+        try:
+            opening, closing = thresholds(data["time"], data["v(ramp)"], data["v(xprobe.open)"], vdd / 2)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"seed {name}: {error}") from None
+        found[name] = (opening, closing, data["v(probe_run)"].max())
+    return found
 
 
 def main():
@@ -99,12 +153,9 @@ def main():
     if time[-1] < STOP * 0.999:
         raise measure.MeasurementError(f"the run ends at {time[-1] * 1e9:.4g} ns, before {STOP * 1e9:.4g} ns")
 
-    # comparator thresholds, inp - inn where open rises on the falling leg and falls on the rising leg
+    # comparator thresholds
     legs = time < 2 * RAMP_TIME
-    opens = once(measure.crossings(time[legs], data["v(xprobe.open)"][legs], vdd / 2, "rise"), "open rose")
-    closes = once(measure.crossings(time[legs], data["v(xprobe.open)"][legs], vdd / 2, "fall"), "open fell")
-    threshold_open = numpy.interp(opens, time, data["v(ramp)"])
-    threshold_close = numpy.interp(closes, time, data["v(ramp)"])
+    threshold_open, threshold_close = thresholds(time[legs], data["v(ramp)"][legs], data["v(xprobe.open)"][legs], vdd / 2)
     print(f"threshold_open_mv = {threshold_open * 1e3:.4g}")
     print(f"threshold_close_mv = {threshold_close * 1e3:.4g}")
     print(f"hysteresis_mv = {(threshold_close - threshold_open) * 1e3:.4g}")
@@ -132,6 +183,29 @@ def main():
     print(f"run_rise_ns = {(start - CLOCK_START) * 1e9:.4g}")
     print(f"running_at_run_rise_v = {numpy.interp(start, time, data['v(xdetect.running)']):.4g}")
     print(f"run_fall_ns = {(stop - CLOCK_STOP) * 1e9:.4g}")
+
+    # the same thresholds over the named seeds, mismatch on every device of the detector
+    common = data["v(common)"][(time > COMMON_FROM) & (time < CLOCK_START)].mean()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spread = seed_spread(folder, header, cells.read_text(), common, vdd)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name, (opening, closing, run_level) in spread.items():
+        print(f"seed {name}: open {opening * 1e3:.4g} mV, close {closing * 1e3:.4g} mV, "
+              f"hysteresis {(closing - opening) * 1e3:.4g} mV, run after one flip {run_level:.3g} V")
+    opens = numpy.array([values[0] for values in spread.values()])
+    closes = numpy.array([values[1] for values in spread.values()])
+    worst = max(spread, key=lambda name: spread[name][0])
+    print(f"highest open threshold in seed {worst}")
+    print(f"detect_common_mv = {common * 1e3:.4g}")
+    print(f"detect_seeds = {len(spread)}")
+    print(f"detect_open_threshold_mean_mv = {opens.mean() * 1e3:.4g}")
+    print(f"detect_open_threshold_sigma_mv = {opens.std(ddof=1) * 1e3:.4g}")
+    print(f"detect_open_threshold_worst_mv = {opens.max() * 1e3:.4g}")
+    print(f"detect_open_threshold_lowest_mv = {opens.min() * 1e3:.4g}")
+    print(f"detect_close_threshold_worst_mv = {closes.max() * 1e3:.4g}")
+    print(f"detect_hysteresis_min_mv = {(closes - opens).min() * 1e3:.4g}")
+    print(f"detect_run_single_flip_max_v = {max(values[2] for values in spread.values()):.4g}")
+    print(f"detect_cpu_minutes = {(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60:.3g}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.3g}")

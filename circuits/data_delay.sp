@@ -7,9 +7,9 @@
 
 * amplifier load, as the replica amplifier sees it
 * The replica also drives the other half of the shared first stage and the clock detector's pair.
-* Their gates, 20 and 22 fins at 0.035 fF per fin in saturation, are copied as capacitors.
-Cload_p inp vss {0.7f*cscale}
-Cload_n inn vss {0.77f*cscale}
+* Their gates, 30 and 39 fins at about 0.035 fF per fin in saturation, are copied as capacitors.
+Cload_p inp vss {1.05f*cscale}
+Cload_n inn vss {1.37f*cscale}
 
 * first stage, half of the shared clock buffer's
 Rtail_first vdd tail_first {250*rscale}   $ same current density as the shared first stage
@@ -30,12 +30,12 @@ Rload_spine_n spine_n vss {600*rscale}
 * spine, scaled with the driver
 * The near capacitor is the spine and the other local buffers, the tap capacitor is this bit's
 * share less the local stage below.
-Cnear_p spine_p vss {11f*cscale}   $ an eighth of the spine and the other local buffers, about 88 fF
-Cnear_n spine_n vss {11f*cscale}
+Cnear_p spine_p vss {12f*cscale}   $ an eighth of the spine and the other local buffers, about 96 fF
+Cnear_n spine_n vss {12f*cscale}
 Rspine_p spine_p tap_p {800*rscale}   $ eight times the 100 ohm to tap 4
 Rspine_n spine_n tap_n {800*rscale}
-Ctap_p tap_p vss {2.2f*cscale}   $ an eighth of 25 fF less the local stage's gate
-Ctap_n tap_n vss {2.2f*cscale}
+Ctap_p tap_p vss {1.6f*cscale}   $ an eighth of 25 fF less the local preamplifier's gate
+Ctap_n tap_n vss {1.6f*cscale}
 
 * local clock driver copy
 * The same driver as this bit's ck, with its enables tied on, so the data reach the slicers as

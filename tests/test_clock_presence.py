@@ -47,3 +47,31 @@ def test_once_takes_a_single_crossing_and_refuses_others():
     for times in (numpy.array([]), numpy.array([1.0, 2.0])):
         with pytest.raises(clock_presence.measure.MeasurementError):
             clock_presence.once(times, "present rose")
+
+
+def test_thresholds_read_the_ramp_where_open_rises_and_falls():
+    time = numpy.linspace(0.0, 80e-9, 8001)
+    ramp = numpy.interp(time, [0.0, 40e-9, 80e-9], [0.05, -0.15, 0.05])
+    opened = numpy.where((time > 25e-9) & (time < 60e-9), 0.7, 0.0)
+    opening, closing = clock_presence.thresholds(time, ramp, opened, 0.35)
+    assert opening == pytest.approx(numpy.interp(25e-9, time, ramp), abs=1e-4)
+    assert closing == pytest.approx(numpy.interp(60e-9, time, ramp), abs=1e-4)
+
+
+def test_thresholds_refuse_an_open_that_starts_high():
+    time = numpy.linspace(0.0, 80e-9, 8001)
+    ramp = numpy.interp(time, [0.0, 40e-9, 80e-9], [0.05, -0.15, 0.05])
+    opened = numpy.where((time > 10e-9) & (time < 30e-9), 0.0, 0.7)
+    with pytest.raises(clock_presence.measure.MeasurementError):
+        clock_presence.thresholds(time, ramp, opened, 0.35)
+
+
+def test_seed_ramp_runs_at_the_probe_rate_about_the_common_mode():
+    text = clock_presence.seed_deck("header.spice", "cells.spice", 0.228)
+    seed_rate = (clock_presence.SEED_TOP - clock_presence.SEED_BOTTOM) / clock_presence.SEED_LEG
+    probe_rate = 2 * clock_presence.RAMP_SPAN / clock_presence.RAMP_TIME
+    assert seed_rate == pytest.approx(probe_rate)
+    times, values = points(next(line for line in text.splitlines() if line.startswith("Vramp")))
+    assert list(values) == pytest.approx([clock_presence.SEED_TOP, clock_presence.SEED_BOTTOM, clock_presence.SEED_TOP])
+    assert "Vcommon common 0 0.228000" in text
+    assert sum(line.rstrip().endswith(" clock_detect") for line in text.splitlines()) == 1
