@@ -155,6 +155,22 @@ rx_clock_buffer delay spread
    pulse. It was replaced by the DC-coupled shared buffer, the spine and the gated local driver,
    whose gate holds ck high and ckb low until the clock detector sees the clock.
 
+data delay at ss_hot
+   With the data delay's copy of the clock driver the lane made 10 errors in 128 bits at ss_hot,
+   although the amplifier's eye there was 175 mV and 0.70 UI. The copy's tap carried isolated bits
+   at about half the swing of a long run (a 90 mV eye, while the clock swings 200 mV there). A long
+   run saturated the driver's input stage, which then did not recover within one UI, so one of its
+   two single-ended outputs missed the next isolated bit and both slicer inputs sat high. Lane runs
+   at ss_hot on variants, outside CI, ruled out the easy fixes. The copy at 1.5 and 2 times its
+   current still made 9 and 8 errors, and a 2.2 kohm amplifier load 9. An input stage with its cross
+   pair weaker than its diodes stopped the clock itself. A data-delay bench driven by the lane's
+   amplifier outputs showed that stronger first inverters, or none of the weak cross couplings,
+   left the eye at the slicer input closed. The clock driver now has a preamplifier with
+   capacitively bypassed degeneration ahead of its input stage, so long runs drive the stage less
+   deeply than transitions. The clock and the data copy carry the same driver, and in that bench
+   the eye at the slicer input opened to 0.73 UI at ss_hot. The lane then made no errors at any
+   corner, with 0.72 UI at ss_hot (``python3 benches/lane.py --corner C`` on commit 77b268c).
+
 cal_comparator offset and hysteresis
    The comparator tripped the wrong way at +0.2 to +4 mV with no mismatch. Its NOR latch loaded the
    two StrongARM outputs differently depending on its state. Equal inverters now buffer both outputs

@@ -173,10 +173,13 @@ of series resistance, and the offset trim takes that up.
 Amplifier with its real load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the clean-clone ``bash .ci/run`` on commit 52556d0 (``signoff run signoff/lane.toml``), bench amplifier (``benches/amplifier.sp``), with both slicers (one in reset, one
-evaluating), the filter and the wire load on the outputs, and the real reference with both DACs on
+From ``benches/sim.py benches/amplifier.sp --corner C`` on commit 77b268c. The amplifier drives
+the data delay as in the receiver, with both slicers (one in reset, one evaluating) and the filter
+on the delay's outputs, the wire load on its own outputs, and the real reference with both DACs on
 the other input. Nothing else hangs on the outputs since the DACs moved to the reference, so the
-bandwidth clears the plan's 10 GHz at every corner with junctions.
+bandwidth clears the plan's 10 GHz at every corner with junctions. With the slicers and the filter
+on its own outputs, as before the data delay, it was 16.4, 13.5, 13.1 and 20.5 GHz (commit
+52556d0).
 
 .. list-table::
    :header-rows: 1
@@ -192,10 +195,10 @@ bandwidth clears the plan's 10 GHz at every corner with junctions.
      - 2.56
      - 2.37
    * - Bandwidth (GHz)
-     - 16.4
-     - 13.5
-     - 13.1
-     - 20.5
+     - 26.0
+     - 19.7
+     - 19.2
+     - 36.1
    * - Output common mode (mV)
      - 256
      - 228
@@ -317,11 +320,12 @@ are numbered on from the first review.
        with its enables tied on. The slicers therefore see the data limited to full swing one
        driver after the tap, as they see ck, at every corner. The lane adds the slicer's aperture,
        measured at its own corner with the same driver feeding the slicers
-       (``bowtrim/aperture.py``, 4.0 to 6.3 ps). Closed at tt, ss_cold and ff_cold; at ss_hot the
-       copy closes the eye (pending rows prbs_errors, eye_height, eye_width, sampling_offset).
-     - The lane's sampling_offset_ui, aperture included: -0.011, -0.034 and +0.018 UI at tt,
-       ss_cold and ff_cold (``python3 benches/lane.py --corner C`` on commit c4e6f58); none at
-       ss_hot, where the eye at the slicer input is closed and the lane makes 10 errors in 128 bits.
+       (``bowtrim/aperture.py``, 3.6 to 5.6 ps). The clock driver's preamplifier, with bypassed
+       degeneration, lets the copy pass the isolated bits that follow long runs at ss_hot, where
+       the first copy closed the eye (design notes, data delay at ss_hot).
+     - The lane's sampling_offset_ui, aperture included: +0.015, -0.059, -0.009 and +0.045 UI at
+       tt, ss_hot, ss_cold and ff_cold, with no errors and 0.72 UI or more of eye at every corner
+       (``python3 benches/lane.py --corner C`` on commit 77b268c).
    * - 12
      - The receive clock path had no defined state while the forwarded clock was stopped. A 10 mV,
        50 ps blip on the clock pads gave a full ck pulse.
@@ -330,13 +334,15 @@ are numbered on from the first review.
        with hysteresis and a built-in offset, a fast pump for run and a slow one for
        clock_present behind a Schmitt trigger) gates every local driver: while run is low, ck is
        held high and ckb low, the state in which the dividers hold, and two latches clocked by the
-       driver's own edges open and close the gate between edges. An unannounced stop still lets
-       ckb toggle twice before run falls (pending row clock-stop-unannounced).
+       driver's own edges open and close the gate between edges. The detector is sized for
+       mismatch over the 17 named seeds. An unannounced stop still lets ckb toggle twice before run
+       falls at ff_cold (pending row clock-stop-unannounced).
      - ``benches/clock_hold.py`` (1 mV rms seeded noise, seeds amber and basalt, and a 10 mV, 50
        ps blip on the clock pads) at ss_hot and ff_cold in ``signoff run``: no transition of ck,
        ckb, ck4 or ck2 in the hold, no runt and a first word-clock period of 500 ps at the start.
-       ``benches/clock_presence.py``: present falls 0.30 to 0.64 us after the clock stops, detector
-       hysteresis 13.5 to 53 mV, Schmitt hysteresis 111 to 145 mV over four corners.
+       ``benches/clock_presence.py``: present falls within 1 us of the clock stopping, and over
+       the 17 named seeds the detector opens at -57.3 mV or below and keeps 21.7 mV of hysteresis
+       or more at ss_hot (rows clock_detect_open_seeds and clock_detect_hysteresis_seeds).
    * - 13
      - The clock path drove one lane only, while one forwarded clock serves 16 data bits.
      - degrades sampling and energy
@@ -344,8 +350,8 @@ are numbered on from the first review.
        lanes at a 25 um pitch (M7, 1 ohm and 0.25 fF per um) with the inputs of 15 more local
        drivers (``circuits/clock_fanout.sp``); the simulated bit takes a tap near the mean delay.
        The lane counts the forwarded-clock rails at one sixteenth.
-     - The lane bench at four corners (energy 0.284 pJ/bit at tt); ``benches/clock_skew.sp``
-       gives each stage's delay.
+     - The lane bench at four corners (energy 0.302 pJ/bit at tt, commit 77b268c);
+       ``benches/clock_skew.sp`` gives each stage's delay.
    * - 14
      - The lane bench read the received word by interpolating the demultiplexer outputs at an ideal
        word-clock crossing.
@@ -400,11 +406,10 @@ Findings of the second review
      - What was done
    * - 1
      - Nothing in the data path matches the receive clock buffer's delay, so the clock samples late.
-     - open at ss_hot
+     - closed
      - The data delay copies the clock path (finding 11), and the lane adds the slicer's aperture
-       measured at its own corner. The sampling offset is -0.011, -0.034 and +0.018 UI at tt,
-       ss_cold and ff_cold. At ss_hot the copy closes the eye and the lane errs, so the rows stand
-       on the pending list there.
+       measured at its own corner. The sampling offset is +0.015, -0.059, -0.009 and +0.045 UI at
+       tt, ss_hot, ss_cold and ff_cold (``python3 benches/lane.py --corner C`` on commit 77b268c).
    * - 2
      - While the forwarded clock is stopped, the receive clock buffer sits at its trip point, so noise
        can toggle it and the clock never looks quiet.

@@ -27,8 +27,9 @@ Receiver
   replica output -> clock_detect -> clock_present (logic), run (every clock_gate)
 
   data_delay copies the clock path after the replica amplifier: the shared buffer's first stage at
-  half size, the spine driver and spine at an eighth, and a clock_driver with its enables tied on,
-  so the slicers see the data limited to full swing as late as they see ck.
+  half size, the spine driver and spine at an eighth, and a clock_driver (preamplifier, input stage,
+  inverters) with its enables tied on, so the slicers see the data limited to full swing as late as
+  they see ck.
 ```
 
 The neighbouring lines of the channel carry their own PRBS patterns in every lane run. The logic, the Python model and the IBIS-AMI view are not built yet (see Open items).
@@ -40,17 +41,19 @@ Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | PRBS7 bits compared (prbs_bits) | 127 or more | 128 | 128 | 128 | 128 |
-| Bit errors (prbs_errors) | 0 | 0 | **10** | 0 | 0 |
-| Eye height at the slicer input, differential (mV) | 80 or more at ss | 1383 | **closed (-198)** | 1186 | 1480 |
-| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.760 | **0** | 0.552 | 0.800 |
-| Lane energy (pJ/bit) | 0.7 or less at tt | 0.284 | 0.209 | 0.204 | 0.399 |
-| Sampling offset from the eye centre, aperture included (UI) | within 0.1 (own row) | -0.011 | **none** | -0.034 | +0.018 |
-| Slicer aperture after the ck crossing (ps) | none | 5.16 | 7.61 | 6.32 | 3.98 |
-| Hold level minus data mid-swing at the receive pad (mV) | none | +1.16 | +1.64 | +1.77 | +1.15 |
+| Bit errors (prbs_errors) | 0 | 0 | 0 | 0 | 0 |
+| Eye height at the slicer input, differential (mV) | 80 or more at ss | 1390 | 1272 | 1311 | 1475 |
+| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.848 | 0.720 | 0.856 | 0.848 |
+| Lane energy (pJ/bit) | 0.7 or less at tt | 0.302 | 0.223 | 0.216 | 0.426 |
+| Sampling offset from the eye centre, aperture included (UI) | within 0.1 (own row) | +0.015 | -0.059 | -0.009 | +0.045 |
+| Slicer aperture after the ck crossing (ps) | none | 4.46 | 5.59 | 5.49 | 3.56 |
+| Hold level minus data mid-swing at the receive pad (mV) | none | +1.20 | +1.60 | +1.77 | +1.15 |
 
-Every figure is schematic (no layout), from the lane bench `benches/lane.py` in the clean-clone run of `bash .ci/run` on commit f6bebf9 (`signoff run signoff/lane.toml`), and `python3 benches/lane.py --corner C` on commit c4e6f58 gave the same figures. The bold figures miss their limit and stand on the pending list. The slicers see the data limited to full swing by the data delay's copy of the clock driver, so where the eye is open its height is that driver's swing; the amplifier's own eye at ss_hot is 175 mV and 0.70 UI. At ss_hot the copy's regenerative input stage turns the small, pattern-dependent swing at its tap into pattern-dependent delay, the eye at the slicer input closes and the lane makes 10 errors in 128 bits. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.284 pJ/bit at tt with the clock path's fanout and the data delay. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58) it adds 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset. On the first cut the deck found no operating point at the 0 C corners with 1 Gohm; that was not tried again, so the effect there is not measured.
+Every figure is schematic (no layout), from the lane bench, `python3 benches/lane.py --corner C` on commit 77b268c. The slicers see the data limited to full swing by the data delay's copy of the clock driver, so the eye height is that driver's swing; the amplifier's own eye at ss_hot, read from the same run's amplifier outputs, is 174 mV and 0.70 UI. The clock driver's preamplifier peaks the data's transitions against long runs, which is why the eye at the slicer input can be wider than the amplifier's. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.302 pJ/bit at tt with the clock path's fanout, the data delay and the clock driver's preamplifier. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58, before the preamplifier) it added 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset. On the first cut the deck found no operating point at the 0 C corners with 1 Gohm; that was not tried again, so the effect there is not measured.
 
 ![Slicer input eye at tt](doc/eye_tt.png)
+
+![Slicer input eye at ss_hot](doc/eye_ss_hot.png)
 
 ![Channel loss](doc/channel_loss.png)
 
@@ -73,10 +76,10 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 |---|---|---|
 | lane | `benches/lane.py`, the transistor lane | prbs_bits, prbs_errors, eye_height, eye_width, energy (specification), sampling_offset (own) |
 | driver | `benches/driver.sp`, predriver and driver into pad and termination | driver_one_level, driver_impedance, driver_pullup (own, from the plan) |
-| amplifier | `benches/amplifier.sp`, amplifier with both slicers and the filter as load | amplifier_gain, amplifier_bandwidth (own, from the plan) |
+| amplifier | `benches/amplifier.sp`, amplifier loaded by the data delay with both slicers and the filter behind it | amplifier_gain, amplifier_bandwidth (own, from the plan) |
 | dac | `benches/dac.py`, both trim DACs over the nominal devices and 17 named seeds | fine_lsb, coarse_step_low, coarse_step_high, dac_dnl, trim_margin (own, from the plan) |
 | clock_hold | `benches/clock_hold.py`, the receiver with 1 mV rms seeded noise and a 10 mV blip on the stopped clock pads, then the clock start | clock_hold_ck, clock_hold_ckb, clock_hold_ck4, clock_hold_ck2, clock_hold_present, clock_start_runts, clock_start_ck2_runts, clock_start_word_period (own) |
-| clock_presence | `benches/clock_presence.py`, the clock detector behind the replica amplifier | clock_present_fall, clock_detect_hysteresis, clock_present_hysteresis (own) |
+| clock_presence | `benches/clock_presence.py`, the clock detector behind the replica amplifier, then the detector alone over 17 named seeds | clock_present_fall, clock_detect_hysteresis, clock_present_hysteresis, clock_detect_open_seeds, clock_detect_hysteresis_seeds (own) |
 
 One planted fault, `tests/faults/driver_pullup_at_typical.patch`, sizes the driver's pull-up at the typical corner. The run applies it to a copy and expects driver_one_level to fail at the slow corners.
 
