@@ -71,7 +71,7 @@ def deck(header, cells, vddio):
              "* shared clock buffer and spine on the replica output, the bit's local buffer as its input load",
              "Xbuffer clkp clkn spine_p spine_n vdd 0 rx_clock_buffer",
              "Xspine spine_p spine_n tap_p tap_n run 0 clock_fanout",
-             "Ctap_p tap_p 0 {0.8f*cscale}", "Ctap_n tap_n 0 {0.8f*cscale}", "",
+             "Ctap_p tap_p 0 {1.4f*cscale}", "Ctap_n tap_n 0 {1.4f*cscale}", "",
              "* threshold ramp, a falling then a rising leg of inp - inn, on a second detector with the run wire's load",
              "Bcommon common 0 v={(v(clkp) + v(clkn)) / 2}", f"Vramp ramp 0 {ramp}",
              "Eramp_p ramp_p common ramp 0 0.5", "Eramp_n ramp_n common ramp 0 -0.5",

@@ -58,8 +58,9 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     # A step of up to 3 ps with reltol 3e-3 and trtol 10 takes about half the CPU time of a 1 ps
     # cap at the default tolerances. Against that run at tt the eye height came out 3.2 mV (1.4%)
     # lower, the eye width 0.008 UI narrower, the sampling offset 0.006 UI later and the energy
-    # 0.1% higher, so the faster deck errs on the side of a smaller eye.
-    lines += [".option reltol=3e-3 trtol=10"]
+    # 0.1% higher, so the faster deck errs on the side of a smaller eye. The KLU solver takes the
+    # same time points as the default sparse solver in about three quarters of the time.
+    lines += [".option reltol=3e-3 trtol=10 klu"]
 
     lines += [f".include {ROOT}/circuits/transmitter.sp", f".include {ROOT}/circuits/receiver.sp",
               f".include {ROOT}/circuits/lane.sp",

@@ -658,16 +658,17 @@ Receive clock path and data delay
 
 The receive clock path runs from the replica amplifier through the shared CML buffer
 (rx_clock_buffer) and the 16-lane spine (clock_fanout) to each bit's local clock buffer, which is a
-clock_driver behind a clock_gate. The clock detector (clock_detect) on the replica output drives run
-for every clock gate and clock_present for the logic. The data delay (data_delay) copies the path
-after the amplifier at a smaller scale and ends in its own clock_driver, whose full-swing outputs
-feed the slicers.
+clock_driver behind a clock_gate. The clock_driver starts with a PMOS preamplifier whose
+degeneration is bypassed by a capacitor, ahead of its regenerative input stage. The clock detector
+(clock_detect) on the replica output drives run for every clock gate and clock_present for the
+logic. The data delay (data_delay) copies the path after the amplifier at a smaller scale and ends
+in its own clock_driver, whose full-swing outputs feed the slicers.
 
 The skew and presence benches were run once at each of the eight crossings, and the hold bench at
-ss_hot_passives_low and ff_hot_low_supply. Every run was made from the project root as
-``.venv/bin/python COMMAND --folder FOLDER``, with one folder under ``/tmp/runs/crossings`` for
-each run, on the circuits and benches of commit c4e6f58. The skew bench was also run at the four
-locked corners for reference.
+ss_hot_passives_low and ff_hot_low_supply. The skew bench was also run at the four locked corners
+for reference, and the lane once at ss_hot_passives_low. Every run was made on 2026-12-20 from the
+project root as ``.venv/bin/python COMMAND --folder FOLDER``, with one folder under
+``/tmp/runs/xclock`` for each run, on the circuits and benches of commit 77b268c.
 
 With the slicer's aperture added, the slicer clock must sit within 0.1 UI of the eye centre. The
 skew bench gives the crossing of ck alone (skew_ui), and the slicer samples about 5 to 8 ps (0.08
@@ -675,27 +676,32 @@ to 0.13 UI) after it, so skew_ui should lie near -0.08 to -0.12 UI. Clock-presen
 1 us of the last clock edge. The detector's comparator needs at least 10 mV of hysteresis and its
 Schmitt trigger at least 50 mV. In the hold, ck, ckb, ck4 and ck2 must not toggle. At the clock
 start no clock may make a runt (a pulse shorter than 0.7 of its half period), and the first word
-clock period must lie within 490 to 510 ps.
+clock period must lie within 490 to 510 ps. The presence bench also runs the detector alone with
+mismatch on every device over the 17 named seeds. There the highest open threshold must be -20 mV
+or lower and the smallest hysteresis 10 mV or more (rows clock_detect_open_seeds and
+clock_detect_hysteresis_seeds of ``signoff/lane.toml``).
 
 Skew
 ~~~~
 
-The skew bench fails its operating point at six of the eight crossings and at all four locked
-corners, so it printed figures only at the two fast crossings. ngspice reports "Transient op
-failed, timestep too small" after gmin and source stepping have failed, with every node that no
-source sets at NaN. The lane deck and the hold bench set rshunt to 10 Mohm for the same reason,
-and the skew deck does not. A copy of ``benches/clock_skew.sp`` was therefore also run with
-``.option rshunt=1e7`` added ahead of its ``.tran`` line
-(``/tmp/runs/crossings/scratch/clock_skew_rshunt.sp``). At the fast crossings the copy moves no
-figure by more than 0.05 ps. It converges at ss_hot_passives_low and at both ss_hot_far_vddio
+The skew bench still fails its operating point at six of the eight crossings and at all four
+locked corners, so it printed figures only at the two fast crossings. ngspice reports "Transient op
+failed, timestep too small" after gmin and source stepping have failed, with the node voltages at
+NaN. The lane deck and the hold bench set rshunt to 10 Mohm for the same reason, and the skew deck
+does not. A copy of ``benches/clock_skew.sp`` was therefore also run with ``.option rshunt=1e7``
+added ahead of its ``.tran`` line and a ``wrdata`` line after ``run`` that writes the slicer
+inputs, both taps, mid_a and mid_b of the data copy's driver, and ck and ckb
+(``/tmp/runs/xclock/scratch/clock_skew_rshunt.sp``). At the fast crossings the copy moves no
+figure by more than 0.04 ps. It converges at ss_hot_passives_low and at both ss_hot_far_vddio
 crossings, and it still fails at ss_cold_passives_low, at both tt_far_vddio crossings and at tt.
 
-The data pulses are the intervals between data crossings at the slicer input. The pads carry a
-clean alternating pattern, so any difference between the two is pulse-width distortion in the data
-path, and the shorter pulse is the widest eye the slicer can see. data_delay_ps takes the first
-crossing at the slicer input after the amplifier's rising crossing. When the delay from the
-amplifier to the slicer exceeds a UI, that crossing belongs to the previous bit, so the table then
-gives the delays from pad to slicer read from the log instead.
+The data pulses are the intervals between data crossings at the slicer input, high (slicep above
+slicen) and low. The pads carry a clean alternating pattern, so any difference between the two is
+pulse-width distortion in the data path, and the shorter pulse is the widest eye the slicer can
+see. data_delay_ps takes the first crossing at the slicer input after the amplifier's rising
+crossing. When that crossing belongs to the previous bit, the table also gives the delays from pad
+to slicer, read from the copy's waveforms with the pad's falling crossing taken half a period after
+its rising one.
 
 .. list-table::
    :header-rows: 1
@@ -708,7 +714,7 @@ gives the delays from pad to slicer read from the log instead.
      - Command
    * - clock_skew
      - ss_hot_passives_low
-     - the operating point fails (trouble with node xrx.slicep), nothing is printed
+     - the operating point fails (trouble with node xrx.xamp.stack_p), nothing is printed
      - cannot run
      - ``benches/sim.py benches/clock_skew.sp --corner ss_hot_passives_low``
    * - clock_skew
@@ -718,16 +724,16 @@ gives the delays from pad to slicer read from the log instead.
      - ``benches/sim.py benches/clock_skew.sp --corner ss_cold_passives_low``
    * - clock_skew
      - ff_hot_low_supply
-     - skew -3.78 ps (-0.060 UI), amplifier 5.39 ps, data delay 50.64 ps, replica 5.07 ps, shared
-       buffer 15.07 ps, spine 6.45 ps, local ck 26.45 ps (ckb 27.39 ps), ck against ckb 0.94 ps, ck
-       duty 46.2%, data pulses 54.2 and 70.8 ps
+     - skew -2.09 ps (-0.033 UI), amplifier 5.76 ps, data delay 49.88 ps, replica 5.54 ps, shared
+       buffer 15.39 ps, spine 6.93 ps, local ck 25.02 ps (ckb 27.34 ps), ck against ckb 2.32 ps, ck
+       duty 45.5%, data pulses 68.7 ps high and 56.3 ps low
      - yes
      - ``benches/sim.py benches/clock_skew.sp --corner ff_hot_low_supply``
    * - clock_skew
      - ff_hot_low_supply_passives_low
-     - skew -5.29 ps (-0.085 UI), amplifier 4.58 ps, data delay 49.99 ps, replica 4.23 ps, shared
-       buffer 10.93 ps, spine 2.92 ps, local ck 29.31 ps (ckb 28.76 ps), ck against ckb 1.41 ps, ck
-       duty 47.0%, data pulses 68.9 and 56.1 ps
+     - skew -2.90 ps (-0.046 UI), amplifier 4.82 ps, data delay 44.27 ps, replica 4.69 ps, shared
+       buffer 11.24 ps, spine 3.15 ps, local ck 25.87 ps (ckb 27.40 ps), ck against ckb 1.53 ps, ck
+       duty 45.9%, data pulses 58.8 ps high and 66.2 ps low
      - yes
      - ``benches/sim.py benches/clock_skew.sp --corner ff_hot_low_supply_passives_low``
    * - clock_skew
@@ -742,74 +748,80 @@ gives the delays from pad to slicer read from the log instead.
      - ``benches/sim.py benches/clock_skew.sp --corner tt_far_vddio_low``
    * - clock_skew
      - ss_hot_far_vddio_high
-     - the operating point fails (trouble with node xrx.xamp.stack_p), nothing is printed
+     - the operating point fails (trouble with node xrx.outn), nothing is printed
      - cannot run
      - ``benches/sim.py benches/clock_skew.sp --corner ss_hot_far_vddio_high``
    * - clock_skew
      - ss_hot_far_vddio_low
-     - the operating point fails (trouble with node pad_d), nothing is printed
+     - the operating point fails (trouble with node xrx.slicep), nothing is printed
      - cannot run
      - ``benches/sim.py benches/clock_skew.sp --corner ss_hot_far_vddio_low``
    * - clock_skew
      - tt, ss_hot, ss_cold and ff_cold (locked)
-     - the operating point fails at each, nothing is printed
+     - the operating point fails at each (trouble with node xrx.ref, xrx.outn, xrx.ref and pad_d),
+       nothing is printed
      - cannot run
      - ``benches/sim.py benches/clock_skew.sp --corner tt``, and the same at the other three
    * - copy with rshunt
      - ss_hot_passives_low
-     - the data never cross at the slicer input after 2 ns, so no skew is printed. The data copy's
-       tap swings 29 to 36 mV each way against 58 to 64 mV at the clock's own tap, and its driver
-       does not regenerate (slicep 0.04 to 0.56 V, slicen 0.59 to 0.68 V). ck against ckb 22.6 ps,
-       ckb never below 0.25 V, ck duty 51.6%
-     - no
+     - skew -6.60 ps (-0.106 UI), amplifier 5.83 ps, data delay 81.06 ps (this bit's rising
+       crossing, more than a UI after the amplifier), pad to slicer 86.9 ps rising and 58.3 ps
+       falling, replica 5.43 ps, shared buffer 10.41 ps, spine 3.14 ps, local ck 47.73 ps (ckb
+       46.30 ps), ck against ckb 2.81 ps, ck duty 46.2%, data pulses 33.9 ps high and 91.1 ps low.
+       The data copy's tap swings -36.5 to +29.4 mV against -56.4 to +62.8 mV at the clock's own
+       tap, and slicen stays between 0.33 and 0.68 V
+     - yes (skew)
      - ``benches/sim.py clock_skew_rshunt.sp --corner ss_hot_passives_low``
    * - copy with rshunt
      - ff_hot_low_supply
-     - skew -3.77 ps (-0.060 UI), every other figure within 0.05 ps of the bench's own run
+     - skew -2.09 ps (-0.033 UI), every other figure within 0.04 ps of the bench's own run
      - yes
      - ``benches/sim.py clock_skew_rshunt.sp --corner ff_hot_low_supply``
    * - copy with rshunt
      - ff_hot_low_supply_passives_low
-     - skew -5.28 ps (-0.084 UI), every other figure within 0.05 ps of the bench's own run
+     - skew -2.90 ps (-0.046 UI), every other figure within 0.04 ps of the bench's own run
      - yes
      - ``benches/sim.py clock_skew_rshunt.sp --corner ff_hot_low_supply_passives_low``
    * - copy with rshunt
      - ss_hot_far_vddio_high
-     - skew -8.62 ps (-0.138 UI), amplifier 6.82 ps, data delay not valid (24.12 ps printed, the
-       previous bit), pad to slicer 69.8 ps rising and 93.4 ps falling, replica 6.35 ps, shared
-       buffer 14.75 ps, spine 6.39 ps, local ck 42.53 ps (ckb 40.91 ps), ck against ckb 2.57 ps, ck
-       duty 46.9%, data pulses 38.9 and 86.1 ps
+     - skew -7.12 ps (-0.114 UI), amplifier 7.32 ps, data delay not valid (12.60 ps printed, the
+       previous bit), pad to slicer 73.3 ps rising and 82.4 ps falling, replica 6.84 ps, shared
+       buffer 15.14 ps, spine 6.88 ps, local ck 37.85 ps (ckb 39.71 ps), ck against ckb 1.86 ps, ck
+       duty 45.2%, data pulses 71.6 ps high and 53.4 ps low
      - yes
      - ``benches/sim.py clock_skew_rshunt.sp --corner ss_hot_far_vddio_high``
    * - copy with rshunt
      - ss_hot_far_vddio_low
-     - skew -9.64 ps (-0.154 UI), amplifier 7.05 ps, data delay not valid (12.13 ps printed, the
-       previous bit), pad to slicer 79.3 ps rising and 81.7 ps falling, replica 6.42 ps, shared
-       buffer 14.71 ps, spine 6.39 ps, local ck 42.24 ps (ckb 40.62 ps), ck against ckb 2.56 ps, ck
-       duty 46.7%, data pulses 60.1 and 64.9 ps
+     - skew -7.08 ps (-0.113 UI), amplifier 7.58 ps, data delay not valid (7.05 ps printed, the
+       previous bit), pad to slicer 74.5 ps rising and 77.1 ps falling, replica 6.92 ps, shared
+       buffer 15.10 ps, spine 6.87 ps, local ck 37.71 ps (ckb 39.62 ps), ck against ckb 1.91 ps, ck
+       duty 45.1%, data pulses 65.1 ps high and 59.9 ps low
      - yes
      - ``benches/sim.py clock_skew_rshunt.sp --corner ss_hot_far_vddio_low``
    * - copy with rshunt
      - ss_cold_passives_low, tt_far_vddio_high, tt_far_vddio_low and tt (locked)
-     - the operating point fails at each, nothing is printed
+     - the operating point fails at each (trouble with node pad_p, pad_p, xrx.slicep and pad_p),
+       nothing is printed
      - cannot run
      - ``benches/sim.py clock_skew_rshunt.sp --corner ss_cold_passives_low``, and the same at the
        other three
 
-With 5 to 8 ps of aperture the four skews come to +0.020 to +0.068 UI at ff_hot_low_supply,
--0.005 to +0.043 UI at ff_hot_low_supply_passives_low, -0.058 to -0.010 UI at
-ss_hot_far_vddio_high and -0.074 to -0.026 UI at ss_hot_far_vddio_low. All lie within 0.1 UI,
-although only ff_hot_low_supply_passives_low sits inside -0.08 to -0.12 UI before the aperture. The
-swings at ss_hot_passives_low come from a second run of the copy that also wrote the slicer input,
-the data copy's tap and ck and ckb to a file.
+With 5 to 8 ps of aperture the five skews come to +0.047 to +0.095 UI at ff_hot_low_supply, +0.034
+to +0.082 UI at ff_hot_low_supply_passives_low, -0.026 to +0.022 UI at ss_hot_passives_low, -0.034
+to +0.014 UI at ss_hot_far_vddio_high and -0.033 to +0.015 UI at ss_hot_far_vddio_low. All lie
+within 0.1 UI. The three slow crossings sit inside -0.08 to -0.12 UI before the aperture and the
+two fast ones do not, so ff_hot_low_supply comes within 0.005 UI of the limit if its aperture is
+as long as 8 ps. The lane run at ss_hot_passives_low measured 7.04 ps of aperture, which puts that
+crossing's skew at +0.007 UI.
 
 Presence
 ~~~~~~~~
 
 The thresholds are those of a second detector on a slow ramp of its input (5 mV/ns) at the
-replica's common mode in the hold, open where open rises and close where it falls. The last
-figure is the highest level of that detector's run wire after a single flip of open, which must
-stay well below the level at which run rises.
+replica's common mode in the hold, open where open rises and close where it falls. The run level
+is the highest level of that detector's run wire after a single flip of open, which must stay well
+below the level at which run rises. The seeded figures are the mean and standard deviation of the
+open threshold, its highest value and the smallest hysteresis over the 17 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -822,50 +834,58 @@ stay well below the level at which run rises.
      - Command
    * - clock_presence
      - ss_hot_passives_low
-     - thresholds -54.21 and -50.01 mV, hysteresis 4.19 mV, Schmitt hysteresis 111.8 mV, present
-       falls 0.269 us after the last edge, run after one flip 0.14 mV
-     - no (hysteresis)
+     - thresholds -87.22 and -53.60 mV, hysteresis 33.61 mV, Schmitt hysteresis 110.5 mV, present
+       falls 0.250 us after the last edge, run after one flip 0.02 mV. Seeds: open -87.1 mV, sigma
+       14.9 mV, highest -59.5 mV (kestrel), smallest hysteresis 20.2 mV
+     - yes
      - ``benches/clock_presence.py --corner ss_hot_passives_low``
    * - clock_presence
      - ss_cold_passives_low
-     - thresholds -60.67 and -15.58 mV, hysteresis 45.09 mV, Schmitt hysteresis 141.2 mV, present
-       falls 0.290 us after the last edge, run after one flip 0.003 mV
+     - thresholds -67.62 and -24.14 mV, hysteresis 43.48 mV, Schmitt hysteresis 140.6 mV, present
+       falls 0.288 us after the last edge, run after one flip 0.003 mV. Seeds: open -67.2 mV, sigma
+       13.9 mV, highest -43.3 mV (kestrel), smallest hysteresis 25.2 mV
      - yes
      - ``benches/clock_presence.py --corner ss_cold_passives_low``
    * - clock_presence
      - ff_hot_low_supply
-     - thresholds -50.69 and -45.02 mV, hysteresis 5.67 mV, Schmitt hysteresis 109.3 mV, present
-       falls 0.631 us after the last edge, run after one flip 178 mV
-     - no (hysteresis)
+     - thresholds -77.48 and -48.94 mV, hysteresis 28.54 mV, Schmitt hysteresis 109.2 mV, present
+       falls 0.627 us after the last edge, run after one flip 0.03 mV. Seeds: open -77.0 mV, sigma
+       14.1 mV, highest -51.4 mV (kestrel), smallest hysteresis 16.8 mV
+     - yes
      - ``benches/clock_presence.py --corner ff_hot_low_supply``
    * - clock_presence
      - ff_hot_low_supply_passives_low
-     - thresholds -48.77 and -47.34 mV, hysteresis 1.43 mV, Schmitt hysteresis 109.0 mV, present
-       falls 0.280 us after the last edge, run after one flip 662 mV (run rises)
-     - no (hysteresis, run)
+     - thresholds -79.04 and -52.09 mV, hysteresis 26.94 mV, Schmitt hysteresis 110.0 mV, present
+       falls 0.278 us after the last edge, run after one flip 0.03 mV. Seeds: open -78.6 mV, sigma
+       14.2 mV, highest -52.6 mV (kestrel), smallest hysteresis 15.9 mV
+     - yes
      - ``benches/clock_presence.py --corner ff_hot_low_supply_passives_low``
    * - clock_presence
      - tt_far_vddio_high
-     - thresholds -60.78 and -26.74 mV, hysteresis 34.04 mV, Schmitt hysteresis 135.2 mV, present
-       falls 0.453 us after the last edge, run after one flip 0.009 mV
+     - thresholds -75.28 and -33.44 mV, hysteresis 41.84 mV, Schmitt hysteresis 134.5 mV, present
+       falls 0.452 us after the last edge, run after one flip 0.004 mV. Seeds: open -74.8 mV, sigma
+       13.8 mV, highest -50.7 mV (kestrel), smallest hysteresis 26.2 mV
      - yes
      - ``benches/clock_presence.py --corner tt_far_vddio_high``
    * - clock_presence
      - tt_far_vddio_low
-     - thresholds -60.23 and -29.09 mV, hysteresis 31.14 mV, Schmitt hysteresis 134.8 mV, present
-       falls 0.452 us after the last edge, run after one flip 0.010 mV
+     - thresholds -76.32 and -34.70 mV, hysteresis 41.62 mV, Schmitt hysteresis 134.5 mV, present
+       falls 0.453 us after the last edge, run after one flip 0.004 mV. Seeds: open -75.8 mV, sigma
+       13.8 mV, highest -51.6 mV (kestrel), smallest hysteresis 26.3 mV
      - yes
      - ``benches/clock_presence.py --corner tt_far_vddio_low``
    * - clock_presence
      - ss_hot_far_vddio_high
-     - thresholds -57.23 and -43.74 mV, hysteresis 13.49 mV, Schmitt hysteresis 111.1 mV, present
-       falls 0.581 us after the last edge, run after one flip 0.13 mV
+     - thresholds -84.48 and -48.31 mV, hysteresis 36.17 mV, Schmitt hysteresis 110.0 mV, present
+       falls 0.524 us after the last edge, run after one flip 0.02 mV. Seeds: open -84.3 mV, sigma
+       14.7 mV, highest -57.3 mV (kestrel), smallest hysteresis 21.7 mV
      - yes
      - ``benches/clock_presence.py --corner ss_hot_far_vddio_high``
    * - clock_presence
      - ss_hot_far_vddio_low
-     - thresholds -56.40 and -45.87 mV, hysteresis 10.53 mV, Schmitt hysteresis 110.4 mV, present
-       falls 0.581 us after the last edge, run after one flip 0.16 mV
+     - thresholds -85.36 and -49.93 mV, hysteresis 35.43 mV, Schmitt hysteresis 110.1 mV, present
+       falls 0.539 us after the last edge, run after one flip 0.02 mV. Seeds: open -85.2 mV, sigma
+       14.7 mV, highest -58.0 mV (kestrel), smallest hysteresis 21.3 mV
      - yes
      - ``benches/clock_presence.py --corner ss_hot_far_vddio_low``
 
@@ -884,20 +904,46 @@ Hold and restart
    * - clock_hold
      - ss_hot_passives_low
      - no transition of ck, ckb, ck4 or ck2 in the hold or after parking, detector input down to
-       -26.9 mV and present at most 0.02 mV in the hold. run rises 0.74 ns after the clock start
-       and ck is released 785 ps after the first pad edge. ck makes 1 runt (its first low pulse,
-       38.5 ps) and ckb 25 (low pulses of 36.5 to 42.5 ps all through the burst), ck4 and ck2
-       none, first word clock period 500 ps. ckb toggles twice while stopping
-     - no (runts)
+       -26.8 mV and present at most 0.02 mV in the hold. run rises 0.87 ns after the clock start
+       and ck is released 901 ps after the first pad edge. No runts (shortest ck pulse 61.9 ps, ckb
+       57.2 ps), first word clock period 499.9 ps, no transition while stopping
+     - yes
      - ``benches/clock_hold.py --corner ss_hot_passives_low``
    * - clock_hold
      - ff_hot_low_supply
      - no transition of ck, ckb, ck4 or ck2 in the hold or after parking, detector input down to
-       -53.6 mV and present at most 0.03 mV in the hold. run rises 0.60 ns after the clock start
-       and ck is released 637 ps after the first pad edge. No runts (shortest ck pulse 60.2 ps, ckb
-       61.3 ps), first word clock period 500 ps, no transition while stopping
+       -53.7 mV and present at most 0.03 mV in the hold. run rises 0.62 ns after the clock start
+       and ck is released 637 ps after the first pad edge. No runts (shortest ck pulse 58.8 ps, ckb
+       62.0 ps), first word clock period 500.0 ps. While stopping ckb toggles twice and ck4 and ck2
+       once each
      - yes
      - ``benches/clock_hold.py --corner ff_hot_low_supply``
+
+Lane
+~~~~
+
+The README gives no lane errors at the locked ss_hot on these circuits, so the lane was run at the
+crossing that adds low passives to that corner. Its limits are those of ``signoff/lane.limits.toml``
+(no errors at any corner, and 80 mV and 0.55 UI of eye at the slow corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 46 8 16
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Target met
+     - Command
+   * - lane
+     - ss_hot_passives_low
+     - 16 errors in 128 bits, no unsettled read, eye at the slicer input closed (height -30.6 mV,
+       width 0 UI), so no sampling offset is printed. Slicer aperture 7.04 ps, 0.255 pJ/bit, hold
+       minus data mid-swing +2.49 mV. Every error is an isolated one read as a zero (all 16 isolated
+       ones of the compared bits, and none of the 15 isolated zeros). The amplifier's own eye, read
+       from the same run's amplifier outputs, is 150 mV and 0.70 UI
+     - no (errors, eye)
+     - ``benches/lane.py --corner ss_hot_passives_low``
 
 Misses and notes
 ~~~~~~~~~~~~~~~~
@@ -915,59 +961,56 @@ Misses and notes
        the four locked corners
      - the operating point fails, nothing is printed
      - the bench runs
-   * - clock_skew, copy with rshunt
+   * - lane
      - ss_hot_passives_low
-     - no data crossing at the slicer input, ck against ckb 22.6 ps
-     - the data reach the slicers
-   * - clock_presence
-     - ss_hot_passives_low
-     - hysteresis 4.19 mV
-     - 10 mV or more
-   * - clock_presence
-     - ff_hot_low_supply
-     - hysteresis 5.67 mV
-     - 10 mV or more
-   * - clock_presence
-     - ff_hot_low_supply_passives_low
-     - hysteresis 1.43 mV, and run rises to 662 mV after one flip of open
-     - 10 mV or more, and run stays low after one flip
-   * - clock_hold
-     - ss_hot_passives_low
-     - 1 runt on ck (38.5 ps) and 25 on ckb (36.5 ps at the shortest)
-     - no runts
+     - 16 errors in 128 bits, every isolated one lost, eye at the slicer input closed (-30.6 mV,
+       0 UI)
+     - no errors, and 80 mV and 0.55 UI of eye at the slow corners
 
-The detector loses its hysteresis at 100 C, and more so with the passives low. The open threshold
-stays between -48.8 and -60.8 mV at every crossing, while the close threshold moves from -15.6 mV
-at ss_cold_passives_low to -47.3 mV at ff_hot_low_supply_passives_low. At ss_hot_far_vddio_low the
-hysteresis passes by 0.5 mV. With the thresholds this close together, a single flip of open at
-ff_hot_low_supply_passives_low charged running to 0.316 V and run rose to 662 mV for 0.64 ns. At
-ff_hot_low_supply the same flip took run to 178 mV. The Schmitt trigger keeps 109 to 141 mV of
-hysteresis and present falls within 0.27 to 0.63 us everywhere.
+At ss_hot_passives_low the local clock buffer's outputs are now complementary. In the hold bench ck
+is high for 62.0 ps and ckb for 67.7 ps of each 125 ps cycle, and in the copy of the skew deck ck
+and ckb swing from rail to rail and cross within 2.81 ps. The runts of the runs on commit c4e6f58
+(one on ck and 25 on ckb) are gone, and nothing toggles while stopping.
 
-The hold at ff_hot_low_supply has less margin than its clean count suggests. The 10 mV blip drives
-the detector input to -53.6 mV, past the -50.7 mV open threshold that the presence bench finds at
-the same crossing. open stays at 3 mV only because the blip lasts 50 ps.
+The data path is still weak at ss_hot_passives_low. The data now cross at the slicer input in the
+copy of the skew deck, but the data copy's tap swings only 55% as far as the clock's tap (peak to
+peak), and slicen never falls below 0.33 V. The copy's driver passes a rising bit 86.9 ps after the
+pad and a falling one 58.3 ps after it, so the high pulse at the slicer input is 33.9 ps (0.54 UI)
+and the low pulse 91.1 ps. The lane at the same crossing loses every isolated one and no other bit.
+The lane runs with the static codes (coarse 4, fine 16), and the receive pad's mid-swing over the
+compared bits is 76.1 mV against a vddio/4 of 95 mV (the reference itself is not written to the
+lane's file). The amplifier output averages -21.5 mV over the compared bits, and an isolated one
+takes it to only 53 to 72 mV while an isolated zero takes it to -98 to -113 mV. Whether trimmed
+codes clear the errors was not run.
 
-At ss_hot_passives_low the local clock buffer's outputs are far from complementary. In the hold
-bench ck is high for about 75 ps of each 125 ps cycle and ckb for about 88 ps, so every low pulse of
-ckb is a runt. The copy of the skew deck shows the same at this crossing, with ck and ckb 22.6 ps
-apart and ckb never below 0.25 V. Its ck duty of 51.6% is read from the single cycle after 2 ns,
-while the hold bench sees about 60% over its 4 ns burst. The data delay's own driver passes no data
-there, and the data copy's tap swings only about half as far as the clock's. The two ckb transitions
-while stopping are those of the pending row clock-stop-unannounced, since the hold bench leaves the
-enable high when the clock stops.
+The data path's pulse-width distortion at the ss_hot_far_vddio crossings is smaller than on commit
+c4e6f58, where the pulses were 38.9 and 86.1 ps at ss_hot_far_vddio_high. The skew deck holds no far
+driver, so the two ss_hot_far_vddio crossings differ there only in this die's vddio. The data pulses
+at the slicer input are 71.6 and 53.4 ps at ss_hot_far_vddio_high (0.38 V) against 65.1 and 59.9 ps
+at ss_hot_far_vddio_low (0.42 V), so the eye at the slicer is at most 0.85 UI wide at the first.
+Peak to peak, the data copy's tap swings 68 and 67% as far as the clock's tap at these two
+crossings, and 78 and 60% at ff_hot_low_supply and ff_hot_low_supply_passives_low.
 
-The data path's pulse-width distortion grows with the low receive rail at ss_hot. The skew deck
-holds no far driver, so the two ss_hot_far_vddio crossings differ there only in this die's vddio.
-The data pulses at the slicer input are 38.9 and 86.1 ps at ss_hot_far_vddio_high (0.38 V)
-against 60.1 and 64.9 ps at ss_hot_far_vddio_low (0.42 V), so the eye at the slicer is at most
-0.62 UI wide at the first. The lane's errors at ss_hot (pending row prbs_errors) come from the same
-driver copy.
+The detector keeps its hysteresis at every crossing, from 26.94 mV at
+ff_hot_low_supply_passives_low to 43.48 mV at ss_cold_passives_low. One flip of open leaves the
+probe's running node at 0.15 to 0.18 V and its run wire under 0.04 mV. Over the seeds the highest
+open threshold is always kestrel's, from -43.3 mV at ss_cold_passives_low to -59.5 mV at
+ss_hot_passives_low, and the smallest hysteresis is 15.9 mV at ff_hot_low_supply_passives_low.
+At ss_cold_passives_low kestrel's close threshold is -1.6 mV, so a die like it rests with open low
+in the hold by only 1.6 mV.
+
+The hold at ff_hot_low_supply keeps 23.8 mV of margin on the nominal detector. The 10 mV blip
+drives the detector input to -53.7 mV, against the -77.5 mV open threshold that the presence bench
+finds at the same crossing. Kestrel opens at -51.4 mV there, so a die like that seed could be
+opened by the blip (the hold bench was not run with seeds). The stop at this crossing makes ckb
+toggle twice and both dividers once, as in the pending row clock-stop-unannounced, since the hold
+bench leaves the enable high when the clock stops.
 
 The skew deck's shared_uw multiplies by the vdd node vector, so it prints a vector and
-``sim.py`` drops it. The average current from vdd_fc is still printed as fc_current (6.62 mA at
-ff_hot_low_supply and 8.64 mA at ff_hot_low_supply_passives_low).
+``sim.py`` drops it. The average current from vdd_fc is still printed as fc_current (6.63 mA at
+ff_hot_low_supply and 8.65 mA at ff_hot_low_supply_passives_low).
 
-The skew bench took 1.75 and 1.81 CPU minutes where it ran and 0.35 to 0.52 where its operating
-point failed, the copy with rshunt 1.17 to 1.69, the presence bench 3.16 to 4.01 and the hold
-bench 2.12 and 2.21. No circuit or bench was changed for these runs.
+The skew bench took 0.90 and 1.22 CPU minutes where it ran and 0.18 to 0.28 where its operating
+point failed, the copy with rshunt 0.91 to 1.51 and 0.29 to 0.47, the presence bench 2.82 to 3.73
+(0.66 to 0.86 of it for the seeds), the hold bench 2.02 and 2.06 and the lane 12.3. No circuit or
+bench was changed for these runs.
