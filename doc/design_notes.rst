@@ -206,10 +206,12 @@ lane deck time step
    iterations each, and 67% of the time went into loading the device models. A 2 ps cap gave 12,101
    points and a 3 ps cap 10,639, after which the truncation error set the step. A 3 ps cap with
    reltol 3e-3 and trtol 10 gave 9,048 points and 13.8 minutes.
-   With the new receive clock path and data delay the same two settings take 17.4 and 10.6 CPU
+   With the new receive clock path and data delay the same two settings took 17.4 and 10.6 CPU
    minutes (18,133 and 8,971 points), because the old AC-coupled clock buffer was the slow part
-   of both runs. The faster deck keeps its settings, and the ratio of 61% stands on the pending
-   list.
+   of both runs, so the settings alone gave 61%. ngspice's KLU solver then took the same time
+   points in about three quarters of the time. With the clock driver's preamplifier the deck takes
+   7.16 CPU minutes at tt against 16.3 at the first settings with the default solver (44%, commit
+   4331b55).
 
 kit buffers and flip-flops
    The kit's extracted netlists of buffers and flip-flops carry 10 micro-ohm resistors. A BUFx2

@@ -387,10 +387,11 @@ are numbered on from the first review.
      - The lane took 25 to 28 CPU minutes a corner in CI, and the whole run with faults had no single
        bound.
      - CI past its 120 minutes on 2 cores
-     - The lane deck steps up to 3 ps at reltol 3e-3 and trtol 10. With the new clock path the lane
-       deck takes 10.6 CPU minutes at tt against 27.9 for the first cut's, but 61% of the same deck
-       at the first settings (pending row lane-speed). The README keeps a table of CPU minutes per
-       bench and corner from the last CI run, under one bound of 160 CPU minutes.
+     - The lane deck steps up to 3 ps at reltol 3e-3 and trtol 10 on ngspice's KLU solver. It takes
+       7.16 CPU minutes at tt, 44% of the same deck at the first settings (16.3) and 26% of the
+       first cut's 27.9, with its figures within 1.6 mV, 0.004 UI and 0.06% of the slower run
+       (commit 4331b55). The README keeps a table of CPU minutes per bench and corner from the last
+       CI run, under one bound of 160 CPU minutes.
      - The README's CPU table (the clean-clone run of ``bash .ci/run``).
 
 Findings of the second review

@@ -49,7 +49,7 @@ Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at
 | Slicer aperture after the ck crossing (ps) | none | 4.46 | 5.59 | 5.49 | 3.56 |
 | Hold level minus data mid-swing at the receive pad (mV) | none | +1.20 | +1.60 | +1.77 | +1.15 |
 
-Every figure is schematic (no layout), from the lane bench, `python3 benches/lane.py --corner C` on commit 77b268c. The slicers see the data limited to full swing by the data delay's copy of the clock driver, so the eye height is that driver's swing; the amplifier's own eye at ss_hot, read from the same run's amplifier outputs, is 174 mV and 0.70 UI. The clock driver's preamplifier peaks the data's transitions against long runs, which is why the eye at the slicer input can be wider than the amplifier's. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.302 pJ/bit at tt with the clock path's fanout, the data delay and the clock driver's preamplifier. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58, before the preamplifier) it added 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset. On the first cut the deck found no operating point at the 0 C corners with 1 Gohm; that was not tried again, so the effect there is not measured.
+Every figure is schematic (no layout), from the lane bench, `python3 benches/lane.py --corner C` on commit 77b268c, and the clean-clone run of `bash .ci/run` on commit 4331b55 gave the same figures (the lane deck there on the KLU solver). The slicers see the data limited to full swing by the data delay's copy of the clock driver, so the eye height is that driver's swing; the amplifier's own eye at ss_hot, read from the same run's amplifier outputs, is 174 mV and 0.70 UI. The clock driver's preamplifier peaks the data's transitions against long runs, which is why the eye at the slicer input can be wider than the amplifier's. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.302 pJ/bit at tt with the clock path's fanout, the data delay and the clock driver's preamplifier. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58, before the preamplifier) it added 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset. On the first cut the deck found no operating point at the 0 C corners with 1 Gohm; that was not tried again, so the effect there is not measured.
 
 ![Slicer input eye at tt](doc/eye_tt.png)
 
@@ -92,21 +92,21 @@ One planted fault, `tests/faults/driver_pullup_at_typical.patch`, sizes the driv
 
 ## CPU time
 
-CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit f6bebf9, on 8 cores. The lane, the DAC bench and the two clock benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
+CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit 4331b55, on 8 cores. The lane, the DAC bench and the two clock benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Time-out |
 |---|---|---|---|---|---|
-| lane (CPU minutes, the aperture bench included) | 9.57 | 9.37 | 10.2 | 9.86 | 40 |
-| driver (minutes) | 0.8 | 0.6 | 1.0 | 2.0 | 20 |
-| amplifier (minutes) | under 0.1 | under 0.1 | under 0.1 | under 0.1 | 10 |
-| dac (CPU minutes) | 0.14 | 0.09 | 0.22 | 0.22 | 10 |
-| clock_hold (CPU minutes) | | 1.57 | | 1.73 | 10 |
-| clock_presence (CPU minutes) | 2.12 | 2.42 | 2.69 | 2.69 | 10 |
-| driver fault, driver_one_level at the slow corners (minutes, both corners) | | 1.1 | | | 20 |
+| lane (CPU minutes, the aperture bench included) | 9.63 | 8.89 | 9.43 | 10.1 | 40 |
+| driver (minutes) | 2.0 | 1.6 | 2.1 | 3.9 | 20 |
+| amplifier (minutes) | under 0.2 | under 0.2 | under 0.2 | under 0.2 | 10 |
+| dac (CPU minutes) | 0.20 | 0.13 | 0.33 | 0.35 | 10 |
+| clock_hold (CPU minutes) | | 2.08 | | 2.10 | 10 |
+| clock_presence (CPU minutes, the 17 seeds included) | 3.06 | 3.20 | 3.63 | 3.60 | 15 |
+| driver fault, driver_one_level at the slow corners (minutes, both corners) | | 1.2 | | | 20 |
 
-The unit tests take about a quarter of a minute and the venv about a minute, so the whole run took 60 CPU minutes (the user time of `bash .ci/run`) and 12 minutes of wall time on 8 cores.
+The unit tests take about a quarter of a minute and the venv about a minute, so the whole run took 66 CPU minutes (the user time of `bash .ci/run`) and 14 minutes of wall time on 8 cores.
 
-One lane corner took 27.9 CPU minutes at tt on the first cut (`time .venv/bin/python benches/lane.py --corner tt`, commit 132cf64). On commit c4e6f58 the lane deck alone takes 10.6 CPU minutes at tt with a 3 ps step cap, reltol 3e-3 and trtol 10 (8,971 time points), and 17.4 at the first settings, a 1 ps cap and default tolerances (18,133 time points), each from `time ngspice -b lane.sp` on the deck that `benches/lane.py` wrote. That is 38% of the first cut's time, but only 61% of the like-for-like run, because the new clock path made the slow deck faster too, so the halving stands on the pending list. The faster deck's figures lie within 4.6 mV (0.33%, smaller) of eye height, 0.008 UI of eye width, 0.003 UI of sampling offset and 0.04% of energy of the slower run at tt. The lane bench also runs the slicer's aperture bench at its corner, about 1.5 CPU minutes.
+One lane corner took 27.9 CPU minutes at tt on the first cut (`time .venv/bin/python benches/lane.py --corner tt`, commit 132cf64). On commit 4331b55 the lane deck alone takes 7.16 CPU minutes at tt with a 3 ps step cap, reltol 3e-3, trtol 10 and the KLU solver, against 16.3 for the same deck at the first settings, a 1 ps cap, default tolerances and the default solver, each from `/usr/bin/time ngspice -b lane.sp` on the deck that `benches/lane.py` wrote. That is 44% of the like-for-like run and 26% of the first cut's. The faster deck's figures lie within 1.6 mV (0.12%, smaller) of eye height, 0 UI of eye width, 0.004 UI of sampling offset and 0.06% of energy of the slower run at tt. KLU takes the same time points as the default solver and moved no figure by more than 1e-5 in its own runs at tt and ss_cold. The lane bench also runs the slicer's aperture bench at its corner, about 2.5 CPU minutes.
 
 ## Interface
 
@@ -150,4 +150,4 @@ q0 to q7 hold the received bits in time order, but the receive divider has no re
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending`, with its reason. At ss_hot the data delay closes the eye at the slicer input and the lane makes 10 errors in 128 bits, so prbs_errors, eye_height, eye_width and sampling_offset stand on the pending list there. The clock gate's start and an unannounced clock stop are listed with the clock detector's mismatch. The logic and its bench, the Python model, the offset bench, the IBIS-AMI view and the flow follow in later work.
+Everything not met or not built stands in `signoff/pending`, with its reason. The lane meets its rows at the four corners, but at the crossing of ss_hot devices with the passives 20% low it makes 16 errors in 128 bits, because the data delay's resistor-loaded stages lose gain with the resistors (doc/crossed_corners.rst). The clock gate's start, an unannounced clock stop and the clock detector's margin to a pad blip in its worst seed are listed too. The logic and its bench, the Python model, the offset bench, the IBIS-AMI view and the flow follow in later work.
