@@ -55,11 +55,11 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     # the highest-impedance nodes (the filter and the clock buffer's self-bias) by under 1%.
     lines += [".option rshunt=1e7"]
 
-    # A step of up to 3 ps with reltol 3e-3 and trtol 10 takes about half the CPU time of a 1 ps
-    # cap at the default tolerances. Against that run at tt the eye height came out 3.2 mV (1.4%)
-    # lower, the eye width 0.008 UI narrower, the sampling offset 0.006 UI later and the energy
-    # 0.1% higher, so the faster deck errs on the side of a smaller eye. The KLU solver takes the
-    # same time points as the default sparse solver in about three quarters of the time.
+    # A step of up to 3 ps with reltol 3e-3 and trtol 10, on the KLU solver, takes 44% of the CPU
+    # time of a 1 ps cap at the default tolerances and solver. Against that run at tt the eye height
+    # came out 1.6 mV (0.12%) lower, the eye width the same, the sampling offset 0.004 UI earlier and
+    # the energy 0.06% higher. KLU takes the same time points as the default solver and moves no
+    # figure.
     lines += [".option reltol=3e-3 trtol=10 klu"]
 
     lines += [f".include {ROOT}/circuits/transmitter.sp", f".include {ROOT}/circuits/receiver.sp",
