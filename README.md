@@ -92,19 +92,19 @@ One planted fault, `tests/faults/driver_pullup_at_typical.patch`, sizes the driv
 
 ## CPU time
 
-CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit 4331b55, on 8 cores. The lane, the DAC bench and the two clock benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
+CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit f48f44d, on 8 cores. The lane, the DAC bench and the two clock benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Time-out |
 |---|---|---|---|---|---|
-| lane (CPU minutes, the aperture bench included) | 9.63 | 8.89 | 9.43 | 10.1 | 40 |
-| driver (minutes) | 2.0 | 1.6 | 2.1 | 3.9 | 20 |
+| lane (CPU minutes, the aperture bench included) | 10.4 | 10.1 | 10.0 | 11.0 | 40 |
+| driver (minutes) | 1.3 | 1.0 | 1.5 | 3.0 | 20 |
 | amplifier (minutes) | under 0.2 | under 0.2 | under 0.2 | under 0.2 | 10 |
-| dac (CPU minutes) | 0.20 | 0.13 | 0.33 | 0.35 | 10 |
-| clock_hold (CPU minutes) | | 2.08 | | 2.10 | 10 |
-| clock_presence (CPU minutes, the 17 seeds included) | 3.06 | 3.20 | 3.63 | 3.60 | 15 |
-| driver fault, driver_one_level at the slow corners (minutes, both corners) | | 1.2 | | | 20 |
+| dac (CPU minutes) | 0.21 | 0.15 | 0.28 | 0.30 | 10 |
+| clock_hold (CPU minutes) | | 2.12 | | 2.32 | 10 |
+| clock_presence (CPU minutes, the 17 seeds included) | 3.27 | 3.32 | 3.89 | 4.04 | 15 |
+| driver fault, driver_one_level at the slow corners (minutes, both corners) | | 1.8 | | | 20 |
 
-The unit tests take about a quarter of a minute and the venv about a minute, so the whole run took 66 CPU minutes (the user time of `bash .ci/run`) and 14 minutes of wall time on 8 cores.
+The unit tests take about a quarter of a minute and the venv about a minute, so the whole run took 72 CPU minutes (the user time of `bash .ci/run`) and 14 minutes of wall time on 8 cores. A 2-core machine would need about 36 minutes of signoff time at that CPU count.
 
 One lane corner took 27.9 CPU minutes at tt on the first cut (`time .venv/bin/python benches/lane.py --corner tt`, commit 132cf64). On commit 4331b55 the lane deck alone takes 7.16 CPU minutes at tt with a 3 ps step cap, reltol 3e-3, trtol 10 and the KLU solver, against 16.3 for the same deck at the first settings, a 1 ps cap, default tolerances and the default solver, each from `/usr/bin/time ngspice -b lane.sp` on the deck that `benches/lane.py` wrote. That is 44% of the like-for-like run and 26% of the first cut's. The faster deck's figures lie within 1.6 mV (0.12%, smaller) of eye height, 0 UI of eye width, 0.004 UI of sampling offset and 0.06% of energy of the slower run at tt. KLU takes the same time points as the default solver and moved no figure by more than 1e-5 in its own runs at tt and ss_cold. The lane bench also runs the slicer's aperture bench at its corner, about 2.5 CPU minutes.
 
