@@ -121,7 +121,8 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     lines += [f"Xff{bit} 0 vbench rck2 q{bit} ffqn{bit} DFFHQNx1_ASAP7_75t_R" for bit in range(8)]
 
     probes = ["v(xlane.rx_pad)", "v(xlane.xrx.outp)", "v(xlane.xrx.outn)", "v(xlane.xrx.ck)", "v(rck2)",
-              "v(xlane.xrx.slicep)", "v(xlane.xrx.slicen)", "v(xlane.xrx.ckb)", "v(clock_present)",
+              "v(xlane.xrx.slicep)", "v(xlane.xrx.slicen)", "v(xlane.xrx.xdelay.tap_p)",
+              "v(xlane.xrx.xdelay.tap_n)", "v(xlane.xrx.ckb)", "v(clock_present)",
               *[f"v(ffqn{bit})" for bit in range(8)],
               "i(vdd_tx)", "i(vddio_tx)", "i(vdd_rx)", "i(vddio_rx)", "i(vdd_fc)", "i(vddio_fc)"]
     lines += ["", f".tran 1p {stop:.4e} 0 3p", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -166,8 +167,10 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.3g}")
     print(f"slicer_aperture_ps = {slicer['aperture_s'] * 1e12:.4g}")
-    for name in ("prbs_errors", "unsettled_reads", "eye_height_mv", "eye_width_ui", "energy_pj_per_bit",
-                 "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv"):
+    print(figures["alignment"])
+    for name in ("alignment_tied_shifts", "prbs_errors", "unsettled_reads", "eye_height_mv", "eye_width_ui",
+                 "tap_eye_height_mv", "tap_eye_width_ui", "amp_eye_height_mv", "amp_eye_width_ui",
+                 "energy_pj_per_bit", "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv"):
         if figures[name] is None:
             print(f"{name} not printed: the eye at the slicer input is closed, so it has no centre", file=sys.stderr)
         else:

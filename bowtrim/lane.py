@@ -29,6 +29,14 @@ COMPARED_BITS = 128          # counted bits after the prefix (at least one PRBS7
 # The slicers' inputs, behind the data delay; the eye and its centre are measured here.
 SLICER_INPUT = ("v(xlane.xrx.slicep)", "v(xlane.xrx.slicen)")
 
+# The data delay limits the data to full swing before the slicers, so the lane decides at its tap,
+# the input of its copy of the clock driver. The amplifier outputs are the last linear node.
+TAP = ("v(xlane.xrx.xdelay.tap_p)", "v(xlane.xrx.xdelay.tap_n)")
+AMPLIFIER_OUTPUT = ("v(xlane.xrx.outp)", "v(xlane.xrx.outn)")
+
+# Both lead the slicer input by less than this; each one's first bit is sought in this window.
+UPSTREAM_WINDOW = 0.5e-9
+
 # A flip-flop output read further than this from a rail counts as an error.
 LEVEL_MARGIN = 0.2
 
@@ -82,6 +90,34 @@ def read_words(data, vdd, words_start):
     return reads, words, unsettled
 
 
+def differential(data, pair):
+    """The difference of a pair of probes, which must both be in the waveforms."""
+    missing = [name for name in pair if name not in data]
+    if missing:
+        raise measure.MeasurementError(f"the waveforms hold no {missing}")
+    return data[pair[0]] - data[pair[1]]
+
+
+def upstream_eye(data, pair, compared, t_slicer):
+    """Eye of a node ahead of the slicer input, aligned to the compared bits by its own latency."""
+    time = data["time"]
+    signal = differential(data, pair)
+    t_first = measure.find_first_bit(time, signal, compared, UI, t_slicer - UPSTREAM_WINDOW, t_slicer, 1e-12)
+    return t_first, measure.eye(time, signal, t_first, UI, compared, 0.5e-12)
+
+
+def alignment_text(count):
+    """The chosen shift and every shift tied with it on the prefix, with their mismatches."""
+    def named(candidate):
+        return (f"shift {candidate['shift']} ({candidate['prefix_mismatches']} mismatches on the prefix, "
+                f"{candidate['stream_mismatches']} on the stream)")
+
+    text = f"alignment: {named(count)}"
+    if count["tied"]:
+        return text + ", chosen over " + ", ".join(named(candidate) for candidate in count["tied"])
+    return text + ", no other shift within one mismatch on the prefix"
+
+
 def measure_lane(data, vdd, vddio, sent, words_start, aperture_s=0.0):
     """Figures of one lane run from its waveforms.
 
@@ -109,10 +145,14 @@ def measure_lane(data, vdd, vddio, sent, words_start, aperture_s=0.0):
     # within the receive latency (under 1.8 ns) before the word that holds it was read
     first = count["shift"] + PREFIX_BITS
     compared = sent[first:first + COMPARED_BITS]
-    slicer_input = data[SLICER_INPUT[0]] - data[SLICER_INPUT[1]]
+    slicer_input = differential(data, SLICER_INPUT)
     read = reads[PREFIX_BITS // 8]
     t_first = measure.find_first_bit(time, slicer_input, compared, UI, read - 1.8e-9, read - 0.05e-9, 1e-12)
     eye = measure.eye(time, slicer_input, t_first, UI, compared, 0.5e-12)
+
+    # eyes where the lane decides and at the last linear node, each at its own latency
+    t_tap, tap = upstream_eye(data, TAP, compared, t_first)
+    t_amplifier, amplifier = upstream_eye(data, AMPLIFIER_OUTPUT, compared, t_first)
 
     # sampling instants: every edge of the slicer clock lies on one slicer's decision
     clock_edges = measure.crossings(time, data["v(xlane.xrx.ck)"], vdd / 2, "both") + aperture_s
@@ -140,5 +180,9 @@ def measure_lane(data, vdd, vddio, sent, words_start, aperture_s=0.0):
     return {"prbs_bits": count["bits"], "prbs_errors": errors,
             "unsettled_reads": int(numpy.count_nonzero(unsettled)),
             "eye_height_mv": eye["height"] * 1e3, "eye_width_ui": eye["width_ui"],
+            "tap_eye_height_mv": tap["height"] * 1e3, "tap_eye_width_ui": tap["width_ui"],
+            "amp_eye_height_mv": amplifier["height"] * 1e3, "amp_eye_width_ui": amplifier["width_ui"],
+            "t_first_tap": t_tap, "t_first_amp": t_amplifier,
+            "alignment_tied_shifts": len(count["tied"]), "alignment": alignment_text(count),
             "energy_pj_per_bit": energy, "sampling_offset_ui": offset, "sampling_spread_ui": spread,
             "hold_error_mv": (hold - midswing) * 1e3, "t_first": t_first, "centre_ui": eye["centre_ui"]}

@@ -124,7 +124,13 @@ def sample(t, v, times, threshold):
 
 
 def align_and_count(sent, received, prefix):
-    """Align received bits to sent bits on the prefix, then count errors on every later bit."""
+    """Align received bits to sent bits on the prefix, then count errors on every later bit.
+
+    Every shift that covers the received stream and lies within one mismatch of the best on the
+    prefix is a candidate, and the one with fewest mismatches over every received bit wins; a second
+    within one mismatch of it there too is an error. The others come back in tied, each with its
+    shift and its mismatches on the prefix and on the stream.
+    """
     sent = _bit_array(sent, "sent bits")
     received = _bit_array(received, "received bits")
     if prefix < 1 or len(received) < prefix + 1:
@@ -133,16 +139,39 @@ def align_and_count(sent, received, prefix):
     if len(sent) < prefix:
         raise MeasurementError(f"{len(sent)} bits sent, fewer than the prefix of {prefix}")
 
-    # best prefix shift
+    # prefix mismatches of every shift
     windows = np.lib.stride_tricks.sliding_window_view(sent, prefix)
-    mismatches = np.count_nonzero(windows != received[:prefix], axis=1)
-    shift = int(np.argmin(mismatches))
-
-    if shift + len(received) > len(sent):
+    on_prefix = np.count_nonzero(windows != received[:prefix], axis=1)
+    best = on_prefix.min()
+    covering = len(sent) - len(received) + 1
+    if covering < 1 or on_prefix[:covering].min() > best:
+        shift = int(np.argmin(on_prefix))
         raise MeasurementError(f"{len(sent)} bits sent cannot cover {len(received)} at shift {shift}")
+
+    # candidates judged on the whole stream; a shift that compares the stream with the same sent
+    # bits as an earlier one, a period of the pattern later, is the same alignment
+    candidates, seen = [], set()
+    for shift in np.nonzero(on_prefix[:covering] <= best + 1)[0]:
+        against = sent[shift:shift + len(received)]
+        if against.tobytes() in seen:
+            continue
+        seen.add(against.tobytes())
+        on_stream = np.count_nonzero(received != against)
+        candidates.append({"shift": int(shift), "prefix_mismatches": int(on_prefix[shift]),
+                           "stream_mismatches": int(on_stream)})
+    candidates.sort(key=lambda candidate: (candidate["stream_mismatches"], candidate["shift"]))
+    chosen, tied = candidates[0], candidates[1:]
+    if tied and tied[0]["stream_mismatches"] <= chosen["stream_mismatches"] + 1:
+        raise MeasurementError(f"shifts {chosen['shift']} and {tied[0]['shift']} lie within one mismatch "
+                               f"on the whole stream ({chosen['stream_mismatches']} and "
+                               f"{tied[0]['stream_mismatches']}), so the alignment is ambiguous")
+
+    shift = chosen["shift"]
     compared = received[prefix:]
     errors = np.count_nonzero(compared != sent[shift + prefix:shift + len(received)])
-    return {"bits": len(compared), "errors": int(errors), "shift": shift}
+    return {"bits": len(compared), "errors": int(errors), "shift": shift,
+            "prefix_mismatches": chosen["prefix_mismatches"],
+            "stream_mismatches": chosen["stream_mismatches"], "tied": tied}
 
 
 def interleave(words, order):

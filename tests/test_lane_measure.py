@@ -17,6 +17,14 @@ EDGE = 10e-12              # slicer-input edges, crossing zero halfway
 LATE_EDGE = 8e-12          # an edge after two equal bits comes this much later
 CLOCK_LATE = 15e-12        # sampling clock edges this far after the middle of the bit slots
 
+# the data delay's tap and the amplifier outputs lead the slicer input, each with its own eye
+TAP_LEAD = 30e-12
+TAP_AMPLITUDE = 0.05
+TAP_LATE_EDGE = 12e-12
+AMP_LEAD = 90e-12          # more than a UI, so that a latency taken as the slicer input's would fail
+AMP_AMPLITUDE = 0.09
+AMP_LATE_EDGE = 4e-12
+
 
 def ramp_steps(time, times, levels, edge):
     """A waveform stepping to levels[k] at times[k] with linear edges of the given width."""
@@ -25,6 +33,16 @@ def ramp_steps(time, times, levels, edge):
         share = numpy.clip((time - when) / edge, 0, 1)
         wave += (after - before) * share
     return wave
+
+
+def nrz_difference(time, received, start, amplitude, late_edge):
+    """Differential NRZ of the received bits from start, whose edges after two equal bits come late."""
+    bit_times = start + lane.UI * numpy.arange(len(received))
+    for index in range(2, len(received)):
+        if received[index - 1] == received[index - 2]:
+            bit_times[index] += late_edge
+    levels = [amplitude if value else -amplitude for value in received]
+    return ramp_steps(time, [0.0, *bit_times[1:]], levels, EDGE)
 
 
 def synthetic(flip_word=None, flip_bit=0, supply_ma=1.0, unsettled_word=None):
@@ -45,14 +63,17 @@ def synthetic(flip_word=None, flip_bit=0, supply_ma=1.0, unsettled_word=None):
         data[f"v(ffqn{bit})"] = ramp_steps(time, [0.0, *(captures + CLOCK_TO_Q)], [VDD, *levels], 5e-12)
 
     # slicer input, NRZ whose edges after two equal bits come late, and its sampling clock
-    bit_times = SLICER_START + lane.UI * numpy.arange(len(received))
-    for index in range(2, len(received)):
-        if received[index - 1] == received[index - 2]:
-            bit_times[index] += LATE_EDGE
-    levels = [AMPLITUDE if value else -AMPLITUDE for value in received]
-    difference = ramp_steps(time, [0.0, *bit_times[1:]], levels, EDGE)
+    difference = nrz_difference(time, received, SLICER_START, AMPLITUDE, LATE_EDGE)
     data["v(xlane.xrx.slicep)"] = 0.25 + difference / 2
     data["v(xlane.xrx.slicen)"] = 0.25 - difference / 2
+
+    # the data delay's tap and the amplifier outputs, earlier and smaller
+    tap = nrz_difference(time, received, SLICER_START - TAP_LEAD, TAP_AMPLITUDE, TAP_LATE_EDGE)
+    data["v(xlane.xrx.xdelay.tap_p)"] = 0.3 + tap / 2
+    data["v(xlane.xrx.xdelay.tap_n)"] = 0.3 - tap / 2
+    amplifier = nrz_difference(time, received, SLICER_START - AMP_LEAD, AMP_AMPLITUDE, AMP_LATE_EDGE)
+    data["v(xlane.xrx.outp)"] = 0.35 + amplifier / 2
+    data["v(xlane.xrx.outn)"] = 0.35 - amplifier / 2
     data["v(xlane.xrx.ck)"] = VDD * (((time - SLICER_START - lane.UI / 2 - CLOCK_LATE) % (2 * lane.UI)) < lane.UI)
 
     # receive pad: hold level, then the data levels
@@ -154,3 +175,76 @@ def test_closed_eye_has_no_sampling_offset():
     result = lane.measure_lane(data, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)
     assert result["eye_width_ui"] == 0
     assert result["sampling_offset_ui"] is None and result["sampling_spread_ui"] is None
+
+
+# eyes ahead of the slicer input
+
+def test_tap_and_amplifier_eyes_at_their_own_latency():
+    result = figures()
+    assert result["tap_eye_height_mv"] == pytest.approx(2 * TAP_AMPLITUDE * 1e3, rel=0.01)
+    assert result["tap_eye_width_ui"] == pytest.approx((lane.UI - TAP_LATE_EDGE) / lane.UI, abs=0.02)
+    assert result["amp_eye_height_mv"] == pytest.approx(2 * AMP_AMPLITUDE * 1e3, rel=0.01)
+    assert result["amp_eye_width_ui"] == pytest.approx((lane.UI - AMP_LATE_EDGE) / lane.UI, abs=0.02)
+
+    # each latency found from the waveforms; the centres differ by half the late edges' difference
+    centring = (LATE_EDGE - TAP_LATE_EDGE) / 2
+    assert result["t_first"] - result["t_first_tap"] == pytest.approx(TAP_LEAD + centring, abs=2e-12)
+    centring = (LATE_EDGE - AMP_LATE_EDGE) / 2
+    assert result["t_first"] - result["t_first_amp"] == pytest.approx(AMP_LEAD + centring, abs=2e-12)
+
+    # the slicer input keeps its own eye
+    assert result["eye_height_mv"] == pytest.approx(2 * AMPLITUDE * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("pair, name", [(lane.TAP, "tap"), (lane.AMPLIFIER_OUTPUT, "amp")])
+def test_swapped_pair_gives_closed_eye(pair, name):
+    sent, data = synthetic()
+    data[pair[0]], data[pair[1]] = data[pair[1]], data[pair[0]]
+    result = lane.measure_lane(data, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)
+    amplitude = TAP_AMPLITUDE if name == "tap" else AMP_AMPLITUDE
+    assert result[f"{name}_eye_height_mv"] < -amplitude * 1e3
+    assert result[f"{name}_eye_width_ui"] == 0
+
+
+@pytest.mark.parametrize("early, late", [(0.04, 0.07), (0.07, 0.04)])
+def test_worst_part_of_the_stream_sets_the_tap_eye(early, late):
+    # the tap's eye is smaller in one half of the compared bits, in either order
+    sent, data = synthetic()
+    split = SLICER_START - TAP_LEAD + (lane.PREFIX_BITS + lane.COMPARED_BITS // 2 + 0.5) * lane.UI
+    scale = numpy.where(data["time"] < split, early, late) / TAP_AMPLITUDE
+    tap = (data["v(xlane.xrx.xdelay.tap_p)"] - data["v(xlane.xrx.xdelay.tap_n)"]) * scale
+    data["v(xlane.xrx.xdelay.tap_p)"] = 0.3 + tap / 2
+    data["v(xlane.xrx.xdelay.tap_n)"] = 0.3 - tap / 2
+    result = lane.measure_lane(data, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)
+    assert result["tap_eye_height_mv"] == pytest.approx(2 * 0.04 * 1e3, rel=0.01)
+    assert result["amp_eye_height_mv"] == pytest.approx(2 * AMP_AMPLITUDE * 1e3, rel=0.01)
+
+
+@pytest.mark.parametrize("probe", [*lane.TAP, *lane.AMPLIFIER_OUTPUT, *lane.SLICER_INPUT])
+def test_missing_probe_fails(probe):
+    sent, data = synthetic()
+    del data[probe]
+    with pytest.raises(measure.MeasurementError, match="no"):
+        lane.measure_lane(data, VDD, VDDIO, sent, lane.HOLD_END + lane.SETTLE)
+
+
+# alignment
+
+def test_clean_stream_has_no_tied_shift():
+    result = figures()
+    assert result["alignment_tied_shifts"] == 0
+    assert f"shift {LATENCY_BITS} (0 mismatches on the prefix, 0 on the stream)" in result["alignment"]
+    assert " = " not in result["alignment"]
+
+
+def test_alignment_text_names_every_tied_shift():
+    sent = [1, 1, 0, 0] * 6 + measure.prbs(7, 100, 0x55)
+    received = list(sent[8:100])
+    received[0] ^= 1
+    count = measure.align_and_count(sent, received, 8)
+    assert count["shift"] == 8
+    text = lane.alignment_text(count)
+    assert text.startswith("alignment: shift 8 (1 mismatches on the prefix, 1 on the stream), chosen over ")
+    for shift in (0, 4, 12, 16):
+        assert f"shift {shift} (1 mismatches on the prefix" in text
+    assert " = " not in text

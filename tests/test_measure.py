@@ -145,21 +145,26 @@ def test_sample_outside_fails(times):
 SENT = prbs(7, 254, 1)
 
 
+def counted(result):
+    return {name: result[name] for name in ("bits", "errors", "shift")}
+
+
 def test_aligned_stream_has_no_errors():
     result = align_and_count(SENT, SENT[10:160], 20)
-    assert result == {"bits": 130, "errors": 0, "shift": 10}
+    assert counted(result) == {"bits": 130, "errors": 0, "shift": 10}
+    assert result["tied"] == []
 
 
 def test_one_flip_is_one_error():
     received = SENT[10:160]
     received[75] ^= 1
-    assert align_and_count(SENT, received, 20) == {"bits": 130, "errors": 1, "shift": 10}
+    assert counted(align_and_count(SENT, received, 20)) == {"bits": 130, "errors": 1, "shift": 10}
 
 
 def test_flip_in_prefix_is_not_counted():
     received = SENT[10:160]
     received[5] ^= 1
-    assert align_and_count(SENT, received, 20) == {"bits": 130, "errors": 0, "shift": 10}
+    assert counted(align_and_count(SENT, received, 20)) == {"bits": 130, "errors": 0, "shift": 10}
 
 
 def flipped(bits, positions):
@@ -172,19 +177,79 @@ def flipped(bits, positions):
 @pytest.mark.parametrize("positions, errors", [([20, 149], 2), ([3, 40, 41, 90], 3)])
 def test_every_flip_after_prefix_counts(positions, errors):
     received = flipped(SENT[10:160], positions)
-    assert align_and_count(SENT, received, 20) == {"bits": 130, "errors": errors, "shift": 10}
+    assert counted(align_and_count(SENT, received, 20)) == {"bits": 130, "errors": errors, "shift": 10}
 
 
 @pytest.mark.parametrize("first, second, shift", [
-    ([3, 17], [8], 60),
-    ([8], [3, 17], 0),
-    ([8], [17], 0),
+    ([3, 17, 25], [8], 60),
+    ([8], [3, 17, 25], 0),
 ])
 def test_best_shift_in_either_order(first, second, shift):
+    # two mismatches apart on the prefix, so the prefix alone decides
     base = SENT[:60]
     sent = flipped(base, first) + flipped(base, second)
     result = align_and_count(sent, base, 30)
-    assert result == {"bits": 30, "errors": 0, "shift": shift}
+    assert counted(result) == {"bits": 30, "errors": 0, "shift": shift}
+    assert result["tied"] == []
+
+
+@pytest.mark.parametrize("first, second, shift, errors", [
+    ([3, 40, 50], [8], 60, 0),
+    ([8], [3, 40, 50], 0, 0),
+    ([3, 17, 40, 50], [8, 45], 60, 1),
+    ([8, 45], [3, 17, 40, 50], 0, 1),
+])
+def test_prefix_tie_broken_on_the_stream_in_either_order(first, second, shift, errors):
+    # within one mismatch on the prefix, two or more apart over the whole stream
+    base = SENT[:60]
+    sent = flipped(base, first) + flipped(base, second)
+    result = align_and_count(sent, base, 30)
+    assert counted(result) == {"bits": 30, "errors": errors, "shift": shift}
+    assert [candidate["shift"] for candidate in result["tied"]] == [60 - shift]
+
+
+def test_tie_on_the_stream_fails():
+    base = SENT[:60]
+    for first, second in (([8], [17]), ([8], [17, 45]), ([8, 45], [17])):
+        with pytest.raises(MeasurementError):
+            align_and_count(flipped(base, first) + flipped(base, second), base, 30)
+
+
+def start_up_stream():
+    """Sent bits whose first 44 repeat 1100, then PRBS7, and the stream received from bit 20 with its
+    first two bits wrong, as after a start-up."""
+    sent = [1, 1, 0, 0] * 11 + prbs(7, 200, 0x55)
+    received = flipped(sent[20:180], [0, 1])
+    return sent, received
+
+
+def test_tied_prefix_with_start_up_errors_aligns_right():
+    sent, received = start_up_stream()
+
+    # On a 16-bit prefix every shift of 0 to 28 in steps of 4 sees the same two mismatches, so the
+    # first of them, 0, is not the right one.
+    result = align_and_count(sent, received, 16)
+    assert counted(result) == {"bits": 144, "errors": 0, "shift": 20}
+    assert result["prefix_mismatches"] == 2 and result["stream_mismatches"] == 2
+    tied = {candidate["shift"]: candidate for candidate in result["tied"]}
+    assert sorted(tied) == [0, 4, 8, 12, 16, 24, 28]
+    assert all(candidate["prefix_mismatches"] == 2 for candidate in tied.values())
+    assert all(candidate["stream_mismatches"] > 20 for candidate in tied.values())
+
+
+def test_stream_that_stays_tied_fails():
+    # a second copy of the sent stream, one bit apart, ties shifts 20 and 180 on the whole stream
+    sent, received = start_up_stream()
+    copy = sent[20:180]
+    sent = sent[:180] + flipped(copy, [100])
+    with pytest.raises(MeasurementError, match="within one mismatch"):
+        align_and_count(sent, received, 16)
+
+    # two bits apart, the first copy wins
+    sent = sent[:180] + flipped(copy, [100, 120])
+    result = align_and_count(sent, received, 16)
+    assert result["shift"] == 20
+    assert {candidate["shift"]: candidate["stream_mismatches"] for candidate in result["tied"]}[180] == 4
 
 
 def test_alignment_fails_on_short_input():

@@ -74,7 +74,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 
 | Bench | Kind | Rows |
 |---|---|---|
-| lane | `benches/lane.py`, the transistor lane | prbs_bits, prbs_errors, eye_height, eye_width, energy (specification), sampling_offset (own) |
+| lane | `benches/lane.py`, the transistor lane | prbs_bits, prbs_errors, eye_height, eye_width, energy (specification), sampling_offset, tap_eye_height, tap_eye_width (own), amp_eye_height, amp_eye_width (own, reported) |
 | driver | `benches/driver.sp`, predriver and driver into pad and termination | driver_one_level, driver_impedance, driver_pullup (own, from the plan) |
 | amplifier | `benches/amplifier.sp`, amplifier loaded by the data delay with both slicers and the filter behind it | amplifier_gain, amplifier_bandwidth (own, from the plan) |
 | dac | `benches/dac.py`, both trim DACs over the nominal devices and 17 named seeds | fine_lsb, coarse_step_low, coarse_step_high, dac_dnl, trim_margin (own, from the plan) |
