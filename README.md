@@ -77,7 +77,7 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 | lane | `benches/lane.py`, the transistor lane | prbs_bits, prbs_errors, eye_height, eye_width, energy (specification), sampling_offset, tap_eye_height, tap_eye_width (own), amp_eye_height, amp_eye_width (own, reported) |
 | driver | `benches/driver.sp`, predriver and driver into pad and termination | driver_one_level, driver_impedance, driver_pullup (own, from the plan) |
 | amplifier | `benches/amplifier.sp`, amplifier loaded by the data delay with both slicers and the filter behind it | amplifier_gain, amplifier_bandwidth (own, from the plan) |
-| dac | `benches/dac.py`, both trim DACs over the nominal devices and 17 named seeds | fine_lsb, coarse_step_low, coarse_step_high, dac_dnl, trim_margin (own, from the plan) |
+| dac | `benches/dac.py`, both trim DACs at every code, the trip point of the path from pad to slicer input (amplifier, data delay and its clock driver copy, slicers and filter as load) on a slow triangle up and down, and the far transmitter's hold level through the channel, over the nominal devices and 17 named seeds | fine_lsb, coarse_step_low, coarse_step_high, dac_dnl, trim_margin (own, from the plan) |
 | clock_hold | `benches/clock_hold.py`, the receiver with 1 mV rms seeded noise and a 10 mV blip on the stopped clock pads, then the clock start | clock_hold_ck, clock_hold_ckb, clock_hold_ck4, clock_hold_ck2, clock_hold_present, clock_start_runts, clock_start_ck2_runts, clock_start_word_period (own) |
 | clock_presence | `benches/clock_presence.py`, the clock detector behind the replica amplifier, then the detector alone over 17 named seeds | clock_present_fall, clock_detect_hysteresis, clock_present_hysteresis, clock_detect_open_seeds, clock_detect_hysteresis_seeds (own) |
 
@@ -99,7 +99,7 @@ CI has 120 minutes on a machine that may have only 2 cores, so the whole run, fa
 | lane (CPU minutes, the aperture bench included) | 10.4 | 10.1 | 10.0 | 11.0 | 40 |
 | driver (minutes) | 1.3 | 1.0 | 1.5 | 3.0 | 20 |
 | amplifier (minutes) | under 0.2 | under 0.2 | under 0.2 | under 0.2 | 10 |
-| dac (CPU minutes) | 0.21 | 0.15 | 0.28 | 0.30 | 10 |
+| dac (CPU minutes, `benches/dac.py` on the circuits of 8fe6e10 while other runs shared the machine) | 3.04 | 3.30 | 2.92 | 3.20 | 15 |
 | clock_hold (CPU minutes) | | 2.12 | | 2.32 | 10 |
 | clock_presence (CPU minutes, the 17 seeds included) | 3.27 | 3.32 | 3.89 | 4.04 | 15 |
 | driver fault, driver_one_level at the slow corners (minutes, both corners) | | 1.8 | | | 20 |
