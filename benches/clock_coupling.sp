@@ -31,7 +31,7 @@ Xamp coupled_p coupled_n clkp clkn vdd_fc 0 rx_amplifier
 * bias levels against the references, then the share of the pad swing that reaches the amplifier
 .control
 op
-let bias_error_p_uv = (v(coupled_p) - v(vddio_fc)/4) * 1e6
+let bias_error_p_uv = (v(coupled_p) - v(xcouple.fixed)) * 1e6
 let bias_error_n_uv = (v(coupled_n) - v(ref)) * 1e6
 print bias_error_p_uv bias_error_n_uv
 ac dec 50 100k 20g

@@ -77,11 +77,14 @@ let far_zero_mv = far_zero*1e3
 let far_hold_mv = far_hold*1e3
 print far_one_mv far_zero_mv far_hold_mv
 
-* The reference block now takes the trim DACs into its divider, so we compare the hold level
-* with its nominal vddio/4 on the receive rail rather than instantiate it without them.
-let reference_mv = v(vddio_rx)[0]/4*1e3
+* The reference block takes the trim DACs into its divider, so we compare the hold level with its
+* level between the middle codes, 0.2175 of the receive rail, rather than instantiate it without
+* them. The drop below a quarter of the rail is the line's, which that level is centred on.
+let quarter_mv = v(vddio_rx)[0]/4*1e3
+let far_hold_minus_quarter_mv = far_hold_mv - quarter_mv
+let reference_mv = v(vddio_rx)[0]*0.2175*1e3
 let far_hold_minus_ref_mv = far_hold_mv - reference_mv
-print reference_mv far_hold_minus_ref_mv
+print quarter_mv far_hold_minus_quarter_mv reference_mv far_hold_minus_ref_mv
 
 * 20-80% edges at both pads
 let near_low = near_zero + 0.2*(near_one - near_zero)

@@ -12,10 +12,11 @@ Rbias_p fixed inp {64k*rscale}   $ 10 MHz high-pass corner at tt, 7 to 15 MHz ov
 Rbias_n ref inn {64k*rscale}
 
 * fixed level for inp
-* The data reference sits at vddio/4 between its middle codes, so a plain quarter divider matches it.
-* Only the bias resistor hangs on it, which draws no DC current.
-Rfixed_top vddio fixed {24k*rscale}
-Rfixed_bottom fixed vss {8k*rscale}
+* The trimmed reference sits at 0.2175 vddio between its middle codes, and this divider has the same
+* ratio, so both replica inputs rest at one level. Only the bias resistor hangs on it, which draws
+* no DC current.
+Rfixed_top vddio fixed {25.04k*rscale}
+Rfixed_bottom fixed vss {6.96k*rscale}
 Cfixed fixed vss {1p*cscale}
 
 * wire loads

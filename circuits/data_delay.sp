@@ -7,23 +7,26 @@
 
 * amplifier load, as the replica amplifier sees it
 * The replica also drives the other half of the shared first stage and the clock detector's pair.
-* Their gates, 30 and 39 fins at about 0.035 fF per fin in saturation, are copied as capacitors.
-Cload_p inp vss {1.05f*cscale}
-Cload_n inn vss {1.37f*cscale}
+* Their gates, 66 and 75 fins at about 0.035 fF per fin in saturation, are copied as capacitors.
+Cload_p inp vss {2.31f*cscale}
+Cload_n inn vss {2.63f*cscale}
 
 * first stage, half of the shared clock buffer's
+* The copy's stages add to the lane's untrimmed offset. The wide pairs of this stage and the spine
+* driver keep their own offsets low and give both stages a gain above 1.5 at ss_hot, so the clock
+* driver's input stage, the largest term, is divided by about 6 at the pad there.
 Rtail_first vdd tail_first {250*rscale}   $ same current density as the shared first stage
-Np_first_p first_n inp tail_first vdd pmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perimeter(12)} pdej={sd_perimeter(12)}   $ half of the shared stage's 24 fins
-Np_first_n first_p inn tail_first vdd pmos_slvt l=20n nfin=12 asej={sd_area(12)} adej={sd_area(12)} psej={sd_perimeter(12)} pdej={sd_perimeter(12)}
+Np_first_p first_n inp tail_first vdd pmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perimeter(48)} pdej={sd_perimeter(48)}   $ half of the shared stage's 96 fins, gain 1.8 at ss_hot
+Np_first_n first_p inn tail_first vdd pmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perimeter(48)} pdej={sd_perimeter(48)}
 Rload_first_p first_p vss {1k*rscale}   $ twice the shared stage's load
 Rload_first_n first_n vss {1k*rscale}
-Cdriver_rest_p first_p vss {3.4f*cscale}   $ the rest of the spine driver's gate, 96 fins
-Cdriver_rest_n first_n vss {3.4f*cscale}
+Cdriver_rest_p first_p vss {6.7f*cscale}   $ the rest of the spine driver's gate, 192 fins
+Cdriver_rest_n first_n vss {6.7f*cscale}
 
 * spine driver, an eighth of the shared one
 Rtail_spine vdd tail_spine {240*rscale}   $ eight times the shared driver's tail
-Np_spine_p spine_n first_p tail_spine vdd pmos_slvt l=20n nfin=32 asej={sd_area(32)} adej={sd_area(32)} psej={sd_perimeter(32)} pdej={sd_perimeter(32)}   $ an eighth of the shared driver's 256 fins
-Np_spine_n spine_p first_n tail_spine vdd pmos_slvt l=20n nfin=32 asej={sd_area(32)} adej={sd_area(32)} psej={sd_perimeter(32)} pdej={sd_perimeter(32)}
+Np_spine_p spine_n first_p tail_spine vdd pmos_slvt l=20n nfin=64 asej={sd_area(64)} adej={sd_area(64)} psej={sd_perimeter(64)} pdej={sd_perimeter(64)}   $ an eighth of the shared driver's 512 fins
+Np_spine_n spine_p first_n tail_spine vdd pmos_slvt l=20n nfin=64 asej={sd_area(64)} adej={sd_area(64)} psej={sd_perimeter(64)} pdej={sd_perimeter(64)}
 Rload_spine_p spine_p vss {600*rscale}   $ eight times the shared driver's load
 Rload_spine_n spine_n vss {600*rscale}
 

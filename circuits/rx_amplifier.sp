@@ -10,14 +10,14 @@ Np_inp outn inp vdd vdd pmos_rvt l=20n nfin=35 asej={sd_area(35)} adej={sd_area(
 Np_inn outp inn vdd vdd pmos_rvt l=20n nfin=35 asej={sd_area(35)} adej={sd_area(35)} psej={sd_perimeter(35)} pdej={sd_perimeter(35)}
 
 * loads
-Rload_p outp vss {1.48k*rscale}   $ gain 1.5 or more with the passives 20% low at ss and 100 C, 13 GHz or more with both slicers
-Rload_n outn vss {1.48k*rscale}
+Rload_p outp vss {1.6k*rscale}   $ gain 1.56 with the passives 20% low at ss and 100 C, and 12.9 GHz or more behind the data delay's 48-fin first stage
+Rload_n outn vss {1.6k*rscale}
 
 * common-mode sink
 * The sinks see the resistive average of the outputs at their gates, so they hold the common mode near
 * their own subthreshold Vgs without loading the differential signal. Each sink is a stack of two,
 * because a single 20 nm device has enough DIBL to load the outputs and cost gain.
-Rsense_p outp cm {16k*rscale}   $ 11 times the load, so sensing costs about 8% of gain
+Rsense_p outp cm {16k*rscale}   $ 10 times the load, so sensing costs about 9% of gain
 Rsense_n outn cm {16k*rscale}
 Rshift vdd cm {160k*rscale}   $ lifts the sink gates by about 20 mV, so the common mode sits near 250 mV
 Nn_cm_p outp cm stack_p vss nmos_slvt l=20n nfin=200 asej={sd_area(200)} adej={sd_area(200)} psej={sd_perimeter(200)} pdej={sd_perimeter(200)}   $ slvt keeps the common mode near 0.25 V at a few uA per fin; their mismatch adds about 2 mV to the offset

@@ -666,9 +666,10 @@ in its own clock_driver, whose full-swing outputs feed the slicers.
 
 The skew and presence benches were run once at each of the eight crossings, and the hold bench at
 ss_hot_passives_low and ff_hot_low_supply. The skew bench was also run at the four locked corners
-for reference, and the lane once at ss_hot_passives_low. Every run was made on 2026-12-20 from the
-project root as ``.venv/bin/python COMMAND --folder FOLDER``, with one folder under
-``/tmp/runs/xclock`` for each run, on the circuits and benches of commit 77b268c.
+for reference. Every run was made on 2026-12-20 from the project root as
+``.venv/bin/python COMMAND --folder FOLDER``, with one folder under ``/tmp/runs/xclock`` for each
+run, on the circuits and benches of commit 77b268c. The lane at ss_hot_passives_low was run later on
+the circuits of the data delay's offset mend, as its own subsection below gives.
 
 With the slicer's aperture added, the slicer clock must sit within 0.1 UI of the eye centre. The
 skew bench gives the crossing of ck alone (skew_ui), and the slicer samples about 5 to 8 ps (0.08
@@ -922,9 +923,14 @@ Hold and restart
 Lane
 ~~~~
 
-The README gives no lane errors at the locked ss_hot on these circuits, so the lane was run at the
-crossing that adds low passives to that corner. Its limits are those of ``signoff/lane.limits.toml``
-(no errors at any corner, and 80 mV and 0.55 UI of eye at the slow corners).
+The lane was run at the crossing that adds low passives to ss_hot, where it had failed on commit
+77b268c. Its limits are those of ``signoff/lane.limits.toml`` (no errors at any corner, and 80 mV
+and 0.55 UI of eye at the slow corners) and the tap rows of ``signoff/lane.toml``. The run below
+was made as ``.venv/bin/python benches/lane.py --corner ss_hot_passives_low --folder FOLDER`` on the
+working tree after commit 6773ec9 with the changes of this work: the data delay's first stage at 48
+fins and its spine driver at 64, the shared clock buffer scaled alike, the amplifier's loads at
+1.6 kohm, and the reference at 0.2175 vddio between the middle codes. The skew, presence and hold
+runs above were made on commit 77b268c and were not repeated on these circuits.
 
 .. list-table::
    :header-rows: 1
@@ -937,13 +943,21 @@ crossing that adds low passives to that corner. Its limits are those of ``signof
      - Command
    * - lane
      - ss_hot_passives_low
-     - 16 errors in 128 bits, no unsettled read, eye at the slicer input closed (height -30.6 mV,
-       width 0 UI), so no sampling offset is printed. Slicer aperture 7.04 ps, 0.255 pJ/bit, hold
-       minus data mid-swing +2.49 mV. Every error is an isolated one read as a zero (all 16 isolated
-       ones of the compared bits, and none of the 15 isolated zeros). The amplifier's own eye, read
-       from the same run's amplifier outputs, is 150 mV and 0.70 UI
-     - no (errors, eye)
+     - 0 errors in 128 bits, no unsettled read. Eye at the slicer input 1277 mV and 0.784 UI, at the
+       data delay's tap 234.6 mV and 0.752 UI, at the amplifier outputs 150.8 mV and 0.776 UI.
+       Sampling offset +0.003 UI with 5.38 ps of slicer aperture, 0.265 pJ/bit, hold minus data
+       mid-swing +2.42 mV
+     - yes
      - ``benches/lane.py --corner ss_hot_passives_low``
+
+On commit 77b268c the same run made 16 errors, every isolated one read as a zero, and the tap eye
+was near 56 mV. Two things had left the isolated ones short. The data delay's first stage and spine
+driver gained less than one at ss_hot, and less again with the resistors 20% low, so the copy's tap
+swung only 55% as far as the clock's tap. And the static codes (coarse 4, fine 16) put the
+reference at vddio/4, 95 mV, while the pad's mid-swing sat at 76.1 mV. The wider pairs now give the
+first stage and the spine driver a gain above 1.5 at ss_hot, and the reference between the middle
+codes sits at 0.2175 vddio (82.6 mV here), near the far hold level. Whether trimmed codes would
+have cleared the old errors was never run.
 
 Misses and notes
 ~~~~~~~~~~~~~~~~
@@ -961,27 +975,11 @@ Misses and notes
        the four locked corners
      - the operating point fails, nothing is printed
      - the bench runs
-   * - lane
-     - ss_hot_passives_low
-     - 16 errors in 128 bits, every isolated one lost, eye at the slicer input closed (-30.6 mV,
-       0 UI)
-     - no errors, and 80 mV and 0.55 UI of eye at the slow corners
 
 At ss_hot_passives_low the local clock buffer's outputs are now complementary. In the hold bench ck
 is high for 62.0 ps and ckb for 67.7 ps of each 125 ps cycle, and in the copy of the skew deck ck
 and ckb swing from rail to rail and cross within 2.81 ps. The runts of the runs on commit c4e6f58
 (one on ck and 25 on ckb) are gone, and nothing toggles while stopping.
-
-The data path is still weak at ss_hot_passives_low. The data now cross at the slicer input in the
-copy of the skew deck, but the data copy's tap swings only 55% as far as the clock's tap (peak to
-peak), and slicen never falls below 0.33 V. The copy's driver passes a rising bit 86.9 ps after the
-pad and a falling one 58.3 ps after it, so the high pulse at the slicer input is 33.9 ps (0.54 UI)
-and the low pulse 91.1 ps. The lane at the same crossing loses every isolated one and no other bit.
-The lane runs with the static codes (coarse 4, fine 16), and the receive pad's mid-swing over the
-compared bits is 76.1 mV against a vddio/4 of 95 mV (the reference itself is not written to the
-lane's file). The amplifier output averages -21.5 mV over the compared bits, and an isolated one
-takes it to only 53 to 72 mV while an isolated zero takes it to -98 to -113 mV. Whether trimmed
-codes clear the errors was not run.
 
 The data path's pulse-width distortion at the ss_hot_far_vddio crossings is smaller than on commit
 c4e6f58, where the pulses were 38.9 and 86.1 ps at ss_hot_far_vddio_high. The skew deck holds no far

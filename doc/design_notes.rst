@@ -171,6 +171,47 @@ data delay at ss_hot
    the eye at the slicer input opened to 0.73 UI at ss_hot. The lane then made no errors at any
    corner, with 0.72 UI at ss_hot (``python3 benches/lane.py --corner C`` on commit 77b268c).
 
+data delay offset
+   The trim could not cover the lane's untrimmed offset. Over the 17 named seeds, with mismatch on
+   every device of the amplifier, the data delay and its clock driver, the pad-referred trip point of
+   the path from the pad to the slicer input spread by 11.2 mV at tt and 16.5 mV at ss_hot (worst
+   -44.2 mV, seed lumen), against 7.4 and 7.2 mV for the amplifier alone. DC sweeps both ways with
+   mismatch on one stage at a time showed the cause. The data delay's first stage and spine driver
+   gained only 0.77 and 0.95 at ss_hot, so the clock driver copy's input stage (11.3 mV at the pad),
+   its preamplifier (5.6 mV), the first stage (5.9 mV) and the spine driver (4.7 mV) reached the pad
+   nearly undivided. Widening the first stage's pair alone (12 to 48 fins) raised its output to
+   0.27 V, which starved the spine driver (its output fell to 0.12 V at ss_hot) and grew the latch to
+   2.5 mV of hysteresis nominal and 8 mV over the seeds. The spine driver's pair therefore went from
+   32 to 64 fins as well, with the shared clock buffer scaled alike (96 and 512 fins) and the copied
+   loads with them.
+   The wide pairs need less Vsg, so the same resistors pass about twice the current through the first
+   stage and its output sits near 0.26 V, which lifts its gain to 1.8 at ss_hot. The spine driver
+   gains 1.6 there. The path now spreads by 8.6 mV at tt and 9.4 mV at ss_hot, most of it the
+   amplifier's own 7.4 mV. At ss_hot the input stage gives 3.1 mV at the pad, the first stage 3.0 mV,
+   and the preamplifier and spine driver 1.4 mV each. The input stage's latch at ss_hot shrank with
+   the larger gain ahead of it, from 0.5 to 0.1 mV of pad-referred hysteresis nominal and from 2.6
+   to 0.8 mV over the seeds. The lane's energy at tt rose from 0.302 to 0.308 pJ/bit.
+
+trim range centre
+   The trim range was centred on vddio/4, while calibration runs with the pad at the far hold level,
+   10.0 to 15.7 mV lower over the corners, so one side of the range lost up to 15.7 mV. The
+   reference's divider now puts ref at 0.2175 vddio between the middle codes, the middle of the hold
+   level's 2.6 to 3.7% of vddio below a quarter, and the clock coupling's fixed divider has the same
+   ratio. The hold level then lies within 2.5 mV of the centre at the locked corners, and the DAC
+   bench leaves 12.1 mV of trim margin at ss_hot.
+
+rx_amplifier gain after the reference moved
+   The lower reference lowers the amplifier's input common mode, and its gain at ss_hot_passives_low
+   fell from 1.535 to 1.496. The loads went from 1.48 to 1.6 kohm, which gives 1.56 there and keeps
+   12.9 GHz or more at the locked corners behind the wider first stage of the data delay.
+
+lane operating point with the replica balanced
+   With the clock coupling's fixed divider matched to the reference at the bench codes (coarse 4,
+   fine 16), the replica's inputs sat 0.04 mV apart in the hold and the lane's operating point failed
+   at ff_cold. The divider now matches the reference between the middle codes, as the quarter divider
+   did before, which leaves 0.23 mV between the inputs at the bench codes, and the operating point
+   converges again.
+
 cal_comparator offset and hysteresis
    The comparator tripped the wrong way at +0.2 to +4 mV with no mismatch. Its NOR latch loaded the
    two StrongARM outputs differently depending on its state. Equal inverters now buffer both outputs
@@ -212,6 +253,13 @@ lane deck time step
    points in about three quarters of the time. With the clock driver's preamplifier the deck takes
    7.16 CPU minutes at tt against 16.3 at the first settings with the default solver (44%, commit
    4331b55).
+
+path trip point sweeps
+   A DC sweep of the path with one slicer evaluating (its clock low), as the amplifier bench loads
+   it, failed near the trip point for several seeds, because the evaluating slicer's latch folds
+   there. The slicers load the path only through their gates at DC, so the sweeps hold both in reset.
+   Where the DC sweep still failed, a slow triangle in transient (Gear, 0.05 ns step cap) found the
+   trip point, while a 0.25 ns cap stopped at the same points as the sweep.
 
 kit buffers and flip-flops
    The kit's extracted netlists of buffers and flip-flops carry 10 micro-ohm resistors. A BUFx2
