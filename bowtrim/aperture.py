@@ -164,7 +164,11 @@ def deck(header, cells, stop, slots, cm):
     lines = ["* slicer aperture behind the local clock buffer", f".include {header}", ".param cwire=0.15f",
              f".param cm={cm}", f".include {cells}",
              # the same conductance to ground as the lane deck, which needs it at the 0 C corners
-             ".option rshunt=1e7", "",
+             ".option rshunt=1e7",
+             # Trapezoidal integration stopped this deck at a data breakpoint at ss_hot (time step too
+             # small) on the widened data delay. Gear runs it and moves the aperture by 0.19 ps at tt
+             # and 0.46 ps at ss_cold.
+             ".option method=gear", "",
              "* supplies", "Vdd vdd 0 {vdd}", "Vhigh high 0 {vdd}", ""]
 
     # Both pads start at the hold level, as in the lane, to leave no step on the coupling capacitors.
@@ -175,7 +179,7 @@ def deck(header, cells, stop, slots, cm):
 
     # The clock detector's input pair (8 and 10 fins) is kept as its gate capacitance.
     lines += ["* replica amplifier, shared clock buffer, spine and this bit's local buffer",
-              "Vddio vddio 0 {vddio}", "Vref ref 0 {vddio/4}",
+              "Vddio vddio 0 {vddio}", f"Vref ref 0 {{{spice.REFERENCE_RATIO}*vddio}}",
               "Xcouple pad_p pad_n ref coupled_p coupled_n vddio 0 clock_coupling",
               "Xreplica coupled_p coupled_n clkp clkn vdd 0 rx_amplifier",
               "Cdetect_p clkp 0 {0.28f*cscale}", "Cdetect_n clkn 0 {0.35f*cscale}",
@@ -199,6 +203,8 @@ def deck(header, cells, stop, slots, cm):
               "Xdemux_rise qr high 0 ck ckb ck4 ck4b ck2 ck2b q1 q3 q5 q7 vdd 0 demux", ""]
 
     lines += [f".tran 0.5p {stop:.4e} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              # a stalled step can repeat a time stamp at the default precision
+              "set numdgt=17",
               "wrdata aperture.dat v(ck) v(ckb) v(slicep) v(slicen) v(qf) v(qr)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

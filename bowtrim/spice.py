@@ -18,6 +18,11 @@ FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 
 
+# The trimmed reference between its middle codes, as a share of vddio (circuits/reference.sp). Benches
+# that stand a source in for the reference hold it here.
+REFERENCE_RATIO = 0.2175
+
+
 class SimulationError(RuntimeError):
     pass
 
