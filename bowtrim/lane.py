@@ -183,6 +183,6 @@ def measure_lane(data, vdd, vddio, sent, words_start, aperture_s=0.0):
             "tap_eye_height_mv": tap["height"] * 1e3, "tap_eye_width_ui": tap["width_ui"],
             "amp_eye_height_mv": amplifier["height"] * 1e3, "amp_eye_width_ui": amplifier["width_ui"],
             "t_first_tap": t_tap, "t_first_amp": t_amplifier,
-            "alignment_tied_shifts": len(count["tied"]), "alignment": alignment_text(count),
+            "alignment_tied_shifts": len(count["tied"]), "alignment": alignment_text(count), "shift": count["shift"],
             "energy_pj_per_bit": energy, "sampling_offset_ui": offset, "sampling_spread_ui": spread,
             "hold_error_mv": (hold - midswing) * 1e3, "t_first": t_first, "centre_ui": eye["centre_ui"]}

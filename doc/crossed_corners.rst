@@ -926,8 +926,8 @@ Lane
 The lane was run at the crossing that adds low passives to ss_hot, where it had failed on commit
 77b268c. Its limits are those of ``signoff/lane.limits.toml`` (no errors at any corner, and 80 mV
 and 0.55 UI of eye at the slow corners) and the tap rows of ``signoff/lane.toml``. The run below
-was made as ``.venv/bin/python benches/lane.py --corner ss_hot_passives_low --folder FOLDER`` on the
-working tree after commit 6773ec9 with the changes of this work: the data delay's first stage at 48
+was made as ``.venv/bin/python benches/lane.py --corner ss_hot_passives_low --folder FOLDER`` on
+the circuits of commit 88b552b: the data delay's first stage at 48
 fins and its spine driver at 64, the shared clock buffer scaled alike, the amplifier's loads at
 1.6 kohm, and the reference at 0.2175 vddio between the middle codes. The skew, presence and hold
 runs above were made on commit 77b268c and were not repeated on these circuits.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Eye at the slicer input from a lane run: python3 doc/plot_eye.py build/lane/tt doc/eye_tt.png"""
+"""Eyes of a lane run: python3 doc/plot_eye.py build/lane/tt doc/eye_tt.png [corner]"""
 
 import sys
 from pathlib import Path
@@ -14,10 +14,25 @@ sys.path.insert(0, str(ROOT))
 
 from bowtrim import lane, measure, spice  # noqa: E402
 
+# node, its probes, the key of its first bit and the prefix of its figures
+NODES = [("amplifier output", lane.AMPLIFIER_OUTPUT, "t_first_amp", "amp_eye"),
+         ("data delay tap", lane.TAP, "t_first_tap", "tap_eye"),
+         ("slicer input", lane.SLICER_INPUT, "t_first", "eye")]
+
+
+def fold(axis, time, values, start, stop):
+    """Two UI of values per trace, from start on."""
+    grid = numpy.arange(start, stop, 0.25e-12)
+    folded = numpy.interp(grid, time, values)
+    phase = ((grid - start) % (2 * lane.UI)) / lane.UI - 1.0
+    breaks = numpy.where(numpy.diff(phase) < 0)[0] + 1
+    for piece_phase, piece_value in zip(numpy.split(phase, breaks), numpy.split(folded, breaks)):
+        axis.plot(piece_phase, piece_value, color="tab:blue", linewidth=0.4, alpha=0.6)
+
 
 def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
-    corner = folder.name
+    corner = sys.argv[3] if len(sys.argv) > 3 else folder.name
     data = measure.read_wrdata(folder / "lane.dat")
     time = data["time"]
     victim = measure.prbs(7, 4096, lane.SEED_VICTIM)
@@ -25,27 +40,24 @@ def main():
     figures = lane.measure_lane(data, settings["vdd"], settings["params"]["vddio"], victim,
                                 lane.HOLD_END + lane.SETTLE)
 
-    # fold two UI around the eye centre, from the first compared bit on
-    slicer_input = (data["v(xlane.xrx.slicep)"] - data["v(xlane.xrx.slicen)"]) * 1e3
-    start = figures["t_first"] + (figures["centre_ui"] - 1.0) * lane.UI
-    stop = start + lane.COMPARED_BITS * lane.UI
-    grid = numpy.arange(start, stop, 0.25e-12)
-    values = numpy.interp(grid, time, slicer_input)
-    phase = ((grid - start) % (2 * lane.UI)) / lane.UI - 1.0
-
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=80)
-    breaks = numpy.where(numpy.diff(phase) < 0)[0] + 1
-    for piece_phase, piece_value in zip(numpy.split(phase, breaks), numpy.split(values, breaks)):
-        axis.plot(piece_phase, piece_value, color="tab:blue", linewidth=0.4, alpha=0.6)
-    axis.axhline(0, color="grey", linewidth=0.6)
-    axis.set_xlabel("time from eye centre (UI)")
-    axis.set_ylabel("slicer input, differential (mV)")
-    axis.set_title(f"Slicer input eye, {corner}, {figures['prbs_bits']} PRBS7 bits: "
-                   f"{figures['eye_height_mv']:.0f} mV, {figures['eye_width_ui']:.2f} UI", fontsize=9)
-    axis.text(0.01, 0.01, "made by doc/plot_eye.py from make lane CORNER=" + corner,
-              transform=axis.transAxes, fontsize=7, color="grey")
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
+    # each node folded about its own eye centre, from its first compared bit on
+    figure, axes = plt.subplots(1, len(NODES), figsize=(10.0, 3.6), dpi=80)
+    compared = victim[figures["shift"] + lane.PREFIX_BITS:][:lane.COMPARED_BITS]
+    for axis, (title, pair, first_key, prefix) in zip(axes, NODES):
+        signal = lane.differential(data, pair) * 1e3
+        t_first = figures[first_key]
+        centre = measure.eye(time, signal, t_first, lane.UI, compared, 0.5e-12)["centre_ui"]
+        start = t_first + (centre - 1.0) * lane.UI
+        fold(axis, time, signal, start, start + lane.COMPARED_BITS * lane.UI)
+        axis.axhline(0, color="grey", linewidth=0.6)
+        axis.set_xlabel("time from eye centre (UI)")
+        axis.set_title(f"{title}: {figures[prefix + '_height_mv']:.0f} mV, "
+                       f"{figures[prefix + '_width_ui']:.2f} UI", fontsize=9)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("differential (mV)")
+    figure.suptitle(f"Lane eyes at {corner}, {figures['prbs_bits']} PRBS7 bits", fontsize=10)
+    figure.text(0.01, 0.01, "made by doc/plot_eye.py from make lane CORNER=" + corner, fontsize=7, color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output)
 
 
