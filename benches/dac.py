@@ -33,20 +33,28 @@ SWEEP_CODES = (4, 16)
 # ramp at 1 mV/ns across the span locates it, then a slow triangle crosses a window around the
 # located level up and down at FINE_RATE, outside the window at FAST_RATE. The triangle starts
 # TRIANGLE_START below the window, far enough that its operating point is not near the trip.
+# Both runs take their steps from the truncation error (TRUNCATION below), so the step caps only
+# keep the slow stretches sampled.
 LOCATE_SPAN = 0.08
 LOCATE_RATE = 1e6
-LOCATE_STEP = 0.1e-9
+LOCATE_STEP = 0.25e-9
 FINE_RATE = 25e3
 FAST_RATE = 2.5e6
-FINE_STEP = 0.25e-9
+FINE_STEP = 1e-9
 WINDOW_BELOW = 4e-3
 WINDOW_ABOVE = 3e-3
 TRIANGLE_START = 40e-3
 AMPLIFIER_GAIN_WIDTH = 5e-3
 
-# The latching stages of some seeds stop a transient with a time step too small where they flip
-# (orchid at tt and ss_hot), at a point that moves with the time grid. Such a run is repeated with
-# the step cap halved, at most RERUNS times, and every rerun is printed and counted in path_reruns.
+# The path runs tighten the truncation tolerances because the default charge tolerance (1e-14 C)
+# lies far above the charge on these nodes. With it the step stayed at its cap while the data
+# delay's clock driver copy flipped, and no later step converged, even under a 62.5 ps cap. With
+# these the step falls to a picosecond or less across the flip, and the trip points do not move
+# with the cap.
+TRUNCATION = "chgtol=1e-19 trtol=0.3"
+
+# A run that still stops with a time step too small is repeated with the step cap halved, at most
+# RERUNS times, and every rerun is printed and counted in path_reruns.
 RERUNS = 2
 
 
@@ -118,7 +126,8 @@ def path_lines(header, cells, title, pad):
             "Vck_high ck_high 0 {vdd}",
             "Xslice_reset slicep slicen ck_high q_reset qb_reset vdd 0 slicer",
             "Xslice_evaluate slicep slicen 0 q_evaluate qb_evaluate vdd 0 slicer", "",
-            "* Trapezoidal integration stops at random points across the trip.", ".option method=gear", ""]
+            "* Trapezoidal integration stops at random points across the trip.",
+            f".option method=gear {TRUNCATION}", ""]
 
 
 COLUMNS = ["v(source)", "v(slicep)", "v(slicen)", "v(outp)", "v(outn)"]

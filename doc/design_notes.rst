@@ -255,11 +255,15 @@ lane deck time step
    4331b55).
 
 path trip point sweeps
-   A DC sweep of the path with one slicer evaluating (its clock low), as the amplifier bench loads
-   it, failed near the trip point for several seeds, because the evaluating slicer's latch folds
-   there. The slicers load the path only through their gates at DC, so the sweeps hold both in reset.
-   Where the DC sweep still failed, a slow triangle in transient (Gear, 0.05 ns step cap) found the
-   trip point, while a 0.25 ns cap stopped at the same points as the sweep.
+   DC sweeps of the path from the pad to the slicer input stopped near the trip point for several
+   seeds, at the folds where the data delay's copy of the clock driver flips, even in 0.05 mV steps,
+   and so did transients on trapezoidal integration. The DAC bench therefore finds each trip point on
+   a slow triangle in transient with Gear integration. At the default charge tolerance (1e-14 C, far
+   above the charge on these nodes) the step stayed at its cap while the copy flipped, and no later
+   step converged, so some seeds stopped even under a 0.05 ns cap. With chgtol=1e-19 and trtol=0.3
+   the step falls to 0.2 to 1.2 ps across the flip, and every seed passes the first time at a 1 ns
+   cap at the four corners, in about 2 CPU minutes a corner (``benches/dac.py`` on the circuits of
+   commit 88b552b). The crossings agree with those at the tighter caps within 2.4 uV.
 
 kit buffers and flip-flops
    The kit's extracted netlists of buffers and flip-flops carry 10 micro-ohm resistors. A BUFx2

@@ -429,3 +429,113 @@ Findings of the second review
      - not built yet
      - Each chopper phase searched with its own codes, averaged, goes into offset_cal (pending row
        dead-zone-coarse).
+
+Findings of the review of the corners work
+------------------------------------------
+
+The lane after the corners work was read as at a design review, with two runs outside the project
+on copies of it (a PRBS15 stretch through the lane at ss_hot and tt, and the path's DC transfer from
+pad to slicer input over the 17 named seeds). Findings 21 to 24 concern what was built. Findings 25
+to 28 come from a reading of the rewritten plan, and 29 from a run of the stock flow on a synthetic
+block of the logic's shape. Their parts are not built yet, so they name the bench that will cover
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The eye rows read the slicer input, which the data delay's copy of the clock driver limits
+       to full swing, so that eye shows the CMOS levels whatever the channel does. The lane decides
+       at the copy's input, the data delay's tap, whose eye was printed nowhere (98.4 mV and
+       0.608 UI at ss_hot on the PRBS15 stretch).
+     - hides margin
+     - The lane bench prints the eye at the amplifier outputs and at the tap beside the slicer
+       input's, each aligned to the compared bits by its own latency found from the waveforms. The
+       tap is held to 80 mV and 0.55 UI at ss_hot and ss_cold (own rows tap_eye_height and
+       tap_eye_width), and the amplifier-output eye is printed at every corner for the model and
+       AMI comparisons.
+     - ``tests/test_lane_measure.py`` (a known eye at a known latency, a swapped pair that comes
+       out closed, the worst half of the stream in either order, a missing probe that fails). The
+       lane on commit 6071d3d: tap eye 634.5, 254.6, 484.7 and 791.6 mV and 0.840, 0.704, 0.736 and
+       0.880 UI, amplifier-output eye 249.4, 166.0, 223.1 and 269.2 mV at tt, ss_hot, ss_cold and
+       ff_cold (``benches/lane.py --corner C``).
+   * - 22
+     - On a pattern whose prefix repeats every 4 bits, with start-up errors in the first received
+       bits, two shifts matched the prefix equally. The comparison took the first and printed 30
+       errors for a clean run.
+     - false failures
+     - Every shift within one mismatch of the best on the prefix is judged on the whole received
+       stream, the best there is taken, and every tied shift is printed (alignment line and
+       alignment_tied_shifts). Two shifts still within one mismatch on the whole stream fail the
+       measurement.
+     - ``tests/test_measure.py`` (a 1100-repeating prefix with start-up errors aligns at the right
+       shift, ties broken in either order, a stream that stays tied fails) and
+       ``tests/test_lane_measure.py`` (the alignment line names every tied shift).
+   * - 23
+     - The data delay's copy roughly doubled the untrimmed offset. Over the 17 named seeds the
+       path's trip point spread by 11.2 mV at tt and 16.5 mV at ss_hot (worst -44.2 mV, seed lumen),
+       and the trim range was centred on vddio/4 while calibration runs 10 to 16 mV lower, at the
+       far hold level. The DAC bench's trim_margin counted the amplifier alone.
+     - blocks yield of offset_trimmed
+     - The DAC bench takes the whole path with mismatch on every device of the amplifier, the data
+       delay, its clock driver, the reference and both DACs, finds each seed's trip point on a slow
+       triangle up and down, computes the far hold level from its own operating point of the far
+       driver and channel, and gives a one-sided trim margin. Sweeps with mismatch on one stage at a
+       time showed the copy's first stage and spine driver gaining under 1 at ss_hot. Their pairs went
+       from 12 and 32 to 48 and 64 fins, with the shared clock buffer scaled alike, which raised
+       their gains to 1.8 and 1.6 there. The reference sits at 0.2175 vddio between the middle codes,
+       the middle of the far hold level over the corners, and the amplifier's loads went to 1.6 kohm
+       (design notes, data delay offset, trim range centre).
+     - ``benches/dac.py`` at four corners, row trim_margin (table below). The lane re-closed at four
+       corners on commit 6071d3d with no errors, and at the ss_hot_passives_low crossing on commit
+       88b552b (``doc/crossed_corners.rst``).
+   * - 24
+     - The copy's input stage latched at ss_hot: 0.59 mV of pad-referred hysteresis nominal and up
+       to 2.6 mV over the seeds.
+     - degrades the trim by up to the hysteresis
+     - Not removed. The larger gain ahead of the copy shrank it to about 0.1 mV nominal and 0.8 mV
+       over the seeds at ss_hot. A cross pair equal to the diodes still gave up to 1.5 mV over the
+       seeds, because the driver's other cross couplings add to it (pending row data-path-latch).
+       The model must carry the path's DC transfer with its hysteresis.
+     - ``benches/dac.py`` prints path_hysteresis_max_mv at every corner. The model bench, not built
+       yet.
+   * - 25
+     - Deciding each chopper phase in its own window takes 20 windows and 43.5 us, past the 40 us
+       limit.
+     - blocks cal_done
+     - One window carries both phases, 512 samples each on its own code, so the search takes 14
+       windows (30.5 us with the blanking).
+     - The model bench (cal_done_us at every corner) and the logic bench, not built yet.
+   * - 26
+     - Codes found on the model null the far hold level, so an offset bench that drives the pad at
+       vddio/4 would read the line's drop as residual offset.
+     - false failures of offset_trimmed
+     - The offset bench drives the pad at the far hold level from an operating point of the far
+       driver in its hold, the channel and the termination, as the DAC bench now does.
+     - The offset bench, not built yet.
+   * - 27
+     - The flow was budgeted in wall time on 8 cores, while CI is bound by CPU time on 2.
+     - CI past its bound on 2 cores
+     - The flow's cost is measured on 2 threads and held to about 25 CPU minutes, and the layout
+       fault stops at the first step that shows it.
+     - The README's CPU table, once the flow bench is built.
+   * - 28
+     - A receive gearbox that slips one bit per word judges each slip before it reaches the checker
+       through the FIFO, so it overshoots and never locks.
+     - no mission data
+     - After each slip the logic waits for the slipped words to reach the checker, or searches all
+       32 rotations of a 64-bit window at once.
+     - The logic bench, divider phases and latencies of 0 to 31 bits, not built yet.
+   * - 29
+     - The whole logic, about 29,000 cells at 16 lanes and 17 channels, does not fit the flow's CI
+       budget (a 16,600-cell block took 141 CPU minutes on 2 threads).
+     - CI past its bound on any machine
+     - CI flows d2d_logic built for one lane and the clock channel. The 16-lane build goes through
+       the same script as ``make flow``, with its results recorded.
+     - The flow bench's cell count and ``make flow``'s recorded run, not built yet.

@@ -99,7 +99,7 @@ CI has 120 minutes on a machine that may have only 2 cores, so the whole run, fa
 | lane (CPU minutes, the aperture bench included) | 10.4 | 10.1 | 10.0 | 11.0 | 40 |
 | driver (minutes) | 1.3 | 1.0 | 1.5 | 3.0 | 20 |
 | amplifier (minutes) | under 0.2 | under 0.2 | under 0.2 | under 0.2 | 10 |
-| dac (CPU minutes, `benches/dac.py` on the circuits of 8fe6e10 while other runs shared the machine) | 3.04 | 3.30 | 2.92 | 3.20 | 15 |
+| dac (CPU minutes, `benches/dac.py` on the working tree after 88b552b, two corners at a time on an otherwise quiet machine) | 2.03 | 1.80 | 2.15 | 2.07 | 15 |
 | clock_hold (CPU minutes) | | 2.12 | | 2.32 | 10 |
 | clock_presence (CPU minutes, the 17 seeds included) | 3.27 | 3.32 | 3.89 | 4.04 | 15 |
 | driver fault, driver_one_level at the slow corners (minutes, both corners) | | 1.8 | | | 20 |
