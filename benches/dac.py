@@ -167,8 +167,9 @@ def triangle_deck(header, cells, title, located, cap):
 
 def hold_deck(header, cells, title):
     """Operating point of the far transmitter's hold through the data channel to this pad."""
-    lines = [f"* {title}", f".include {header}", ".param cwire=0.15f", f".include {cells}",
-             f".include {ROOT}/channel/data_channel.sp", "",
+    # signoff's header names no far rail, so it defaults to this die's; a crossing's header overrides it
+    lines = [f"* {title}", ".param vddio_far={vddio}", f".include {header}", ".param cwire=0.15f",
+             f".include {cells}", f".include {ROOT}/channel/data_channel.sp", "",
              *reference_lines(static_codes(*SWEEP_CODES)),
              "* far transmitter on its own rail, d and mid high through kit inverters",
              "Vddio_far vddio_far 0 {vddio_far}",

@@ -54,7 +54,8 @@ Xpad pad 0 pad
 Xtermination pad 0 termination
 Nload_pad 0 pad vdd_bench vdd_bench pmos_rvt l=20n nfin=35 asej={35*27n*34n} adej={35*27n*34n} psej={35*27n+68n} pdej={35*27n+68n}  $ amplifier input device, drain to ground as a stand-in for its load
 
-* reference on the receiver rail with its trim DACs at coarse 4 and fine 16, within 0.2 mV of zero trim
+* reference on the receiver rail with its trim DACs at coarse 4 and fine 16, within 0.2 mV of the
+* trim range's centre at the far hold level, so the near-end hold here sits about 13 mV above it
 Xreference vddio_rx ref 0 reference
 Vcode_high code_high 0 {vdd}
 Xcoarse 0 0 code_high ref vddio_rx 0 coarse_dac
