@@ -103,13 +103,15 @@ Driver at the four corners
 
 From the clean-clone ``bash .ci/run`` on commit 52556d0 (``signoff run signoff/lane.toml``), bench driver (``benches/driver.sp``): predriver and driver with junctions into a lumped
 pad and a 50 ohm termination, PRBS7 at 16 Gb/s, and the receive reference with both trim DACs at
-coarse 4 and fine 16, within 0.2 mV of zero trim. Every limit of the plan holds: impedance within
+coarse 4 and fine 16, within 0.2 mV of the trim range's centre. Every limit of the plan holds: impedance within
 37.5 to 62.5 ohm, one level at least 170 mV at the slow corners, and pull-up on-resistance at most
 20 ohm, and the rows driver_impedance, driver_one_level and driver_pullup hold them in the sign-off.
 The driver rail takes 0.869 mW at tt against the 0.8 mW planned, because a 200 mV one into 50 ohm
 alone costs 0.81 mW at PRBS7's share of ones. Through the channel the far hold level sits 9 to 17 mV
 below vddio/4 of the receiving rail (``benches/driver_channel.sp``), because of the line's 14.4 ohm
-of series resistance, and the offset trim takes that up.
+of series resistance. Since commit 88b552b the trim range is centred on that far level (0.2175
+vddio), so the hold at this bench's near-end pad sits 12 to 14 mV above the reference. That row
+comes from the clean-clone run on commit 5258506; the other rows were unchanged there.
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +147,10 @@ of series resistance, and the offset trim takes that up.
      - 13.3
      - 8.4
    * - Hold level minus reference, DACs at coarse 4 and fine 16 (mV)
-     - +0.22
-     - -0.33
-     - +0.26
-     - +0.23
+     - +13.24
+     - +12.05
+     - +12.63
+     - +13.90
    * - Hold level minus mid-swing (mV)
      - +0.38
      - +0.48
@@ -173,13 +175,13 @@ of series resistance, and the offset trim takes that up.
 Amplifier with its real load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``benches/sim.py benches/amplifier.sp --corner C`` on commit 77b268c. The amplifier drives
-the data delay as in the receiver, with both slicers (one in reset, one evaluating) and the filter
-on the delay's outputs, the wire load on its own outputs, and the real reference with both DACs on
-the other input. Nothing else hangs on the outputs since the DACs moved to the reference, so the
-bandwidth clears the plan's 10 GHz at every corner with junctions. With the slicers and the filter
-on its own outputs, as before the data delay, it was 16.4, 13.5, 13.1 and 20.5 GHz (commit
-52556d0).
+From the clean-clone ``bash .ci/run`` on commit 5258506 (``signoff run signoff/lane.toml``),
+bench amplifier (``benches/amplifier.sp``). The amplifier drives the data delay as in the receiver,
+with both slicers (one in reset, one evaluating) and the filter on the delay's outputs, the wire
+load on its own outputs, and the real reference with both DACs on the other input. The data delay's
+first stage went from 12 to 48 fins a side and the loads from 1.48 to 1.6 kohm in the offset mend,
+which cut the bandwidth from 19.7 to 13.3 GHz at ss_hot (commit 77b268c before it). It still clears
+the plan's 10 GHz at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -190,39 +192,45 @@ on its own outputs, as before the data delay, it was 16.4, 13.5, 13.1 and 20.5 G
      - ss_cold
      - ff_cold
    * - Gain, differential out over single-ended in
-     - 2.36
+     - 2.31
      - 1.95
-     - 2.56
-     - 2.37
+     - 2.55
+     - 2.29
    * - Bandwidth (GHz)
-     - 26.0
-     - 19.7
-     - 19.2
-     - 36.1
+     - 17.6
+     - 13.3
+     - 12.9
+     - 24.3
    * - Output common mode (mV)
-     - 256
-     - 228
-     - 252
-     - 273
+     - 262
+     - 234
+     - 259
+     - 279
    * - Amplifier power (uW)
-     - 937
-     - 570
-     - 588
-     - 1519
+     - 989
+     - 600
+     - 626
+     - 1599
    * - Reference and DAC power (uW)
-     - 14.8
-     - 11.1
-     - 11.1
-     - 20.4
+     - 13.4
+     - 10.1
+     - 10.1
+     - 18.5
 
 Trim DACs over the named seeds
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the clean-clone ``bash .ci/run`` on commit 52556d0 (``signoff run signoff/lane.toml``), bench dac (``benches/dac.py``): the reference level at every code by operating points,
+From the clean-clone ``bash .ci/run`` on commit 5258506 (``signoff run signoff/lane.toml``), bench
+dac (``benches/dac.py``), schematic. The reference level at every code comes from operating points,
 for the nominal devices and for each of 17 named seeds with a threshold offset of 30 mV over the root
-of each device's fins on every device of the reference, both DACs and the amplifier. The filter's
-residual at the end of the blanking reaches 0.17 LSB at the slow corners, where the 20 MHz filter's
-five time constants (58 ns) are nearly the whole 64 ns.
+of each device's fins. The trip point of the whole path from the pad to the slicer input (amplifier,
+data delay and its clock driver copy, with both slicers and the filter as load) is found on a slow
+triangle up and down, with the same mismatch on every device of the amplifier, the data delay, its
+clock driver, the reference and both DACs. The far hold level comes from an operating point of the
+far driver in its hold, through the channel into the termination. The trim margin is the shorter
+side's reach from the range's centre less 4 sigma of the path and the move of the nominal trip point
+onto the far hold level. The filter's residual at the end of the blanking reaches 0.17 LSB at the
+slow corners, where the 20 MHz filter's five time constants (58 ns) are nearly the whole 64 ns.
 
 .. list-table::
    :header-rows: 1
@@ -238,40 +246,60 @@ five time constants (58 ns) are nearly the whole 64 ns.
      - 0.380
      - 0.421
    * - Largest fine LSB error over nominal and 17 seeds (%)
-     - 0.06
+     - 0.05
      - 5.37
      - 5.18
-     - 5.17
+     - 5.18
    * - Coarse step, least / greatest (fine LSB)
      - 29.91 / 30.08
-     - 29.91 / 30.09
-     - 29.89 / 30.09
+     - 29.90 / 30.10
+     - 29.89 / 30.10
      - 29.92 / 30.07
    * - Largest DNL (LSB)
-     - 0.112
-     - 0.132
-     - 0.136
-     - 0.096
+     - 0.113
+     - 0.134
+     - 0.139
+     - 0.097
    * - Largest INL (LSB)
-     - 0.074
-     - 0.092
-     - 0.093
-     - 0.064
-   * - Untrimmed input-referred offset, rms over 17 seeds (mV)
-     - 7.45
-     - 7.30
-     - 7.16
-     - 7.64
-   * - Shortest trim reach from vddio/4 (mV)
+     - 0.077
+     - 0.096
+     - 0.097
+     - 0.066
+   * - Path trip point, sigma over 17 seeds (mV)
+     - 8.58
+     - 9.40
+     - 8.18
+     - 8.70
+   * - Worst seed's trip point (mV)
+     - +21.6 (quartz)
+     - +22.0 (quartz)
+     - +20.7 (quartz)
+     - +22.1 (quartz)
+   * - Amplifier alone, sigma over 17 seeds (mV)
+     - 7.58
+     - 7.42
+     - 7.29
+     - 7.77
+   * - Largest hysteresis of the path (mV)
+     - 0.17
+     - 0.78
+     - 0.14
+     - 0.16
+   * - Far hold level minus the range's centre (mV)
+     - +0.64
+     - +1.99
+     - +2.44
+     - -2.17
+   * - Shortest trim reach from the centre (mV)
      - 54.6
-     - 51.6
+     - 51.7
      - 51.8
-     - 57.3
-   * - Trim margin after 4 sigma and 10.6 mV of hold error (mV)
-     - 13.7
-     - 11.1
-     - 12.1
-     - 15.7
+     - 57.4
+   * - Trim margin, down / up (mV)
+     - 20.9 / 19.6
+     - 16.1 / 12.1
+     - 21.5 / 16.7
+     - 20.5 / 24.8
    * - Reference settling of a 30 LSB step to 0.1 LSB (ns)
      - 11.6
      - 16.8
@@ -279,9 +307,13 @@ five time constants (58 ns) are nearly the whole 64 ns.
      - 7.5
    * - Filter residual at the end of the 64 ns blanking (LSB)
      - 0.015
-     - 0.171
-     - 0.172
+     - 0.168
+     - 0.169
      - 0.0002
+
+On commit 8fe6e10, before the offset mend, the same bench gave a path sigma of 11.2, 16.5, 10.7 and
+10.7 mV (worst -44.2 mV at ss_hot, seed lumen), the far hold level 10 to 16 mV below a range centred
+on vddio/4, and trim margins of -2.6, -24.8, -0.9 and -1.2 mV.
 
 Findings of the review of the first transistor lane
 ---------------------------------------------------
@@ -372,7 +404,8 @@ are numbered on from the first review.
        at 1.535 at that crossing. The comparator's 3-sigma offset is 6.7 to 8.7 mV at its input over
        the corners and crossings, against 9 mV.
      - ``doc/crossed_corners.rst``. The DAC bench's trim_margin_mv row at four corners; at the
-       vddio crossings the margin is 5.7 mV or more.
+       vddio crossings the margin was 5.7 mV or more on the amplifier alone, before the bench took
+       the whole path (finding 23).
    * - 16
      - Every DAC unit was set by the difference current of two 2-fin replicas 60.5 mV apart, so
        mismatch moved a channel's LSB by about 50%, and single-fin subthreshold units gave a DNL of
@@ -492,7 +525,7 @@ them.
        their gains to 1.8 and 1.6 there. The reference sits at 0.2175 vddio between the middle codes,
        the middle of the far hold level over the corners, and the amplifier's loads went to 1.6 kohm
        (design notes, data delay offset, trim range centre).
-     - ``benches/dac.py`` at four corners, row trim_margin (table below). The lane re-closed at four
+     - ``benches/dac.py`` at four corners, row trim_margin (DAC table above). The lane re-closed at four
        corners on commit 6071d3d with no errors, and at the ss_hot_passives_low crossing on commit
        88b552b (``doc/crossed_corners.rst``).
    * - 24

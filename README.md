@@ -18,7 +18,7 @@ Receiver
       -> rx_amplifier (against ref) -> data_delay -> slicer on ck falling -> demux -> q0 q2 q4 q6
                                                   -> slicer on ck rising  -> demux -> q1 q3 q5 q7
                                                   -> aaf -> chopper -> cal_comparator (500 MHz) -> logic
-  ref <- reference (vddio/4) + coarse_dac + fine_dac (offset trim currents)
+  ref <- reference (0.2175 vddio, the far hold level) + coarse_dac + fine_dac (offset trim currents)
 
   pad pair -> terminations -> clock_coupling (AC, biased from ref_fc and a fixed quarter)
            -> replica rx_amplifier (own DACs and trim path) -> rx_clock_buffer (shared by 16 bits)
@@ -42,22 +42,41 @@ Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at
 |---|---|---|---|---|---|
 | PRBS7 bits compared (prbs_bits) | 127 or more | 128 | 128 | 128 | 128 |
 | Bit errors (prbs_errors) | 0 | 0 | 0 | 0 | 0 |
-| Eye height at the slicer input, differential (mV) | 80 or more at ss | 1390 | 1272 | 1311 | 1475 |
-| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.848 | 0.720 | 0.856 | 0.848 |
-| Lane energy (pJ/bit) | 0.7 or less at tt | 0.302 | 0.223 | 0.216 | 0.426 |
-| Sampling offset from the eye centre, aperture included (UI) | within 0.1 (own row) | +0.015 | -0.059 | -0.009 | +0.045 |
-| Slicer aperture after the ck crossing (ps) | none | 4.46 | 5.59 | 5.49 | 3.56 |
-| Hold level minus data mid-swing at the receive pad (mV) | none | +1.20 | +1.60 | +1.77 | +1.15 |
+| Eye height at the slicer input, differential (mV) | 80 or more at ss | 1386 | 1292 | 1303 | 1480 |
+| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.840 | 0.800 | 0.768 | 0.896 |
+| Eye height at the data delay's tap, differential (mV) | 80 or more at ss (own row) | 634.5 | 254.6 | 484.7 | 791.6 |
+| Eye width at the data delay's tap (UI) | 0.55 or more at ss (own row) | 0.840 | 0.704 | 0.736 | 0.880 |
+| Eye height at the amplifier outputs, differential (mV) | reported | 249.4 | 166.0 | 223.1 | 269.2 |
+| Eye width at the amplifier outputs (UI) | reported | 0.872 | 0.800 | 0.816 | 0.888 |
+| Lane energy (pJ/bit) | 0.7 or less at tt | 0.308 | 0.227 | 0.221 | 0.435 |
+| Sampling offset from the eye centre, aperture included (UI) | within 0.1 (own row) | +0.021 | -0.054 | -0.023 | +0.057 |
+| Slicer aperture after the ck crossing (ps) | none | 4.43 | 4.67 | 5.45 | 3.30 |
+| Hold level minus data mid-swing at the receive pad (mV) | none | +1.18 | +1.64 | +1.77 | +1.18 |
 
-Every figure is schematic (no layout), from the lane bench, `python3 benches/lane.py --corner C` on commit 77b268c, and the clean-clone run of `bash .ci/run` on commit 4331b55 gave the same figures (the lane deck there on the KLU solver). The slicers see the data limited to full swing by the data delay's copy of the clock driver, so the eye height is that driver's swing; the amplifier's own eye at ss_hot, read from the same run's amplifier outputs, is 174 mV and 0.70 UI. The clock driver's preamplifier peaks the data's transitions against long runs, which is why the eye at the slicer input can be wider than the amplifier's. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.302 pJ/bit at tt with the clock path's fanout, the data delay and the clock driver's preamplifier. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58, before the preamplifier) it added 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset. On the first cut the deck found no operating point at the 0 C corners with 1 Gohm; that was not tried again, so the effect there is not measured.
+The lane figures are schematic (no layout), from the lane bench, `.venv/bin/python benches/lane.py --corner C` on commit 6071d3d, and the clean-clone run of `bash .ci/run` on commit 5258506 gave the same figures. The slicers see the data limited to full swing by the data delay's copy of the clock driver, so the eye at the slicer input is that driver's swing. The lane decides at the copy's input, the data delay's tap, which is held to the specification's slicer-input limits as the project's own rows. The amplifier outputs are the last linear node, where the model and the IBIS-AMI view will be compared. Each node's eye is measured over the same 128 compared bits, aligned by its own latency found from the waveforms. The data delay's first stage and spine driver gain about 1.8 and 1.6 at ss_hot, so the tap's eye is taller than the amplifier's. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.302 pJ/bit at tt with the clock path's fanout, the data delay and the clock driver's preamplifier, and to 0.308 with the wider stages of the offset mend. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58, before the preamplifier) it added 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset. On the first cut the deck found no operating point at the 0 C corners with 1 Gohm; that was not tried again, so the effect there is not measured.
 
-![Slicer input eye at tt](doc/eye_tt.png)
+![Eyes at tt](doc/eye_tt.png)
 
-![Slicer input eye at ss_hot](doc/eye_ss_hot.png)
+![Eyes at ss_hot](doc/eye_ss_hot.png)
 
 ![Channel loss](doc/channel_loss.png)
 
-The trim codes in these runs are static bench codes (coarse 4 and fine 16 on both channels, within 0.2 mV of zero trim), not codes found by the logic.
+The trim codes in these runs are static bench codes (coarse 4 and fine 16 on both channels, within 0.2 mV of the trim range's centre), not codes found by the logic.
+
+The trim must reach the untrimmed offset of the whole path, from the pad to the slicer input, at the far hold level where calibration runs. The DAC bench measures it over the 17 named seeds, with threshold mismatch on every device of the amplifier, the data delay, its clock driver copy, the reference and both DACs, and finds each trip point on a slow triangle up and down.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Path trip point, sigma over 17 seeds (mV) | none | 8.58 | 9.40 | 8.18 | 8.70 |
+| Worst seed's trip point (mV) | none | +21.6 (quartz) | +22.0 (quartz) | +20.7 (quartz) | +22.1 (quartz) |
+| Amplifier alone, sigma over 17 seeds (mV) | none | 7.58 | 7.42 | 7.29 | 7.77 |
+| Largest hysteresis of the path (mV) | none | 0.17 | 0.78 | 0.14 | 0.16 |
+| Far hold level (mV) | none | 87.6 | 84.5 | 85.0 | 89.3 |
+| Far hold level minus the trim range's centre (mV) | none | +0.64 | +1.99 | +2.44 | -2.17 |
+| Shortest trim reach from the centre (mV) | none | 54.6 | 51.7 | 51.8 | 57.4 |
+| Trim margin after 4 sigma and the move onto the hold level (mV) | 0 or more (own row) | 19.6 | 12.1 | 16.7 | 20.5 |
+
+These are schematic figures from `.venv/bin/python benches/dac.py --corner C` on the circuits of commit 88b552b, and the clean-clone run on commit 5258506 gave the same. Before the mend, on commit 8fe6e10, the path spread by 11.2 mV at tt and 16.5 mV at ss_hot (worst -44.2 mV, seed lumen) and the margin was negative at every corner (design notes, data delay offset).
 
 ## Getting started
 
@@ -92,19 +111,19 @@ One planted fault, `tests/faults/driver_pullup_at_typical.patch`, sizes the driv
 
 ## CPU time
 
-CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit f48f44d, on 8 cores. The lane, the DAC bench and the two clock benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
+CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit 5258506, on 8 cores with nothing else running. The lane, the DAC bench and the two clock benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Time-out |
 |---|---|---|---|---|---|
-| lane (CPU minutes, the aperture bench included) | 10.4 | 10.1 | 10.0 | 11.0 | 40 |
-| driver (minutes) | 1.3 | 1.0 | 1.5 | 3.0 | 20 |
-| amplifier (minutes) | under 0.2 | under 0.2 | under 0.2 | under 0.2 | 10 |
-| dac (CPU minutes, `benches/dac.py` on the working tree after 88b552b, two corners at a time on an otherwise quiet machine) | 2.03 | 1.80 | 2.15 | 2.07 | 15 |
-| clock_hold (CPU minutes) | | 2.12 | | 2.32 | 10 |
-| clock_presence (CPU minutes, the 17 seeds included) | 3.27 | 3.32 | 3.89 | 4.04 | 15 |
-| driver fault, driver_one_level at the slow corners (minutes, both corners) | | 1.8 | | | 20 |
+| lane (CPU minutes, the aperture bench included) | 13.8 | 12.9 | 13.6 | 14.3 | 40 |
+| driver (minutes) | 2.0 | 1.5 | 2.3 | 4.3 | 20 |
+| amplifier (minutes) | under 0.1 | under 0.1 | under 0.1 | under 0.1 | 10 |
+| dac (CPU minutes, the path over 17 seeds included) | 2.13 | 1.92 | 2.28 | 2.05 | 15 |
+| clock_hold (CPU minutes) | | 3.02 | | 3.70 | 10 |
+| clock_presence (CPU minutes, the 17 seeds included) | 5.40 | 5.10 | 4.88 | 4.97 | 15 |
+| driver fault, driver_one_level at the slow corners (minutes, both corners) | | 2.5 | | | 20 |
 
-The unit tests take about a quarter of a minute and the venv about a minute, so the whole run took 72 CPU minutes (the user time of `bash .ci/run`) and 14 minutes of wall time on 8 cores. A 2-core machine would need about 36 minutes of signoff time at that CPU count.
+The unit tests (247) take about two thirds of a minute and the venv about a minute, so the whole run took 106 CPU minutes (the user and system time of `bash .ci/run`) and 18 minutes of wall time on 8 cores. A 2-core machine would need about 53 minutes at that CPU count. The benches run side by side under signoff, so each one's CPU time is higher than when it runs alone: the lane took 10.4 to 11.0 CPU minutes a corner when its four corners ran beside two other runs on commit 6071d3d.
 
 One lane corner took 27.9 CPU minutes at tt on the first cut (`time .venv/bin/python benches/lane.py --corner tt`, commit 132cf64). On commit 4331b55 the lane deck alone takes 7.16 CPU minutes at tt with a 3 ps step cap, reltol 3e-3, trtol 10 and the KLU solver, against 16.3 for the same deck at the first settings, a 1 ps cap, default tolerances and the default solver, each from `/usr/bin/time ngspice -b lane.sp` on the deck that `benches/lane.py` wrote. That is 44% of the like-for-like run and 26% of the first cut's. The faster deck's figures lie within 1.6 mV (0.12%, smaller) of eye height, 0 UI of eye width, 0.004 UI of sampling offset and 0.06% of energy of the slower run at tt. KLU takes the same time points as the default solver and moved no figure by more than 1e-5 in its own runs at tt and ss_cold. The lane bench also runs the slicer's aperture bench at its corner, about 2.5 CPU minutes.
 
@@ -150,4 +169,4 @@ q0 to q7 hold the received bits in time order, but the receive divider has no re
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending`, with its reason. The lane meets its rows at the four corners, but at the crossing of ss_hot devices with the passives 20% low it makes 16 errors in 128 bits, because the data delay's resistor-loaded stages lose gain with the resistors (doc/crossed_corners.rst). The clock gate's start, an unannounced clock stop and the clock detector's margin to a pad blip in its worst seed are listed too. The logic and its bench, the Python model, the offset bench, the IBIS-AMI view and the flow follow in later work.
+Everything not met or not built stands in `signoff/pending`, with its reason. The lane meets its rows at the four corners and makes no errors at the crossing of ss_hot devices with the passives 20% low (doc/crossed_corners.rst), and the trim reaches 4 sigma of the whole path's offset with 12 mV or more to spare. The data delay's copy of the clock driver still latches slightly at ss_hot (0.8 mV of hysteresis at most over the seeds). The clock gate's start, an unannounced clock stop at a fast crossing and the clock detector's margin to a pad blip in its worst seed are listed too. The logic and its bench, the Python model, the offset bench, the IBIS-AMI view and the flow follow in later work.
