@@ -191,6 +191,11 @@ data delay offset
    and the preamplifier and spine driver 1.4 mV each. The input stage's latch at ss_hot shrank with
    the larger gain ahead of it, from 0.5 to 0.1 mV of pad-referred hysteresis nominal and from 2.6
    to 0.8 mV over the seeds. The lane's energy at tt rose from 0.302 to 0.308 pJ/bit.
+   The spreads before and after come from ``benches/dac.py`` on commits 8fe6e10 and 88b552b, and
+   the energy from the lane on commit 6071d3d. The per-stage figures, gains, output levels and the
+   first-stage-alone attempt come from DC sweeps (with a slow transient where a sweep stopped) in
+   decks made outside the project for this work, at tt and ss_hot only, so they are not
+   reproduced by any committed bench.
 
 trim range centre
    The trim range was centred on vddio/4, while calibration runs with the pad at the far hold level,
