@@ -2,17 +2,21 @@
 """Lane bench: one data bit and the forwarded clock on transistors, PRBS7 through pads and channel."""
 
 import argparse
+import math
 import resource
 import os
 import sys
 from pathlib import Path
 
+import numpy
+
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bowtrim import aperture, kitcells, measure, spice  # noqa: E402
-from bowtrim.lane import HOLD_END, HOLD_START, SETTLE, UI, WORD, bench_cells, measure_lane, patterns  # noqa: E402
+from bowtrim import aperture, characterise, kitcells, measure, model, seeds, spice  # noqa: E402
+from bowtrim.lane import (COMPARED_BITS, HOLD_END, HOLD_START, PREFIX_BITS, SETTLE, UI, WORD, bench_cells,  # noqa: E402
+                          measure_lane, patterns)
 
 # transmit clock phases from the serializer bench, as delays after the word launch
 CK2_DELAY = 375e-12
@@ -22,9 +26,21 @@ CKF_EXTRA = 0.5 * UI         # forwarded clock launched in quadrature with the d
 EDGE = 10e-12                # bench source edges before the kit buffers
 NEIGHBOUR_EDGE = 15e-12      # 20-80 edges of the aggressor sources, like the driver's
 
-# trim codes until the logic finds them on the model
-COARSE_CODE = 4
-FINE_CODE = 16
+# model runs
+CALIBRATION_SEED = "harbor"
+TRACKING_SEED = "indigo"
+DATA_LANES = 16
+JITTER = 1e-12               # random jitter of the statistical eye, rms
+INPUT_NOISE = 1e-3           # input-referred noise of the statistical eye, rms
+TARGET_RATE = 1e-12
+WANDER_PENALTY_DB = 0.01
+WANDER_RUN_LENGTH = 31
+
+# tracking loop gain: copies of the data channel at residual offsets within +-SPAN/K of the trip
+TRACKING_OFFSETS = 13
+TRACKING_COPIES = 16
+TRACKING_WINDOWS = 30
+TRACKING_SPAN = 1.5
 
 # DAC code bits and calibration signals held by the bench
 CODE_PORTS = " ".join([f"c{bit}" for bit in range(3)] + [f"f{bit}" for bit in range(6)]
@@ -47,7 +63,7 @@ def clock(name, node, period, delay, edge):
     return f"{name} {node} 0 pulse({{vdd}} 0 {delay:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})"
 
 
-def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
+def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop, codes):
     lines = ["* bowtrim lane, PRBS7 at 16 Gb/s", f".include {header}", ".param cwire=0.15f",
              f".include {cells}"]
     # The operating point finds no solution at the 0 C corners unless every node sees a small
@@ -98,10 +114,11 @@ def deck(header, cells, words, victim_bits, neighbour_a, neighbour_b, stop):
     lines.append(f"Vmid_clock src_mid_clock 0 pwl(0 0 {HOLD_END:.4e} 0 {HOLD_END + EDGE:.4e} {{vdd}})")
     lines.append("Xbmid_clock 0 vbench src_mid_clock mid_clock INVx2_ASAP7_75t_R")
 
-    lines += ["", "* trim codes and calibration controls"]
-    codes = [(COARSE_CODE >> bit) & 1 for bit in range(3)] + [(FINE_CODE >> bit) & 1 for bit in range(6)]
-    codes += codes
-    for port, level in zip(CODE_PORTS.split(), codes):
+    lines += ["", "* trim codes found by the logic on the model, data channel then clock replica"]
+    (coarse, fine), (clock_coarse, clock_fine) = codes
+    levels = [(coarse >> bit) & 1 for bit in range(3)] + [(fine >> bit) & 1 for bit in range(6)]
+    levels += [(clock_coarse >> bit) & 1 for bit in range(3)] + [(clock_fine >> bit) & 1 for bit in range(6)]
+    for port, level in zip(CODE_PORTS.split(), levels):
         lines.append(f"V{port} {port} 0 {{{'vdd' if level else 0}}}")
     lines += ["Vchop chop 0 0", clock("Vclk_cal", "src_clk_cal", 2e-9, 0.3e-9, EDGE),
               "Xbclk_cal 0 vbench src_clk_cal clk_cal INVx2_ASAP7_75t_R"]
@@ -143,38 +160,149 @@ def own_inputs(folder, corner):
     return header, cells
 
 
+def tracking_gain(channel):
+    """K of the data channel from the plant on PRBS31 data, in decisions per volt."""
+    # first guess from the filtered ripple, with the window's samples correlated over the filter
+    alpha = model.filter_alpha(channel.filter_tau_s)
+    independent = 2 * model.COUNTED * alpha / (2 - alpha)
+    guess = (2 / math.pi) * math.sqrt(independent) / (channel.data_ripple_v / channel.data_gain)
+    offsets = numpy.repeat(numpy.linspace(-TRACKING_SPAN / guess, TRACKING_SPAN / guess, TRACKING_OFFSETS),
+                           TRACKING_COPIES)
+    decisions = model.plant_decisions(channel, offsets, TRACKING_WINDOWS, seeds.number(TRACKING_SEED))
+    return model.loop_gain(offsets, decisions)
+
+
+def model_eye(corner, codes, victim, neighbour_a, neighbour_b, first):
+    """Eye at the model's amplifier output over the compared bits, measured as the lane measures its own."""
+    wave, step = characterise.amplifier_wave(corner, victim, neighbour_a, neighbour_b, round(HOLD_END / UI), codes)
+    time = step * numpy.arange(len(wave))
+    compared = victim[first:first + COMPARED_BITS]
+    pulse = model.pulse_response(corner.edges["victim_rise"], corner.edges["victim_fall"],
+                                 characterise.EYE_SAMPLES_PER_UI)
+    latency = int(numpy.argmax(pulse)) * step - UI / 2
+    earliest = first * UI + latency - UI
+    t_first = measure.find_first_bit(time, wave, compared, UI, earliest, earliest + 2 * UI, step)
+    eye = measure.eye(time, wave, t_first, UI, compared, step)
+    return wave, step, t_first, compared, eye
+
+
+def statistical_eye(corner, wave, step, t_first, compared, folder):
+    """Bathtub at the amplifier output with JITTER and INPUT_NOISE, its plot, and the opening at TARGET_RATE."""
+    rates = model.bathtub(wave, characterise.EYE_SAMPLES_PER_UI, round(t_first / step), compared, JITTER,
+                          INPUT_NOISE * corner.amplifier_gain, step)
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    figure, axes = pyplot.subplots(figsize=(6, 4))
+    phases = numpy.arange(len(rates)) * step / UI
+    axes.semilogy(phases, numpy.maximum(rates, 1e-30))
+    axes.axhline(TARGET_RATE, color="grey", linestyle="--")
+    axes.set_ylim(1e-30, 1)
+    axes.set_xlabel("sampling phase (UI)")
+    axes.set_ylabel("bit error rate")
+    axes.set_title("bathtub at the amplifier output (model)")
+    figure.tight_layout()
+    figure.savefig(folder / "bathtub.png", dpi=120)
+    pyplot.close(figure)
+    numpy.savetxt(folder / "bathtub.dat", numpy.column_stack([phases, rates]), header="phase_ui error_rate")
+    return model.timing_margin(rates, TARGET_RATE)
+
+
+def run_model(header, cells, folder, vdd):
+    """Block simulations, the logic's codes on the model and the model's figures."""
+    from bowtrim.calibrate import calibrate
+
+    corner = characterise.run_corner(header, cells, folder / "model", vdd)
+    channels = [corner.data] * DATA_LANES + [corner.replica]
+    result = calibrate(channels, folder / "calibration", seeds.number(CALIBRATION_SEED))
+    codes = ((result.coarse[0], result.fine[0]), (result.coarse[DATA_LANES], result.fine[DATA_LANES]))
+
+    gain = tracking_gain(corner.data)
+    figures = dict(corner.figures)
+    figures.update({
+        "no_converge_channels": sum(bool(flag) for flag in result.no_converge),
+        "data_coarse": codes[0][0], "data_fine": codes[0][1], "clock_coarse": codes[1][0], "clock_fine": codes[1][1],
+        "data_trip_at_codes_mv": model.trip(corner.data, *codes[0]) * 1e3,
+        "data_residual_mv": (corner.data.hold_v - model.trip(corner.data, *codes[0])) * 1e3,
+        "clock_residual_mv": (corner.replica.hold_v - model.trip(corner.replica, *codes[1])) * 1e3,
+        "tracking_gain_per_mv": gain * 1e-3,
+        "cal_done_us": result.cal_done_us,
+        "tracking_corner_khz": model.tracking_corner(gain, corner.lsb_largest_v) * 1e-3,
+        "wander_20g_khz": model.wander_corner(WANDER_PENALTY_DB, 20e9, WANDER_RUN_LENGTH) * 1e-3,
+        "wander_16g_khz": model.wander_corner(WANDER_PENALTY_DB, 1 / UI, WANDER_RUN_LENGTH) * 1e-3,
+    })
+    spread = [set(result.coarse[:DATA_LANES]), set(result.fine[:DATA_LANES])]
+    if len(spread[0]) > 1 or len(spread[1]) > 1:
+        print(f"data channel codes differ over the copies: coarse {sorted(spread[0])}, fine {sorted(spread[1])}")
+    return corner, codes, figures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder")
+    parser.add_argument("--model", action="store_true",
+                        help="stop after the block simulations, the model and the logic on the model")
     args = parser.parse_args()
 
-    folder, header, cells = spice.bench_inputs("lane", args.corner, args.folder, own_inputs)
+    folder, header, cells = spice.bench_inputs("model" if args.model else "lane", args.corner, args.folder,
+                                               own_inputs)
     settings = spice.corner(args.corner)
+
+    # model with its parameters from this corner's blocks, and the codes the logic finds on it
+    corner, codes, figures = run_model(header, cells, folder, settings["vdd"])
+    victim, words, neighbour_a, neighbour_b, stop = patterns()
+    first = round((HOLD_END + SETTLE) / UI) + PREFIX_BITS
+    wave, step, t_first, compared, eye = model_eye(corner, codes[0], victim, neighbour_a, neighbour_b, first)
+    figures["model_amp_eye_height_mv"] = eye["height"] * 1e3
+    figures["model_amp_eye_width_ui"] = eye["width_ui"]
+    figures["timing_margin_ui"] = statistical_eye(corner, wave, step, t_first, compared, folder)
+
+    print(f"model seeds: calibration {CALIBRATION_SEED}, tracking {TRACKING_SEED}; largest fine LSB from "
+          f"{corner.lsb_largest_name}")
+    print(f"codes from the logic on the model: data coarse {codes[0][0]} fine {codes[0][1]}, "
+          f"clock replica coarse {codes[1][0]} fine {codes[1][1]}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.model:
+        print_cpu()
+        return
 
     # slicer aperture at this corner, added to the ck crossings
     slicer = aperture.slicer_aperture(header, cells, folder / "aperture", settings["vdd"])
 
-    victim, words, neighbour_a, neighbour_b, stop = patterns()
-
-    (folder / "lane.sp").write_text(deck(header, cells, words, victim, neighbour_a, neighbour_b, stop))
+    (folder / "lane.sp").write_text(deck(header, cells, words, victim, neighbour_a, neighbour_b, stop, codes))
     spice.run(folder / "lane.sp", folder, minutes=35)
     data = measure.read_wrdata(folder / "lane.dat")
     figures = measure_lane(data, settings["vdd"], settings["params"]["vddio"], victim, HOLD_END + SETTLE,
                            aperture_s=slicer["aperture_s"])
 
+    # the model's eye over the same compared bits as the transistor eye at the amplifier output
+    first = figures["shift"] + PREFIX_BITS
+    _, _, _, _, eye = model_eye(corner, codes[0], victim, neighbour_a, neighbour_b, first)
+    figures["model_amp_eye_height_mv"] = eye["height"] * 1e3
+    figures["model_eye_error_pct"] = 100 * abs(eye["height"] * 1e3 / figures["amp_eye_height_mv"] - 1)
+
     print(f"prbs_bits = {figures['prbs_bits']}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.3g}")
     print(f"slicer_aperture_ps = {slicer['aperture_s'] * 1e12:.4g}")
     print(figures["alignment"])
     for name in ("alignment_tied_shifts", "prbs_errors", "unsettled_reads", "eye_height_mv", "eye_width_ui",
                  "tap_eye_height_mv", "tap_eye_width_ui", "amp_eye_height_mv", "amp_eye_width_ui",
-                 "energy_pj_per_bit", "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv"):
+                 "energy_pj_per_bit", "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv",
+                 "model_amp_eye_height_mv", "model_eye_error_pct"):
         if figures[name] is None:
             print(f"{name} not printed: the eye at the slicer input is closed, so it has no centre", file=sys.stderr)
         else:
             print(f"{name} = {figures[name]:.6g}")
+    print_cpu()
+
+
+def print_cpu():
+    """CPU time of the bench and every simulation it waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    seconds = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"cpu_minutes = {seconds / 60:.3g}")
 
 
 if __name__ == "__main__":
