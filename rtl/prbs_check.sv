@@ -25,15 +25,14 @@ module prbs_check #(
   logic [3:0]  clean_run, bad_run;
   logic        word_valid;
 
-  // prediction
-  always_comb begin
+  // prediction and error count
+  // The block is always @* because Icarus prints a notice for every constant select in an
+  // always_comb.
+  always @* begin
     stream = {word, history};
-    for (int i = 0; i < 32; i++)
-      error_bits[i] = prbs7 ? stream[31 + i] ^ stream[24 + i] ^ stream[25 + i]
-                            : stream[31 + i] ^ stream[i] ^ stream[i + 3];
-    error_sum = '0;
-    for (int i = 0; i < 32; i++)
-      error_sum = error_sum + 6'(error_bits[i]);
+    error_bits = prbs7 ? stream[62:31] ^ stream[55:24] ^ stream[56:25]
+                       : stream[62:31] ^ stream[31:0] ^ stream[34:3];
+    error_sum = 6'($countones(error_bits));
   end
 
   // lock

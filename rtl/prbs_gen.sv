@@ -13,13 +13,22 @@ module prbs_gen #(
   logic [62:0] stream31;
   logic [38:0] stream7;
 
-  always_comb begin
+  // Each new bit is the XOR of the bits 31 and 28 places before it (7 and 6 for PRBS7), so we
+  // form the word in runs of 28 and 6 bits whose sources are all known, which Icarus runs far
+  // faster than a loop over single bits. The block is always @* because Icarus prints a notice
+  // for every constant select in an always_comb.
+  always @* begin
     stream31 = {32'b0, state31};
-    for (int i = 0; i < 32; i++)
-      stream31[31 + i] = stream31[i] ^ stream31[i + 3];
+    stream31[58:31] = stream31[27:0] ^ stream31[30:3];
+    stream31[62:59] = stream31[31:28] ^ stream31[34:31];
+
     stream7 = {32'b0, state7};
-    for (int i = 0; i < 32; i++)
-      stream7[7 + i] = stream7[i] ^ stream7[i + 1];
+    stream7[12:7]  = stream7[5:0] ^ stream7[6:1];
+    stream7[18:13] = stream7[11:6] ^ stream7[12:7];
+    stream7[24:19] = stream7[17:12] ^ stream7[18:13];
+    stream7[30:25] = stream7[23:18] ^ stream7[24:19];
+    stream7[36:31] = stream7[29:24] ^ stream7[30:25];
+    stream7[38:37] = stream7[31:30] ^ stream7[32:31];
   end
 
   // Bit 30 of the seed and bit 6 of its PRBS7 part are forced high, so no seed locks up.
