@@ -5,7 +5,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 CORNER  ?= tt
 
-.PHONY: all venv channel lane unit test signoff pending clean
+.PHONY: all venv channel lane cal rtl-lint unit test signoff pending clean
 
 all: channel
 
@@ -29,6 +29,16 @@ lane: venv
 	@test -n "$(LANE_CORNERS)" || { echo "CORNER must be tt, ss, ff or one of ss_hot, ss_cold, ff_cold" >&2; exit 2; }
 	@for corner in $(LANE_CORNERS); do echo "lane at $$corner"; $(PY) benches/lane.py --corner $$corner || exit 1; done
 
+# the logic's self-checking bench in Icarus around the model, with the reset test
+cal: venv
+	$(PY) benches/logic.py
+
+RTL_FILES = $(shell cat rtl/files.f)
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module d2d_logic $(RTL_FILES)
+	yosys -q -p "read_slang --top d2d_logic $(RTL_FILES); hierarchy -check -top d2d_logic"
+
 unit: venv
 	$(PY) -m pytest -q tests
 
@@ -39,7 +49,7 @@ pending:
 signoff: venv
 	signoff run signoff/lane.toml
 
-test: channel unit pending signoff
+test: channel rtl-lint unit pending signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,172 @@
+# Cases of the logic bench (benches/logic.py). Offsets are the path's trip point minus the far hold
+# level at the reference codes (coarse 4, fine 16), in mV at the pad; a positive offset needs a
+# higher code. Channel fields left out take the values of [defaults].
+
+[defaults]
+hold_mv = 87.6
+offset_mv = 0.0
+lsb_mv = 0.4
+coarse_step_lsb = 30.0
+path_gain = 100.0
+path_swing_mv = 600.0
+hysteresis_mv = 0.0
+filter_tau_ns = 7.96
+comparator_offset_mv = 0.0
+comparator_noise_mv = 1.0
+expect = "trim"
+
+[[case]]
+name = "normal_calibration"
+kind = "calibration"
+about = "17 channels with offsets, DAC steps, comparator offsets and path gains drawn from the named seeds"
+channels = [
+  { name = "amber", offset_mv = -0.39, lsb_mv = 0.391, coarse_step_lsb = 29.4, comparator_offset_mv = -0.83, path_gain = 79 },
+  { name = "basalt", offset_mv = -5.26, lsb_mv = 0.426, coarse_step_lsb = 28.2, comparator_offset_mv = 0.52, path_gain = 118 },
+  { name = "cedar", offset_mv = 2.94, lsb_mv = 0.425, coarse_step_lsb = 28.2, comparator_offset_mv = 0.18, path_gain = 51 },
+  { name = "delta", offset_mv = 4.19, lsb_mv = 0.431, coarse_step_lsb = 28.9, comparator_offset_mv = 0.83, path_gain = 58 },
+  { name = "ember", offset_mv = -2.68, lsb_mv = 0.429, coarse_step_lsb = 30.6, comparator_offset_mv = -2.29, path_gain = 108 },
+  { name = "fjord", offset_mv = 6.29, lsb_mv = 0.428, coarse_step_lsb = 30.5, comparator_offset_mv = 3.36, path_gain = 89 },
+  { name = "granite", offset_mv = -1.92, lsb_mv = 0.400, coarse_step_lsb = 32.0, comparator_offset_mv = -0.52, path_gain = 214 },
+  { name = "harbor", offset_mv = -7.76, lsb_mv = 0.405, coarse_step_lsb = 30.6, comparator_offset_mv = -0.73, path_gain = 54 },
+  { name = "indigo", offset_mv = 3.02, lsb_mv = 0.388, coarse_step_lsb = 31.8, comparator_offset_mv = 2.12, path_gain = 143 },
+  { name = "juniper", offset_mv = -1.62, lsb_mv = 0.372, coarse_step_lsb = 31.3, comparator_offset_mv = 0.43, path_gain = 225 },
+  { name = "kestrel", offset_mv = 25.95, lsb_mv = 0.393, coarse_step_lsb = 28.5, comparator_offset_mv = -3.94, path_gain = 106 },
+  { name = "lumen", offset_mv = -10.39, lsb_mv = 0.382, coarse_step_lsb = 30.9, comparator_offset_mv = -3.32, path_gain = 167 },
+  { name = "meadow", offset_mv = 2.06, lsb_mv = 0.401, coarse_step_lsb = 28.5, comparator_offset_mv = 0.12, path_gain = 144 },
+  { name = "nickel", offset_mv = 1.21, lsb_mv = 0.391, coarse_step_lsb = 29.6, comparator_offset_mv = -1.36, path_gain = 182 },
+  { name = "orchid", offset_mv = -8.58, lsb_mv = 0.431, coarse_step_lsb = 29.4, comparator_offset_mv = 0.70, path_gain = 214 },
+  { name = "pebble", offset_mv = -3.90, lsb_mv = 0.429, coarse_step_lsb = 31.4, comparator_offset_mv = -0.51, path_gain = 214 },
+  { name = "quartz", offset_mv = -5.44, lsb_mv = 0.383, coarse_step_lsb = 31.5, comparator_offset_mv = -0.80, path_gain = 204 },
+]
+
+[[case]]
+name = "no_convergence_flag"
+kind = "calibration"
+about = "offsets past the trim range on either side must end with the channel's flag raised"
+channels = [
+  { name = "past_high", offset_mv = 75.0, expect = "flag" },
+  { name = "past_low", offset_mv = -75.0, expect = "flag" },
+]
+
+[[case]]
+name = "calibration_timeout"
+kind = "timeout"
+about = "a calibration time-out shorter than the search parks the receiver in its fault state with the time-out flagged"
+registers = { 0x034 = 8000 }
+event_bit = 1
+
+[[case]]
+name = "chopped_comparator_offset"
+kind = "calibration"
+about = "noise-free comparator offset of 9 mV at its input either way with 5 mV of path offset either way, at a path gain of 1.5, ends within 1 LSB"
+channels = [
+  { name = "plus_plus", offset_mv = 5.0, comparator_offset_mv = 9.0, comparator_noise_mv = 0.0, path_gain = 1.5 },
+  { name = "plus_minus", offset_mv = 5.0, comparator_offset_mv = -9.0, comparator_noise_mv = 0.0, path_gain = 1.5 },
+  { name = "minus_plus", offset_mv = -5.0, comparator_offset_mv = 9.0, comparator_noise_mv = 0.0, path_gain = 1.5 },
+  { name = "minus_minus", offset_mv = -5.0, comparator_offset_mv = -9.0, comparator_noise_mv = 0.0, path_gain = 1.5 },
+]
+
+[[case]]
+name = "coarse_residual_sweep"
+kind = "calibration"
+about = "residual swept over two coarse steps with the coarse step at 27 and 33 LSB and the LSB 10% low and high"
+sweep = { coarse_step_lsb = [27.0, 33.0], lsb_mv = [0.36, 0.44], points = 9, span_steps = 2.0 }
+
+[[case]]
+name = "trim_range_edges"
+kind = "calibration"
+about = "offsets of 45 and 41.9 mV either way trim without a flag, 60 mV either way raises it"
+channels = [
+  { name = "plus_45", offset_mv = 45.0 },
+  { name = "minus_45", offset_mv = -45.0 },
+  { name = "plus_41_9", offset_mv = 41.9 },
+  { name = "minus_41_9", offset_mv = -41.9 },
+  { name = "plus_60", offset_mv = 60.0, expect = "flag" },
+  { name = "minus_60", offset_mv = -60.0, expect = "flag" },
+]
+
+[[case]]
+name = "coarse_decision_offset"
+kind = "calibration"
+about = "a comparator offset of 20 mV at a path gain of 1.5 (13 mV at the pad, past one coarse step) moves the coarse decision of each chopper phase, and the trim still ends within 1 LSB"
+channels = [
+  { name = "plus_low", offset_mv = 3.0, comparator_offset_mv = 20.0, path_gain = 1.5 },
+  { name = "plus_high", offset_mv = 9.5, comparator_offset_mv = 20.0, path_gain = 1.5 },
+  { name = "minus_low", offset_mv = -3.0, comparator_offset_mv = -20.0, path_gain = 1.5 },
+  { name = "minus_high", offset_mv = -9.5, comparator_offset_mv = -20.0, path_gain = 1.5 },
+]
+
+[[case]]
+name = "white_noise_gain"
+kind = "noise_gain"
+about = "K of the tracking decisions on white noise of 5 mV rms over 1024 independent samples, (2/pi) sqrt(N) / sigma = 4.07 per mV within 5%"
+channels = 48
+windows = 60
+step_uv = 300
+noise_uv = 5000
+seed = "cedar"
+tolerance = 0.05
+
+[[case]]
+name = "tracking_corner"
+kind = "tracking_corner"
+about = "K on the model's PRBS line through the tracking decisions, and the corner at both ends of the LSB tolerance, 55 kHz or less"
+seed = "delta"
+windows = 24
+lsb_corners_mv = [0.36, 0.44]
+corner_limit_khz = 55.0
+tracking = { lsb_mv = 1.5, data_gain = 0.4, data_ripple_mv = 5.0 }
+
+[[case]]
+name = "divider_phase_latency"
+kind = "mission_words"
+about = "receive divider in each of its 4 phases and lane latencies of 0 to 31 bits, mission words as sent"
+divider_phases = [0, 1, 2, 3]
+latencies = { first = 0, last = 31 }
+rx_phases_ps = { first = 300, last = 300, step = 100 }
+dies_per_run = 32
+
+[[case]]
+name = "word_clock_phase"
+kind = "mission_words"
+about = "receive word clock swept over a whole core period in steps of 100 ps, no word lost or repeated through the FIFO"
+divider_phases = [1]
+latencies = { first = 13, last = 13 }
+rx_phases_ps = { first = 0, last = 1900, step = 100 }
+dies_per_run = 20
+
+[[case]]
+name = "staggered_resets"
+kind = "two_dies"
+about = "two dies reset 8.2 us apart, and one die reset at sample 700 of a search window, reach mission with codes within 1 LSB of a simultaneous reset, or flag"
+reset_apart_us = 8.2
+window_sample = 700
+window_index = 4
+seed = "ember"
+# lane and clock channel of the first die of each pair, then of the second
+channels = [
+  { name = "first_lane", offset_mv = -5.26, lsb_mv = 0.426, coarse_step_lsb = 28.2, comparator_offset_mv = 0.52, path_gain = 118 },
+  { name = "first_clock", offset_mv = 2.94, lsb_mv = 0.425, coarse_step_lsb = 28.2, comparator_offset_mv = 0.18, path_gain = 51 },
+  { name = "second_lane", offset_mv = 6.29, lsb_mv = 0.428, coarse_step_lsb = 30.5, comparator_offset_mv = 3.36, path_gain = 89 },
+  { name = "second_clock", offset_mv = -7.76, lsb_mv = 0.405, coarse_step_lsb = 30.6, comparator_offset_mv = -0.73, path_gain = 54 },
+]
+
+[[case]]
+name = "clock_never_quiet"
+kind = "never_quiet"
+about = "a forwarded clock that never goes quiet ends in the quiet time-out with the fault raised and no search started"
+registers = { 0x030 = 4000 }
+event_bit = 0
+
+[[case]]
+name = "codes_outside_bursts"
+kind = "quiet_codes"
+about = "idle zero payload and payload outside the burst markers never move a code, while tracking inside bursts still does"
+seed = "fjord"
+mission_offset_mv = 3.0
+bursts = 3
+registers = { 0x010 = 16000, 0x014 = 400, 0x018 = 2400, 0x01C = 2400, 0x020 = 5000 }
+channels = [
+  { name = "quiet_lane", offset_mv = 3.02, data_gain = 0.4, data_ripple_mv = 5.0 },
+  { name = "quiet_clock", offset_mv = -1.62, data_gain = 0.4, data_ripple_mv = 5.0 },
+]

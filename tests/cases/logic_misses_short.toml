@@ -1,0 +1,3 @@
+# A list of misses the logic bench must refuse: the reason is too short to say why.
+[misses]
+normal_calibration = "fails"

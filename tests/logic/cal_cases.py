@@ -1,0 +1,129 @@
+"""Cocotb cases of the logic bench on offset_cal alone (cal_tb)."""
+
+import math
+
+import cocotb
+import numpy
+from cocotb.triggers import FallingEdge, Timer
+
+import harness
+from bowtrim.model import loop_gain, tracking_corner, trip
+
+SEARCH_WINDOWS = 14
+
+
+async def start_search(dut, channels):
+    await Timer(10, "ns")
+    dut.rst_n.value = 1
+    await FallingEdge(dut.clk)
+    dut.start.value = 1
+    await FallingEdge(dut.clk)
+    dut.start.value = 0
+
+
+def all_done(dut):
+    return dut.done.value.to_unsigned() == (1 << int(dut.CHANNELS.value)) - 1
+
+
+@cocotb.test()
+async def noise_gain(dut):
+    """K of the tracking decisions on white noise, from each window's move against a residual of known sign."""
+    config = harness.settings()
+    channels = int(dut.CHANNELS.value)
+    dut.noise_source.value = 1
+    dut.step_uv.value = config["step_uv"]
+    dut.noise_uv.value = config["noise_uv"]
+    dut.seed_base.value = config["seed"]
+    await start_search(dut, channels)
+
+    await harness.cycles(dut, SEARCH_WINDOWS * harness.WINDOW_CYCLES + 8)
+    if not all_done(dut):
+        harness.verdict(config, False, "the search did not finish in 14 windows")
+        return
+    await FallingEdge(dut.clk)
+    dut.track.value = 1
+    windows = config["windows"]
+    await harness.cycles(dut, windows * harness.WINDOW_CYCLES + 4)
+    dut.track.value = 0
+
+    agree = sum(int(dut.channel[k].agree.value) for k in range(channels))
+    disagree = sum(int(dut.channel[k].disagree.value) for k in range(channels))
+    decisions = windows * channels
+    gain = harness.gain_from_moves(agree, disagree, decisions, config["step_uv"] / 1e3)
+    sigma_mv = config["noise_uv"] / 1e3
+    expected = 2 / math.pi * math.sqrt(1024) / sigma_mv
+    error = gain / expected - 1
+    passed = abs(error) <= config["tolerance"]
+    harness.verdict(config, passed,
+                    f"K {gain:.3f} per mV against {expected:.3f} ({100 * error:+.1f}%), "
+                    f"{decisions} decisions, {agree} agreed, {disagree} not, {decisions - agree - disagree} ties",
+                    gain_per_mv=gain, expected_per_mv=expected, decisions=decisions)
+
+
+@cocotb.test()
+async def tracking_corner_case(dut):
+    """K on the model's PRBS line through offset_cal's tracking decisions, and the loop corner from it."""
+    config = harness.settings()
+    channels = int(dut.CHANNELS.value)
+    parameters = [harness.channel_parameters(fields) for fields in config["channels"]]
+    if len(parameters) != channels:
+        harness.verdict(config, False, f"{len(parameters)} channels given for a {channels}-channel build")
+        return
+    plant = harness.plant_for(config["channels"], config["seed"])
+    weights = 1 << numpy.arange(channels, dtype=numpy.int64)
+    dut.noise_source.value = 0
+    await start_search(dut, channels)
+
+    def step(line):
+        coarse = harness.unpack(dut.coarse.value.to_unsigned(), 3, channels)
+        fine = harness.unpack(dut.fine.value.to_unsigned(), 6, channels)
+        outputs = plant.step(coarse, fine, int(dut.chop.value.to_unsigned() & 1), line)
+        dut.comparator_test.value = int(outputs @ weights)
+        return coarse, fine
+
+    for _ in range((SEARCH_WINDOWS + 1) * harness.WINDOW_CYCLES):
+        await FallingEdge(dut.clk)
+        step("hold")
+        if all_done(dut):
+            break
+    else:
+        harness.verdict(config, False, "the search did not finish on the plant")
+        return
+
+    # tracking on data, one decision a window read from the code's move
+    dut.track.value = 1
+    offsets, decisions, moves = [], [], [[] for _ in range(channels)]
+    coarse, fine = step("prbs")
+    window_fine = fine.copy()
+    window_coarse = coarse.copy()
+    previous = fine.copy()
+    for cycle in range(1, config["windows"] * harness.WINDOW_CYCLES + 3):
+        await FallingEdge(dut.clk)
+        coarse, fine = step("prbs")
+        for index in numpy.flatnonzero(fine != previous):
+            moves[index].append(cycle)
+        previous = fine.copy()
+        if cycle % harness.WINDOW_CYCLES == 2:
+            for index, channel in enumerate(parameters):
+                offsets.append(1e3 * (channel.mission_v - trip(channel, window_coarse[index], window_fine[index])))
+                decisions.append(int(numpy.sign(window_fine[index] - fine[index])))
+            window_fine = fine.copy()
+            window_coarse = coarse.copy()
+    dut.track.value = 0
+
+    try:
+        period_cycles, whole = harness.decision_period(moves)
+    except ValueError as error:
+        harness.verdict(config, False, f"no decision period: {error}")
+        return
+    period_s = period_cycles * harness.CORE_PERIOD_NS * 1e-9
+    gain_per_mv = loop_gain(offsets, decisions)
+    corners = {f"{lsb_mv:.2f}": tracking_corner(gain_per_mv * 1e3, lsb_mv * 1e-3, period_s) / 1e3
+               for lsb_mv in config["lsb_mv"]}
+    _, worst = harness.worst_corner(corners)
+    passed = whole and period_cycles == harness.WINDOW_CYCLES and worst <= config["corner_limit_khz"]
+    harness.verdict(config, passed,
+                    f"K {gain_per_mv:.3f} per mV from {len(decisions)} decisions, decision every "
+                    f"{period_cycles} cycles{'' if whole else ' (moves off that grid)'}, corner "
+                    + ", ".join(f"{value:.1f} kHz at {lsb} mV" for lsb, value in corners.items()),
+                    gain_per_mv=gain_per_mv, period_cycles=period_cycles, corner_khz=corners)

@@ -1,0 +1,179 @@
+"""Shared steps of the logic bench's cocotb tests: settings, APB, the model loop and the verdict."""
+
+import json
+import os
+from pathlib import Path
+
+import numpy
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+from bowtrim.model import CalibrationPlant, ChannelParameters, loop_gain
+
+SETTINGS_VARIABLE = "BOWTRIM_LOGIC_CASE"
+CORE_PERIOD_NS = 2
+WINDOW_CYCLES = 1088
+
+# APB byte addresses of the register block
+CONTROL = 0x000
+STATUS = 0x004
+EVENTS = 0x008
+FLAGS = 0x00C
+HOLD_CYCLES = 0x010
+ALIGN_CYCLES = 0x014
+TRAIN_CYCLES = 0x018
+BURST_LENGTH = 0x01C
+BURST_PERIOD = 0x020
+QUIET_TIMEOUT = 0x030
+CAL_TIMEOUT = 0x034
+CLOCK_TIMEOUT = 0x038
+CODES = 0x100
+
+CONTROL_RESTART = 1 << 0
+CONTROL_RETRAIN = 1 << 1
+CONTROL_BURSTS = 1 << 8
+
+LINES = ("hold", "prbs", "zero")
+
+
+def settings():
+    path = os.environ.get(SETTINGS_VARIABLE)
+    if not path:
+        raise RuntimeError(f"{SETTINGS_VARIABLE} names no settings file")
+    return json.loads(Path(path).read_text())
+
+
+def channel_parameters(fields):
+    fields = dict(fields, reference_codes=tuple(fields["reference_codes"]),
+                  coarse_bit_v=tuple(fields["coarse_bit_v"]), fine_bit_v=tuple(fields["fine_bit_v"]))
+    return ChannelParameters(**fields)
+
+
+def unpack(word, width, count):
+    mask = (1 << width) - 1
+    return numpy.array([(word >> (width * index)) & mask for index in range(count)], dtype=numpy.int64)
+
+
+def verdict(config, passed, reason, **figures):
+    """Write the case's result for the bench, then fail the cocotb test if the case failed."""
+    Path(config["results"]).write_text(json.dumps({"passed": bool(passed), "reason": reason, **figures}))
+    assert passed, reason
+
+
+async def cycles(dut, count):
+    """Let the simulator run count core cycles without a Python step each cycle."""
+    await Timer(count * CORE_PERIOD_NS, "ns")
+
+
+async def apb_write(die, clk, address, data):
+    await FallingEdge(clk)
+    die.paddr.value = address
+    die.pwdata.value = data
+    die.pwrite.value = 1
+    die.psel.value = 1
+    await FallingEdge(clk)
+    die.penable.value = 1
+    await FallingEdge(clk)
+    if die.pslverr.value:
+        raise RuntimeError(f"APB write of 0x{address:03x} answered with pslverr")
+    die.psel.value = 0
+    die.penable.value = 0
+    die.pwrite.value = 0
+
+
+async def apb_read(die, clk, address):
+    await FallingEdge(clk)
+    die.paddr.value = address
+    die.pwrite.value = 0
+    die.psel.value = 1
+    await FallingEdge(clk)
+    die.penable.value = 1
+    await RisingEdge(clk)
+    await FallingEdge(clk)
+    data = die.prdata.value.to_unsigned()
+    error = bool(die.pslverr.value)
+    die.psel.value = 0
+    die.penable.value = 0
+    if error:
+        raise RuntimeError(f"APB read of 0x{address:03x} answered with pslverr")
+    return data
+
+
+async def configure(die, clk, registers):
+    for address, value in registers.items():
+        await apb_write(die, clk, int(address), int(value))
+
+
+class ModelLoop:
+    """Each die's comparators from its own plant, one step a core cycle, on the line its far die drives."""
+
+    def __init__(self, dut, dies, plants, channels):
+        self.dut = dut
+        self.dies = dies
+        self.plants = plants
+        self.channels = channels
+        self.weights = 1 << numpy.arange(channels, dtype=numpy.int64)
+        self.codes = [None] * len(dies)
+        self.lines_seen = [set() for _ in dies]
+
+    async def run(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.clk)
+            self.step()
+
+    def step(self):
+        for index, (die, plant) in enumerate(zip(self.dies, self.plants)):
+            if plant is None:
+                continue
+            coarse = unpack(die.coarse.value.to_unsigned(), 3, self.channels)
+            fine = unpack(die.fine.value.to_unsigned(), 6, self.channels)
+            self.codes[index] = (coarse, fine)
+            line = LINES[int(die.line_code.value)]
+            self.lines_seen[index].add(line)
+            outputs = plant.step(coarse, fine, int(die.chop.value), line)
+            die.comparator_test.value = int(outputs @ self.weights)
+
+    async def until(self, condition, limit):
+        """Step until condition() holds, at most limit cycles; return the cycles taken or None."""
+        for count in range(limit):
+            await FallingEdge(self.dut.clk)
+            self.step()
+            if condition():
+                return count + 1
+        return None
+
+
+def plant_for(channel_fields, seed):
+    return CalibrationPlant([channel_parameters(fields) for fields in channel_fields], seed)
+
+
+def gain_from_moves(agree, disagree, decisions, step_mv):
+    """K per mV from tracking moves at a residual of +-step_mv: a move that agreed with the residual's
+    sign counts +1, one against it -1, a window without a move 0."""
+    if decisions <= 0 or agree < 0 or disagree < 0 or agree + disagree > decisions or step_mv <= 0:
+        raise ValueError(f"K needs {decisions} decisions to hold {agree} agreeing and {disagree} other moves")
+    signs = numpy.zeros(decisions)
+    signs[:agree] = 1
+    signs[agree:agree + disagree] = -1
+    offsets = numpy.concatenate([numpy.full(decisions, step_mv), numpy.full(decisions, -step_mv)])
+    return loop_gain(offsets, numpy.concatenate([signs, -signs]))
+
+
+def decision_period(moves):
+    """Shortest spacing of one channel's code moves, in cycles, and whether every spacing is a whole
+    number of it; moves holds each channel's move cycles."""
+    spacings = [numpy.diff(numpy.asarray(times)) for times in moves if len(times) > 1]
+    if not spacings:
+        raise ValueError("no channel moved twice")
+    spacings = numpy.concatenate(spacings)
+    if (spacings <= 0).any():
+        raise ValueError("move cycles must rise")
+    period = int(spacings.min())
+    return period, bool(numpy.all(spacings % period == 0))
+
+
+def worst_corner(corners_khz):
+    """The highest tracking corner and the LSB it belongs to."""
+    if not corners_khz:
+        raise ValueError("no corner to judge")
+    lsb = max(corners_khz, key=corners_khz.get)
+    return lsb, corners_khz[lsb]

@@ -1,0 +1,151 @@
+"""Measurements and bookkeeping of the logic bench, on inputs with known answers."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+from scipy import stats
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests" / "logic"), str(ROOT)]
+
+import harness  # noqa: E402
+import logic  # noqa: E402
+
+DEFAULTS = logic.read_cases()[0]
+
+
+def nominal(**fields):
+    return logic.channel(DEFAULTS, {"name": "test", **fields})
+
+
+# residual and judgement
+
+def test_residual_has_the_sign_and_size_of_the_code_error():
+    # 5 mV needs 12.5 LSB above the reference codes (4, 16): code (4, 28) is half an LSB short
+    channel = nominal(offset_mv=5.0)
+    assert logic.residual_lsb(channel, 4, 28) == pytest.approx(-0.5)
+    assert logic.residual_lsb(channel, 4, 29) == pytest.approx(0.5)
+    assert logic.residual_lsb(channel, 5, 0) == pytest.approx(0.5 + 30 - 29)
+
+
+def test_residual_counts_in_the_channels_own_lsb():
+    channel = nominal(offset_mv=5.0, lsb_mv=0.2)
+    assert logic.residual_lsb(channel, 4, 40) == pytest.approx(-1.0)
+
+
+def test_flag_expected_and_trim_tolerance():
+    channel = nominal(offset_mv=5.0)
+    assert logic.judge_channel(channel, "flag", 7, 63, True, False)[0]
+    assert not logic.judge_channel(channel, "flag", 7, 63, False, False)[0]
+    assert logic.judge_channel(channel, "trim", 4, 29, False, False)[0]
+    assert not logic.judge_channel(channel, "trim", 4, 29, True, False)[0]
+    assert not logic.judge_channel(channel, "trim", 4, 31, False, False)[0]
+
+
+def test_phases_apart_tolerance_follows_the_coarse_step():
+    # a step of 33 LSB allows 1.5 LSB where the chopper phases ended on different coarse codes
+    wide = nominal(offset_mv=-0.1, coarse_step_lsb=33.0)
+    assert logic.residual_lsb(wide, 4, 17) == pytest.approx(1.25)
+    assert logic.judge_channel(wide, "trim", 4, 17, False, True)[0]
+    assert not logic.judge_channel(wide, "trim", 4, 17, False, False)[0]
+    assert not logic.judge_channel(wide, "trim", 4, 18, False, True)[0]
+    narrow = nominal(offset_mv=-0.1, coarse_step_lsb=30.0)
+    assert not logic.judge_channel(narrow, "trim", 4, 17, False, True)[0]
+
+
+def test_phases_apart_reads_the_last_window():
+    done = 30.0
+    one = [(1.0, [0], [47]), (25.0, [3], [32]), (29.0, [3], [40])]
+    two = [(1.0, [0], [47]), (28.5, [3], [32]), (29.5, [4], [10]), (29.6, [3], [33])]
+    carried = [(20.0, [2], [47]), (29.5, [3], [32])]
+    assert not logic.phases_apart(one, done, 0)
+    assert logic.phases_apart(two, done, 0)
+    assert logic.phases_apart(carried, done, 0)
+
+
+def test_sweep_spans_two_coarse_steps():
+    case = {"name": "sweep", "sweep": {"coarse_step_lsb": [27.0], "lsb_mv": [0.4], "points": 5, "span_steps": 2.0}}
+    offsets = [row["offset_mv"] for row in logic.calibration_rows(case)]
+    assert offsets[0] == pytest.approx(-10.8) and offsets[-1] == pytest.approx(10.8)
+    assert len(offsets) == 5
+
+
+# loop gain and tracking figures
+
+def expected_decision(step_mv, sigma_mv, samples=1024):
+    share = stats.norm.cdf(step_mv / sigma_mv)
+    above = stats.binom.sf(samples // 2, samples, share)
+    below = stats.binom.cdf(samples // 2 - 1, samples, share)
+    return above, below
+
+
+@pytest.mark.parametrize("sigma_mv", [5.0, 10.0])
+def test_gain_from_moves_matches_the_white_noise_formula(sigma_mv):
+    decisions = 200000
+    above, below = expected_decision(0.3 * sigma_mv / 5.0, sigma_mv)
+    gain = harness.gain_from_moves(round(above * decisions), round(below * decisions), decisions, 0.3 * sigma_mv / 5.0)
+    assert gain == pytest.approx(2 / math.pi * math.sqrt(1024) / sigma_mv, rel=0.01)
+
+
+def test_gain_from_moves_sign_and_garble():
+    assert harness.gain_from_moves(100, 900, 1000, 0.3) < 0
+    with pytest.raises(ValueError):
+        harness.gain_from_moves(900, 200, 1000, 0.3)
+    with pytest.raises(ValueError):
+        harness.gain_from_moves(10, 5, 0, 0.3)
+
+
+def test_decision_period_finds_the_window():
+    period, whole = harness.decision_period([[1088, 2176, 5440], [3264, 4352]])
+    assert (period, whole) == (1088, True)
+    period, whole = harness.decision_period([[1088, 2176, 2700]])
+    assert not whole
+    with pytest.raises(ValueError):
+        harness.decision_period([[10], []])
+
+
+def test_worst_corner_in_either_order():
+    assert harness.worst_corner({"0.36": 14.0, "0.44": 17.1}) == ("0.44", 17.1)
+    assert harness.worst_corner({"0.44": 17.1, "0.36": 14.0}) == ("0.44", 17.1)
+    with pytest.raises(ValueError):
+        harness.worst_corner({})
+
+
+# case lists and summary
+
+def test_case_list_reads_and_refuses_garble(tmp_path):
+    defaults, cases = logic.read_cases()
+    assert len(cases) >= 8 and "lsb_mv" in defaults
+    with pytest.raises(logic.BenchError):
+        logic.read_cases(CASES / "logic_cases_garbled.toml")
+    with pytest.raises(logic.BenchError):
+        logic.read_cases(tmp_path / "absent.toml")
+    broken = tmp_path / "broken.toml"
+    broken.write_text("[[case]\nname = ")
+    with pytest.raises(logic.BenchError):
+        logic.read_cases(broken)
+
+
+def test_misses_need_a_reason_and_a_case():
+    names = {case["name"] for case in logic.read_cases()[1]}
+    assert isinstance(logic.read_misses(names=names), dict)
+    with pytest.raises(logic.BenchError):
+        logic.read_misses(CASES / "logic_misses_short.toml", names=names)
+
+
+def test_summary_counts_listed_misses_apart():
+    verdicts = {"a": (True, "ok"), "b": (False, "off"), "c": (False, "off"), "d": (True, "ok")}
+    count, failures, lines = logic.summarise(verdicts, {"c": "known to miss here", "d": "known to miss here"})
+    assert (count, failures) == (4, 1)
+    assert "FAIL" in lines[1] and "listed miss" in lines[2] and "row can go" in lines[3]
+
+
+def test_output_ports_of_the_top():
+    ports = logic.output_ports(ROOT / "rtl" / "d2d_logic.sv")
+    assert {"tx_data", "coarse", "fine", "fault", "rx_payload"} <= set(ports)
+    assert "clk" not in ports and "rx_data" not in ports
+    with pytest.raises(logic.BenchError):
+        logic.output_ports(CASES / "logic_cases_garbled.toml")
