@@ -186,7 +186,7 @@ def model_eye(corner, codes, victim, neighbour_a, neighbour_b, first):
     return wave, step, t_first, compared, eye
 
 
-def statistical_eye(corner, wave, step, t_first, compared, folder):
+def statistical_eye(corner, wave, step, t_first, compared, folder, name):
     """Bathtub at the amplifier output with JITTER and INPUT_NOISE, its plot, and the opening at TARGET_RATE."""
     rates = model.bathtub(wave, characterise.EYE_SAMPLES_PER_UI, round(t_first / step), compared, JITTER,
                           INPUT_NOISE * corner.amplifier_gain, step)
@@ -200,7 +200,7 @@ def statistical_eye(corner, wave, step, t_first, compared, folder):
     axes.set_ylim(1e-30, 1)
     axes.set_xlabel("sampling phase (UI)")
     axes.set_ylabel("bit error rate")
-    axes.set_title("bathtub at the amplifier output (model)")
+    axes.set_title(f"bathtub at the amplifier output, {name} (model)")
     figure.tight_layout()
     figure.savefig(folder / "bathtub.png", dpi=120)
     pyplot.close(figure)
@@ -256,7 +256,7 @@ def main():
     wave, step, t_first, compared, eye = model_eye(corner, codes[0], victim, neighbour_a, neighbour_b, first)
     figures["model_amp_eye_height_mv"] = eye["height"] * 1e3
     figures["model_amp_eye_width_ui"] = eye["width_ui"]
-    figures["timing_margin_ui"] = statistical_eye(corner, wave, step, t_first, compared, folder)
+    figures["timing_margin_ui"] = statistical_eye(corner, wave, step, t_first, compared, folder, args.corner)
 
     print(f"model seeds: calibration {CALIBRATION_SEED}, tracking {TRACKING_SEED}; largest fine LSB from "
           f"{corner.lsb_largest_name}")

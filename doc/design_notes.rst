@@ -229,6 +229,23 @@ demux odd-phase capture
    ss_hot, with errors. A latch clocked on ck (the phase latch) now sets the arrival, and the demux
    takes the 8 GHz clocks as ports.
 
+Logic
+~~~~~
+
+offset_cal midpoint rounding
+   Where both chopper phases end on the same coarse code, the midpoint of their fine codes falls
+   halfway between two codes. Rounding it down left every channel about 0.5 LSB low (the runner's
+   test residuals averaged -0.53 LSB). The midpoint now rounds half to even, and the same residuals
+   average +0.21 LSB.
+
+PRBS blocks in Icarus
+   d2d_logic at 16 lanes took 35 to 42 CPU seconds in Icarus for 15,800 core cycles of the hold,
+   against about 2 for its 17 offset_cal channels, because prbs_gen and prbs_check advanced 32 bits in
+   a loop of single steps every core cycle, even in the hold. They now advance in a few wide XOR
+   steps with the same outputs every cycle (simulated side by side over 25,000 cycles a scenario
+   and proven equal by Yosys's equivalence check), and 15,800 core cycles of the hold now take 6 to
+   9 CPU seconds.
+
 Benches and tools
 ~~~~~~~~~~~~~~~~~
 
@@ -324,3 +341,11 @@ channel pulse check
 measurement tests
    A first set of deliberate faults in the measurement code was run against the tests, and two were
    missed (current outside the energy window, and errors capped at one). Tests for both were added.
+
+offset bench decisions
+   The comparator and slicer trips are found by binary searches of single decisions, each an
+   operating point and one clock edge. At ss_cold seed amber's comparator in its crossed chopper
+   phase stood past the first search range of +-24 mV, so the comparator's range went to +-64 mV
+   with a tenth step. The wider range then left source stepping without an operating point for
+   seed harbor at ss_cold, so a decision deck that stops on a time step too small is rerun with the
+   step cap halved and gmin stepping back on.
