@@ -15,6 +15,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
+# One BLAS thread a process, and assertion rewriting only in the testbench's own modules. Both are
+# inherited by every simulator the bench starts: cocotb's default rewrites every module imported,
+# scipy's included, which costs about 6 CPU seconds at each start.
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
+os.environ["COCOTB_REWRITE_ASSERTION_FILES"] = "harness.py link_cases.py cal_cases.py reset_case.py calibration_loop.py"
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
@@ -33,7 +39,7 @@ SETTINGS_VARIABLE = "BOWTRIM_LOGIC_CASE"
 WORKERS = 2
 RESET_STATE_FAULT = 9
 KINDS = ("calibration", "timeout", "never_quiet", "noise_gain", "tracking_corner", "mission_words",
-         "two_dies", "quiet_codes")
+         "two_dies", "quiet_codes", "kept_codes")
 
 # sequencer settings for links that only need to come up: a hold just past the search, short
 # alignment and training
@@ -299,21 +305,31 @@ def mission_runs(case):
     return [settings[start:start + size] for start in range(0, len(settings), size)]
 
 
+def mission_summary(results):
+    """(passed, reason) over the runs of a mission-words case, a failed run told by its own reason."""
+    if not results:
+        raise BenchError("a mission-words case ran no simulation")
+    failed = [result["reason"] for result in results if not result["passed"]]
+    if failed:
+        return False, f"{len(failed)} of {len(results)} runs failed: " + "; ".join(failed)
+    settings = sum(result["dies"] for result in results)
+    fewest = min(result["fewest_words"] for result in results)
+    return True, (f"{settings} settings in {len(results)} runs in mission, every word as sent, "
+                  f"{fewest} words or more each")
+
+
 def run_cocotb_case(case, defaults, simulator):
     """(passed, reason) of one cocotb case."""
     kind = case["kind"]
     name = case["name"]
     link = link_sources()
     if kind == "mission_words":
-        notes, passed = [], True
-        for index, lanes in enumerate(mission_runs(case)):
-            result = simulator.run(f"{name}_{index}", "link_tb", link, {"LANES": 1, "DIES": len(lanes), "LOOPED": 1},
-                                   "link_cases", "mission_words",
-                                   {"lanes": lanes, "registers": registers(case.get("registers", BRING_UP)),
-                                    "cycle_limit": 24000, "mission_cycles": 600, "mission_words": 200})
-            passed &= bool(result["passed"])
-            notes.append(result["reason"])
-        return passed, "; ".join(notes)
+        results = [simulator.run(f"{name}_{index}", "link_tb", link, {"LANES": 1, "DIES": len(lanes), "LOOPED": 1},
+                                 "link_cases", "mission_words",
+                                 {"lanes": lanes, "registers": registers(case.get("registers", BRING_UP)),
+                                  "cycle_limit": 24000, "mission_cycles": 600, "mission_words": 200})
+                   for index, lanes in enumerate(mission_runs(case))]
+        return mission_summary(results)
     if kind in ("timeout", "never_quiet"):
         result = simulator.run(name, "link_tb", link, {"LANES": 1, "DIES": 1, "LOOPED": 1}, "link_cases", kind,
                                {"registers": registers(case["registers"]), "event_bit": case["event_bit"],
@@ -350,6 +366,13 @@ def run_cocotb_case(case, defaults, simulator):
                                {"channels": [model_fields(item) for item in channels], "seed": number(case["seed"]),
                                 "registers": table, "bursts": case["bursts"],
                                 "burst_period_cycles": table[str(0x020)], "cycle_limit": 30000})
+        return bool(result["passed"]), result["reason"]
+    if kind == "kept_codes":
+        result = simulator.run(name, "link_tb", link, {"LANES": 1, "DIES": 1, "LOOPED": 1}, "link_cases", "kept_codes",
+                               {"registers": registers(case["registers"]),
+                                "restart_registers": registers(case["restart_registers"]),
+                                "model_target": case["model_target"], "cycle_limit": 24000, "mission_cycles": 600,
+                                "mission_words": 200})
         return bool(result["passed"]), result["reason"]
     raise BenchError(f"case {name} has kind {kind}, which no runner serves")
 
@@ -412,6 +435,11 @@ def summarise(verdicts, misses):
     return len(verdicts), failures, lines
 
 
+def exit_status(failures, unknown_bits, strict):
+    """0 when signoff judges the printed figures, 1 in a strict run that failed a case or saw an unknown output."""
+    return 1 if strict and (failures > 0 or unknown_bits > 0) else 0
+
+
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -421,6 +449,8 @@ def cpu_minutes():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", nargs="*", help="run only these cases (the summary then counts only them)")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit with 1 when a case fails or a reset output is unknown, not only print the figures")
     arguments = parser.parse_args()
 
     for tool in ("iverilog", "vvp"):
@@ -465,7 +495,7 @@ def main():
     print(f"failures = {failures}")
     print(f"reset_unknown_outputs = {reset['unknown_bits']}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
-    return 0
+    return exit_status(failures, reset["unknown_bits"], arguments.strict)
 
 
 if __name__ == "__main__":

@@ -25,6 +25,10 @@ class CalibrationError(RuntimeError):
     pass
 
 
+# cocotb rewrites the asserts of every module the loop imports, scipy included, and numpy starts
+# a BLAS thread pool; both cost seconds a call, so the rewrite is kept to the loop's own module.
+QUIET_STARTUP = {"COCOTB_REWRITE_ASSERTION_FILES": "calibration_loop.py", "OPENBLAS_NUM_THREADS": "1"}
+
 @dataclass
 class CalibrationResult:
     coarse: list[int]
@@ -118,7 +122,7 @@ def calibrate(channels, folder, seed, hold_us=48.0):
     try:
         runner.test(test_module="bowtrim.calibration_loop", hdl_toplevel=TOPLEVEL, build_dir=build_dir,
                     test_dir=folder, results_xml=str(results_xml), timescale=("1ns", "1ps"),
-                    extra_env={SETTINGS_VARIABLE: str(settings_path)}, log_file=folder / "calibration.log")
+                    extra_env={SETTINGS_VARIABLE: str(settings_path), **QUIET_STARTUP}, log_file=folder / "calibration.log")
     except (RuntimeError, SystemExit, OSError) as error:
         raise CalibrationError(f"the calibration run failed: {error}\n{log_tail(folder / 'calibration.log')}") \
             from error

@@ -149,6 +149,10 @@ Fields
      - 9
      - prbs7
      - Bursts and checkers use PRBS7 instead of PRBS31 (both dies must agree)
+   * -
+     - 10
+     - keep_codes
+     - The next bring-up skips the offset search and keeps every channel's present codes
    * - STATUS
      - 3:0
      - tx_state
@@ -257,3 +261,20 @@ before the slip shows in the aligned word. The receiver enters mission at the en
 burst in which every checker locked and no error was counted. Inside later bursts offset_cal's
 track is high, and a data channel's track_valid is high while its checker is locked on a word that
 is not all zero. The clock replica's track_valid is the AND of the data channels'.
+
+Restart on kept codes
+---------------------
+
+A link whose codes are still good, for example after a restart that changed no supply or
+temperature, can come up without a new search. With CONTROL.keep_codes set, the receiver goes from
+the quiet wait straight to the clock wait, starts no search and leaves every channel on the codes it
+holds. The search is what the hold covers, so the hold can then be cut to a little more than the
+1 us quiet wait (HOLD_CYCLES of 1000 is enough). A restart on kept codes is written as one CONTROL
+word with start, keep_codes and the present burst_enable and prbs7 bits (0x501 with the reset
+values). The bit is read when the quiet wait ends, so after a reset it must be written within the
+first microsecond, as HOLD_CYCLES is. Each die reads its own bit, so a far die that restarts because
+our clock stopped runs a search unless its keep_codes is set too.
+
+cal_done and the CODES done bits keep the state of the last search. After a reset with keep_codes
+the channels stay on offset_cal's reset codes, cal_done stays low, and no channel tracks inside
+bursts, because tracking follows a finished search.

@@ -55,7 +55,7 @@ module d2d_logic #(
   logic       core_rst_n;
 
   // configuration and status
-  logic        restart, retrain, clear_errors, burst_enable, prbs7;
+  logic        restart, retrain, clear_errors, burst_enable, prbs7, keep_codes;
   logic [19:0] hold_cycles, align_cycles, train_cycles, burst_length, burst_period;
   logic [19:0] quiet_timeout, cal_timeout, clock_timeout, align_timeout, train_timeout,
                burst_timeout;
@@ -96,7 +96,7 @@ module d2d_logic #(
   registers #(.LANES(LANES)) register_block (
     .clk, .rst_n(core_rst_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .restart, .retrain, .clear_errors, .burst_enable, .prbs7,
+    .restart, .retrain, .clear_errors, .burst_enable, .prbs7, .keep_codes,
     .hold_cycles, .align_cycles, .train_cycles, .burst_length, .burst_period,
     .quiet_timeout, .cal_timeout, .clock_timeout, .align_timeout, .train_timeout, .burst_timeout,
     .status, .events, .events_held, .no_converge, .coarse, .fine, .busy, .done, .errors, .offset,
@@ -107,7 +107,7 @@ module d2d_logic #(
     .clk, .rst_n(core_rst_n),
     .hold_cycles, .align_cycles, .train_cycles, .burst_length, .burst_period,
     .quiet_timeout, .cal_timeout, .clock_timeout, .align_timeout, .train_timeout, .burst_timeout,
-    .burst_enable, .restart, .retrain,
+    .burst_enable, .keep_codes, .restart, .retrain,
     .tx_select, .tx_ready, .tx_hold, .tx_clock_run,
     .clock_present, .cal_done, .cal_start, .force_coarse, .clock_enable,
     .rx_run, .word_valid(rx_word_valid), .align_match, .start_pair, .end_pair, .locked_all,

@@ -25,6 +25,7 @@ module registers #(
   output logic                     clear_errors,
   output logic                     burst_enable,
   output logic                     prbs7,
+  output logic                     keep_codes,
   output logic [19:0]              hold_cycles,
   output logic [19:0]              align_cycles,
   output logic [19:0]              train_cycles,
@@ -87,6 +88,7 @@ module registers #(
       clear_errors <= 1'b0;
       burst_enable <= 1'b1;
       prbs7 <= 1'b0;
+      keep_codes <= 1'b0;
       hold_cycles <= 20'd24000;
       align_cycles <= 20'd2048;
       train_cycles <= 20'd16384;
@@ -112,6 +114,7 @@ module registers #(
             clear_errors <= pwdata[2];
             burst_enable <= pwdata[8];
             prbs7 <= pwdata[9];
+            keep_codes <= pwdata[10];
           end
           Events:       events_clear <= pwdata[15:0];
           HoldCycles:   hold_cycles <= pwdata[19:0];
@@ -141,7 +144,7 @@ module registers #(
     case (page)
       4'h0:
         case (paddr)
-          Control:      read_word = {22'b0, prbs7, burst_enable, 8'b0};
+          Control:      read_word = {21'b0, keep_codes, prbs7, burst_enable, 8'b0};
           Status:       read_word = status;
           Events:       read_word = {16'b0, events_held};
           Flags:        read_word = 32'(no_converge);

@@ -2,9 +2,10 @@
 // The transmit side runs on its own counts: the mid-level hold with the forwarded clock stopped,
 // alignment words, a first training burst, then mission with periodic retraining bursts, each
 // burst framed by start and end marker pairs and followed by guard words of PRBS. The receive side
-// waits for 1 us of quiet clock, calibrates, waits for the clock, aligns each lane on the alignment
-// word, trains on the first burst and then follows the far transmitter's markers. Every receive
-// state that waits for the far die has a time-out register, and a time-out parks it in a fault state.
+// waits for 1 us of quiet clock, calibrates (or keeps its codes), waits for the clock, aligns each
+// lane on the alignment word, trains on the first burst and then follows the far transmitter's
+// markers. Every receive state that waits for the far die has a time-out register, and a time-out
+// parks it in a fault state.
 module sequencer #(
   parameter int LANES = 16
 ) (
@@ -24,6 +25,7 @@ module sequencer #(
   input  logic [19:0]       train_timeout,
   input  logic [19:0]       burst_timeout,
   input  logic              burst_enable,
+  input  logic              keep_codes,
   input  logic              restart,
   input  logic              retrain,
 
@@ -200,8 +202,12 @@ module sequencer #(
     rx_next = rx_state;
     timeout_hit = '0;
     case (rx_state)
+      // With keep_codes the search is skipped and the channels keep the codes they hold.
       R_QUIET:
-        if (quiet_count == 9'(QuietCycles - 1) && !present) rx_next = R_CAL;
+        if (quiet_count == 9'(QuietCycles - 1) && !present) begin
+          if (keep_codes) rx_next = R_CLOCK;
+          else rx_next = R_CAL;
+        end
         else if (rx_expired) timeout_hit[0] = 1'b1;
       // done is still high from any earlier search in the first cycles after the start pulse
       R_CAL:

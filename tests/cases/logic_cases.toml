@@ -124,7 +124,10 @@ about = "receive divider in each of its 4 phases and lane latencies of 0 to 31 b
 divider_phases = [0, 1, 2, 3]
 latencies = { first = 0, last = 31 }
 rx_phases_ps = { first = 300, last = 300, step = 100 }
-dies_per_run = 32
+# Icarus takes about a quarter less CPU time a die with 8 dies a simulation than with 32
+dies_per_run = 8
+# keep_codes skips the search, so the hold only has to cover the 1 us quiet wait
+registers = { 0x000 = 0x500, 0x010 = 1000, 0x014 = 400, 0x018 = 512 }
 
 [[case]]
 name = "word_clock_phase"
@@ -133,7 +136,8 @@ about = "receive word clock swept over a whole core period in steps of 100 ps, n
 divider_phases = [1]
 latencies = { first = 13, last = 13 }
 rx_phases_ps = { first = 0, last = 1900, step = 100 }
-dies_per_run = 20
+dies_per_run = 10
+registers = { 0x000 = 0x500, 0x010 = 1000, 0x014 = 400, 0x018 = 512 }
 
 [[case]]
 name = "staggered_resets"
@@ -170,3 +174,11 @@ channels = [
   { name = "quiet_lane", offset_mv = 3.02, data_gain = 0.4, data_ripple_mv = 5.0 },
   { name = "quiet_clock", offset_mv = -1.62, data_gain = 0.4, data_ripple_mv = 5.0 },
 ]
+
+[[case]]
+name = "kept_codes"
+kind = "kept_codes"
+about = "a restart with CONTROL.keep_codes and a hold too short for a search comes up on the codes of the first search, with no second search"
+model_target = 100
+registers = { 0x010 = 16000, 0x014 = 400, 0x018 = 512 }
+restart_registers = { 0x010 = 1000 }

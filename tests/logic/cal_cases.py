@@ -7,7 +7,6 @@ import numpy
 from cocotb.triggers import FallingEdge, Timer
 
 import harness
-from bowtrim.model import loop_gain, tracking_corner, trip
 
 SEARCH_WINDOWS = 14
 
@@ -63,6 +62,8 @@ async def noise_gain(dut):
 @cocotb.test()
 async def tracking_corner_case(dut):
     """K on the model's PRBS line through offset_cal's tracking decisions, and the loop corner from it."""
+    from bowtrim.model import loop_gain, tracking_corner, trip
+
     config = harness.settings()
     channels = int(dut.CHANNELS.value)
     parameters = [harness.channel_parameters(fields) for fields in config["channels"]]
@@ -74,12 +75,17 @@ async def tracking_corner_case(dut):
     dut.noise_source.value = 0
     await start_search(dut, channels)
 
+    view = harness.PlantView(dut.plant_view, channels)
+    written = [0]
+
     def step(line):
-        coarse = harness.unpack(dut.coarse.value.to_unsigned(), 3, channels)
-        fine = harness.unpack(dut.fine.value.to_unsigned(), 6, channels)
-        outputs = plant.step(coarse, fine, int(dut.chop.value.to_unsigned() & 1), line)
-        dut.comparator_test.value = int(outputs @ weights)
-        return coarse, fine
+        """One plant step on the codes of this cycle; True when the codes or chop changed."""
+        changed = view.read()
+        outputs = int(plant.step(view.coarse, view.fine, view.chop, line) @ weights)
+        if outputs != written[0]:
+            written[0] = outputs
+            dut.comparator_test.value = outputs
+        return changed
 
     for _ in range((SEARCH_WINDOWS + 1) * harness.WINDOW_CYCLES):
         await FallingEdge(dut.clk)
@@ -93,22 +99,21 @@ async def tracking_corner_case(dut):
     # tracking on data, one decision a window read from the code's move
     dut.track.value = 1
     offsets, decisions, moves = [], [], [[] for _ in range(channels)]
-    coarse, fine = step("prbs")
-    window_fine = fine.copy()
-    window_coarse = coarse.copy()
-    previous = fine.copy()
+    # A view's arrays are replaced on a change and never written, so they are kept without a copy.
+    step("prbs")
+    window_coarse, window_fine = view.coarse, view.fine
+    previous = view.fine
     for cycle in range(1, config["windows"] * harness.WINDOW_CYCLES + 3):
         await FallingEdge(dut.clk)
-        coarse, fine = step("prbs")
-        for index in numpy.flatnonzero(fine != previous):
-            moves[index].append(cycle)
-        previous = fine.copy()
+        if step("prbs"):
+            for index in numpy.flatnonzero(view.fine != previous):
+                moves[index].append(cycle)
+            previous = view.fine
         if cycle % harness.WINDOW_CYCLES == 2:
             for index, channel in enumerate(parameters):
                 offsets.append(1e3 * (channel.mission_v - trip(channel, window_coarse[index], window_fine[index])))
-                decisions.append(int(numpy.sign(window_fine[index] - fine[index])))
-            window_fine = fine.copy()
-            window_coarse = coarse.copy()
+                decisions.append(int(numpy.sign(window_fine[index] - view.fine[index])))
+            window_coarse, window_fine = view.coarse, view.fine
     dut.track.value = 0
 
     try:

@@ -23,10 +23,14 @@ module cal_tb #(
   logic [3*CHANNELS-1:0] coarse;
   logic [6*CHANNELS-1:0] fine;
 
+  // codes and channel 0's chop in one word for the model loop
+  logic [9*CHANNELS:0] plant_view;
+  assign plant_view = {chop[0], fine, coarse};
+
   for (genvar k = 0; k < CHANNELS; k++) begin : channel
     logic comparator;
     logic comparator_noise = 1'b0;
-    logic [5:0] fine_before;
+    logic [5:0] fine_now, fine_before;
     int seed;
     int noise;
     int residual;
@@ -51,16 +55,15 @@ module cal_tb #(
       comparator_noise <= chop[k] ? (noise - residual > 0) : (residual + noise > 0);
     end
 
-    // tracking moves, counted against the sign of the residual they saw
-    always @(posedge clk) begin
-      fine_before <= fine[6*k +: 6];
-      if (!rst_n || !track) begin
-        agree <= 0;
-        disagree <= 0;
-      end else if (fine[6*k +: 6] != fine_before) begin
-        if ((fine_before >= 6'(mid_code)) == (fine[6*k +: 6] < fine_before)) agree <= agree + 1;
-        else disagree <= disagree + 1;
+    // Tracking moves, counted against the sign of the residual they saw. The block wakes on a code
+    // change only, because a clocked count costs every channel a process run each cycle.
+    assign fine_now = fine[6*k +: 6];
+    always @(fine_now) begin
+      if (rst_n && track) begin
+        if ((fine_before >= 6'(mid_code)) == (fine_now < fine_before)) agree = agree + 1;
+        else disagree = disagree + 1;
       end
+      fine_before = fine_now;
     end
   end
 

@@ -7,8 +7,6 @@ from pathlib import Path
 import numpy
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from bowtrim.model import CalibrationPlant, ChannelParameters, loop_gain
-
 SETTINGS_VARIABLE = "BOWTRIM_LOGIC_CASE"
 CORE_PERIOD_NS = 2
 WINDOW_CYCLES = 1088
@@ -31,6 +29,7 @@ CODES = 0x100
 CONTROL_RESTART = 1 << 0
 CONTROL_RETRAIN = 1 << 1
 CONTROL_BURSTS = 1 << 8
+CONTROL_KEEP_CODES = 1 << 10
 
 LINES = ("hold", "prbs", "zero")
 
@@ -42,7 +41,12 @@ def settings():
     return json.loads(Path(path).read_text())
 
 
+# The model is imported where it is used, because scipy costs a simulator without a plant about a
+# CPU second to load.
+
 def channel_parameters(fields):
+    from bowtrim.model import ChannelParameters
+
     fields = dict(fields, reference_codes=tuple(fields["reference_codes"]),
                   coarse_bit_v=tuple(fields["coarse_bit_v"]), fine_bit_v=tuple(fields["fine_bit_v"]))
     return ChannelParameters(**fields)
@@ -103,16 +107,38 @@ async def configure(die, clk, registers):
         await apb_write(die, clk, int(address), int(value))
 
 
+class PlantView:
+    """One die's plant inputs, read as one word (codes, chop and line code) and decoded only when it changes."""
+
+    def __init__(self, handle, channels):
+        self.handle = handle
+        self.channels = channels
+        self.word = None
+
+    def read(self):
+        """True when the word changed since the last read."""
+        word = self.handle.value.to_unsigned()
+        if word == self.word:
+            return False
+        self.word = word
+        self.coarse = unpack(word, 3, self.channels)
+        self.fine = unpack(word >> 3 * self.channels, 6, self.channels)
+        rest = word >> 9 * self.channels
+        self.chop = rest & 1
+        self.line_code = rest >> 1
+        return True
+
+
 class ModelLoop:
     """Each die's comparators from its own plant, one step a core cycle, on the line its far die drives."""
 
     def __init__(self, dut, dies, plants, channels):
         self.dut = dut
-        self.dies = dies
         self.plants = plants
-        self.channels = channels
         self.weights = 1 << numpy.arange(channels, dtype=numpy.int64)
-        self.codes = [None] * len(dies)
+        self.views = [PlantView(die.plant_view, channels) for die in dies]
+        self.comparators = [die.comparator_test for die in dies]
+        self.outputs = [0] * len(dies)
         self.lines_seen = [set() for _ in dies]
 
     async def run(self, count):
@@ -121,16 +147,16 @@ class ModelLoop:
             self.step()
 
     def step(self):
-        for index, (die, plant) in enumerate(zip(self.dies, self.plants)):
+        # comparator_test starts at zero, so only a changed output is written
+        for index, (view, plant) in enumerate(zip(self.views, self.plants)):
             if plant is None:
                 continue
-            coarse = unpack(die.coarse.value.to_unsigned(), 3, self.channels)
-            fine = unpack(die.fine.value.to_unsigned(), 6, self.channels)
-            self.codes[index] = (coarse, fine)
-            line = LINES[int(die.line_code.value)]
-            self.lines_seen[index].add(line)
-            outputs = plant.step(coarse, fine, int(die.chop.value), line)
-            die.comparator_test.value = int(outputs @ self.weights)
+            if view.read():
+                self.lines_seen[index].add(LINES[view.line_code])
+            outputs = int(plant.step(view.coarse, view.fine, view.chop, LINES[view.line_code]) @ self.weights)
+            if outputs != self.outputs[index]:
+                self.outputs[index] = outputs
+                self.comparators[index].value = outputs
 
     async def until(self, condition, limit):
         """Step until condition() holds, at most limit cycles; return the cycles taken or None."""
@@ -143,12 +169,16 @@ class ModelLoop:
 
 
 def plant_for(channel_fields, seed):
+    from bowtrim.model import CalibrationPlant
+
     return CalibrationPlant([channel_parameters(fields) for fields in channel_fields], seed)
 
 
 def gain_from_moves(agree, disagree, decisions, step_mv):
     """K per mV from tracking moves at a residual of +-step_mv: a move that agreed with the residual's
     sign counts +1, one against it -1, a window without a move 0."""
+    from bowtrim.model import loop_gain
+
     if decisions <= 0 or agree < 0 or disagree < 0 or agree + disagree > decisions or step_mv <= 0:
         raise ValueError(f"K needs {decisions} decisions to hold {agree} agreeing and {disagree} other moves")
     signs = numpy.zeros(decisions)

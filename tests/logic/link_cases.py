@@ -220,3 +220,53 @@ async def quiet_codes(dut):
     harness.verdict(config, passed, f"{moves} code moves in all, {zero_moves[0]} of them while the payload was "
                     f"zero, {outside} outside a burst; lines seen {', '.join(lines)}",
                     code_moves=moves, moves_outside=outside)
+
+
+@cocotb.test()
+async def kept_codes(dut):
+    """A restart with CONTROL.keep_codes comes up again on the codes of the first search, without a search."""
+    config = harness.settings()
+    channels = int(dut.LANES.value) + 1
+    die = dut.die[0]
+    die.model_target.value = config["model_target"]
+    await reset(dut, [die], [{"model_comparator": 1}])
+    await harness.configure(die, dut.clk, config["registers"])
+    if await wait_all(dut, [die], "link_up", config["cycle_limit"]) is None:
+        harness.verdict(config, False, f"the first bring-up not in mission after {config['cycle_limit']} cycles")
+        return
+    searched = int(die.searches.value)
+    found = (int(die.coarse.value), int(die.fine.value))
+
+    # restart on the kept codes, with a hold that no longer covers a search
+    await harness.configure(die, dut.clk, config["restart_registers"])
+    await harness.apb_write(die, dut.clk, harness.CONTROL,
+                            harness.CONTROL_RESTART | harness.CONTROL_KEEP_CODES | harness.CONTROL_BURSTS)
+    control = await harness.apb_read(die, dut.clk, harness.CONTROL)
+    dropped = die.link_up.value == 0
+    good_before = int(die.good_words.value)
+    waited = await wait_all(dut, [die], "link_up", config["cycle_limit"])
+    if waited is not None:
+        await harness.cycles(dut, config["mission_cycles"])
+    status = await harness.apb_read(die, dut.clk, harness.STATUS)
+    kept = (int(die.coarse.value), int(die.fine.value))
+    coarse = harness.unpack(kept[0], 3, channels)
+    fine = harness.unpack(kept[1], 6, channels)
+    good = int(die.good_words.value) - good_before
+    bad = int(die.bad_words.value)
+
+    checks = {
+        "CONTROL reads keep_codes back": bool(control & harness.CONTROL_KEEP_CODES),
+        "one search, before the restart": searched == 1 and int(die.searches.value) == 1,
+        "link dropped on the restart": dropped,
+        "link up again": waited is not None and die.link_up.value == 1 and die.fault.value == 0,
+        "codes as found": kept == found,
+        "codes away from reset": bool(((coarse != 4) | (fine != 16)).all()),
+        "cal_done held": bool((status >> 8) & 1),
+        "mission words as sent": bad == 0 and good >= config["mission_words"],
+    }
+    missed = [name for name, passed in checks.items() if not passed]
+    codes = ", ".join(f"({c}, {f})" for c, f in zip(coarse.tolist(), fine.tolist()))
+    reason = (f"{int(die.searches.value)} searches, codes {codes} kept through the restart, up again after "
+              f"{waited} cycles, {good} words as sent, {bad} not"
+              + (f"; missed: {', '.join(missed)}" if missed else ""))
+    harness.verdict(config, not missed, reason, up_cycles=waited, searches=int(die.searches.value))

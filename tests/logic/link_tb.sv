@@ -89,6 +89,10 @@ module link_tb #(
       line_code <= tx_hold[FAR] ? 2'd0 : (&zero_words ? 2'd2 : 2'd1);
     end
 
+    // everything the model plant reads, in one word
+    logic [9*CHANNELS+2:0] plant_view;
+    assign plant_view = {line_code, chop, fine, coarse};
+
     // mission words, numbered and spread so that a rotated or repeated word cannot pass
     logic [31:0] sent = '0;
     always @(posedge clk) if (tx_ready) sent <= sent + 1'b1;
@@ -115,6 +119,10 @@ module link_tb #(
         expect_index <= index + 1'b1;
       end
     end
+
+    // searches started
+    int searches = 0;
+    always @(posedge clk) if (logic_die.cal_start) searches <= searches + 1;
 
     // code moves, and those made outside a retraining burst
     int code_moves = 0;

@@ -149,3 +149,47 @@ def test_output_ports_of_the_top():
     assert "clk" not in ports and "rx_data" not in ports
     with pytest.raises(logic.BenchError):
         logic.output_ports(CASES / "logic_cases_garbled.toml")
+
+
+# strict runs and kept codes
+
+def test_strict_run_fails_on_a_failure_or_an_unknown_output():
+    assert logic.exit_status(1, 0, strict=True) == 1
+    assert logic.exit_status(0, 3, strict=True) == 1
+    assert logic.exit_status(0, 0, strict=True) == 0
+    assert logic.exit_status(2, 3, strict=False) == 0
+
+
+def keeps_codes(case):
+    control = logic.registers(case.get("registers", {})).get("0", 0)
+    return bool(control & harness.CONTROL_KEEP_CODES)
+
+
+def test_only_the_link_sweeps_skip_the_search():
+    cases = {case["name"]: case for case in logic.read_cases()[1]}
+    skipping = {name for name, case in cases.items() if keeps_codes(case)}
+    assert skipping == {"divider_phase_latency", "word_clock_phase"}
+    for name in ("staggered_resets", "codes_outside_bursts", "kept_codes"):
+        assert not keeps_codes(cases[name])
+    assert all(case["kind"] == "mission_words" for case in map(cases.get, skipping))
+
+
+def test_keep_codes_bit_is_the_registers_own():
+    bit = harness.CONTROL_KEEP_CODES.bit_length() - 1
+    assert harness.CONTROL_KEEP_CODES == 1 << bit
+    assert f"keep_codes <= pwdata[{bit}];" in (ROOT / "rtl" / "registers.sv").read_text()
+    assert "keep_codes" in (ROOT / "doc" / "registers.rst").read_text()
+
+
+def test_mission_summary_takes_the_fewest_words_and_every_failure():
+    low = {"passed": True, "reason": "up", "dies": 8, "fewest_words": 671}
+    high = {"passed": True, "reason": "up", "dies": 8, "fewest_words": 677}
+    for results in ([low, high], [high, low]):
+        passed, reason = logic.mission_summary(results)
+        assert passed and "16 settings in 2 runs" in reason and "671 words" in reason
+    lost = {"passed": False, "reason": "1 of 8 settings lost mission words"}
+    for results in ([lost, high], [high, lost]):
+        passed, reason = logic.mission_summary(results)
+        assert not passed and reason.startswith("1 of 2 runs failed") and "lost mission words" in reason
+    with pytest.raises(logic.BenchError):
+        logic.mission_summary([])
