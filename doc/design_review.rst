@@ -5,6 +5,8 @@ The lane plan was reviewed before design work by readers who had only the requir
 plan. They worked concrete cases through it by arithmetic and reported faults they could show. A
 second reading of the plan added four cases later. The plan was fixed as stated below, and each
 finding names the bench or run that covers it. A figure names the command and corner that made it.
+The logic bench's figures below come from its run in the clean-clone ``bash .ci/run`` on commit
+bbe50dd.
 Findings whose part is not built yet name the bench that will cover them, and that part stands on
 the pending list (signoff/pending).
 
@@ -28,10 +30,13 @@ Findings of the first review
      - The logic finds both edges of the dead zone and keeps the midpoint. The comparator offset
        must stay within 6 mV (3 sigma) referred to the amplifier input, and 32 cycles after each
        code change are blanked.
-     - cal_comparator is sized to 9.1 mV (3 sigma) at its own input, 6.0 mV at the amplifier input
-       with a gain of 1.5, by a per-device sensitivity estimate at tt (no seeded run yet). The logic
-       bench cases (comparator offset of 9 mV, amplifier offset of 5 mV, end within 1 LSB) and the
-       offset bench are not built yet.
+     - The logic bench's case chopped_comparator_offset (comparator offset of +-9 mV at its input,
+       path offset of +-5 mV, gain 1.5, no noise) ends within 0.5 LSB with the two chopper phases on
+       different coarse codes. The offset bench measures the comparator on transistors over the 17
+       named seeds: up to 19.4 mV at its own input (ss_cold), past the 9.1 mV estimated
+       at tt, but the filter sees the slicer input behind the whole path's gain, so it refers to the
+       pad as a few microvolts, and every seed trims to within 1.47 mV (offset bench in the clean-clone
+       run on commit bbe50dd, README).
    * - 2
      - The coarse ramp stops just past the flip, so the residual is one-sided and half of the fine
        range is wasted. With the LSB 25% low, about a fifth of the channels rail.
@@ -39,8 +44,10 @@ Findings of the first review
      - The fine code is held 15 LSB above mid-scale during the ramp. Coarse step 30 +- 3 fine LSB,
        fine LSB within 10% of 0.4 mV at every corner.
      - ``benches/dac.py`` at the four corners over the nominal devices and 17 named seeds (rows
-       fine_lsb, coarse_step_low, coarse_step_high and dac_dnl, table below). The residual sweep
-       belongs to the logic bench, not built yet.
+       fine_lsb, coarse_step_low, coarse_step_high and dac_dnl, table below). The logic bench's
+       case coarse_residual_sweep (coarse step 27 and 33 LSB, LSB 0.36 and 0.44 mV, 9 residuals
+       over two coarse steps) ends within 1 LSB or the rule of finding 18 on all 36 channels with
+       no flag, and trim_range_edges flags +-60 mV and not +-45 or +-41.9 mV.
    * - 3
      - The amplifier's output common mode (0.20 to 0.31 V) is below an NMOS pair's threshold at
        ss_cold, so an NMOS StrongARM would integrate about 30 times slower.
@@ -76,22 +83,29 @@ Findings of the first review
        55 kHz.
      - can block tracking_corner
      - Fine LSB within 10% of 0.4 mV. The code still moves one LSB per decision.
-     - ``benches/dac.py`` as in finding 2. The model's tracking corner at both ends of the LSB
-       tolerance is not built yet.
+     - ``benches/dac.py`` as in finding 2. The model bench prints tracking_corner_khz for the
+       largest LSB of the nominal and 17 seeded DACs at each corner (README, model table, clean-clone run on commit bbe50dd). The logic
+       bench's case tracking_corner measures K through the logic's own decisions and gives the
+       corner at 0.36 and 0.44 mV, and white_noise_gain checks K against (2/pi) sqrt(N)/sigma =
+       4.07 per mV on 5 mV rms of white noise within 5%.
    * - 7
      - A self-synchronising PRBS checker locks at any bit offset, so training cannot find the word
        boundary.
      - wrong mission data
      - Training starts with the alignment word 0x0000FFFF and the receive gearbox slips a bit per
        word until it finds it.
-     - The logic bench, not built yet. The lane bench finds its own alignment on a prefix that is
-       never counted.
+     - The logic bench's case divider_phase_latency: two d2d_logic in loopback through a
+       bit-accurate lane, the receive divider in each of its 4 phases and latencies of 0 to 31
+       bits, every mission word as sent in all 128 settings.
    * - 8
      - A receiver's calibration depends on the far die's sequencer when the dies are reset apart.
      - wrong codes at bring-up
      - Both dies are reset together, each transmitter holds mid-level with its forwarded clock
        stopped for 48 us, and a receiver starts only after 1 us of quiet clock.
-     - The logic bench with two dies, not built yet.
+     - The logic bench's case staggered_resets: resets 8.2 us apart, and one die reset at sample
+       700 of a window, end on the codes of a pair reset together. The case compares with that
+       pair, not with the plant's trip point, so it would not catch a wrong search that both
+       pairs share.
    * - 9
      - The logic does not fit the 12,000 cells first planned.
      - CI time
@@ -416,6 +430,24 @@ are numbered on from the first review.
        carries threshold mismatch, and each switch is about 3% of its resistor at ss_hot.
      - ``benches/dac.py`` over nominal devices and 17 named seeds at four corners: rows fine_lsb,
        coarse_step_low, coarse_step_high and dac_dnl in ``signoff run signoff/lane.toml``.
+       The offset bench measures each seed's own bit steps by operating points and calibrates
+       each seed on the model with them (row offset_trimmed).
+   * - 17
+     - A two-entry receive FIFO drops words, because a word written every 2 ns and read through a
+       two-flop synchroniser is overwritten before it is read.
+     - wrong mission data
+     - The receive FIFO has four entries with Gray pointers, and both dies' core clocks come from one
+       reference, so the link is mesochronous (``rtl/gray_fifo.sv``, ``rtl/rx_gearbox.sv``).
+     - The logic bench's case word_clock_phase: the receive word clock's phase against the core
+       clock swept over a core period in 100 ps steps, every mission word as sent and none lost or
+       repeated. A 2 GHz word clock repeats every 500 ps, so the 20 steps give 5 distinct timings.
+   * - 18
+     - The finding-2 case asked for a coarse step outside its own tolerance.
+     - false logic failures
+     - The case runs the coarse step at 27 and 33 LSB and the LSB at +-10%, and ends within 1 LSB,
+       or within abs(S - 30)/2 LSB for a coarse step of S LSB where the chopper phases end on
+       different coarse codes.
+     - The logic bench's case coarse_residual_sweep (finding 2).
    * - 19
      - The lane took 25 to 28 CPU minutes a corner in CI, and the whole run with faults had no single
        bound.
@@ -453,15 +485,19 @@ Findings of the second review
        ff_cold with 1 mV rms noise and a 10 mV blip on the pads.
    * - 3
      - The receiver cannot tell when a retraining burst starts or ends, so it can track on idle data.
-     - not built yet
-     - Burst markers and tracking only on windows with the checker locked go into offset_cal and the
-       sequencer (pending row retrain-markers).
+     - closed
+     - Every burst is framed by start and end marker words, and offset_cal moves the fine code only
+       on windows inside the markers over which the PRBS checker stayed locked on data that were not
+       all zero. The logic bench's case codes_outside_bursts sees 7 code moves, none outside a
+       burst, with zero and with live payload, and clock_never_quiet ends in a flagged quiet
+       time-out with no channel searched.
    * - 4
      - The comparator offset also shifts the coarse decision, so the dead zone can fall outside the
        fine range.
-     - not built yet
-     - Each chopper phase searched with its own codes, averaged, goes into offset_cal (pending row
-       dead-zone-coarse).
+     - closed
+     - Each chopper phase runs its own coarse ramp and fine SAR in the same windows, and the two are
+       averaged (``rtl/offset_cal.sv``). The logic bench's case coarse_decision_offset ends within
+       0.5 LSB with the phases on different coarse codes.
 
 Findings of the review of the corners work
 ------------------------------------------
@@ -535,23 +571,27 @@ them.
      - Not removed. The larger gain ahead of the copy shrank it to about 0.1 mV nominal and 0.8 mV
        over the seeds at ss_hot. A cross pair equal to the diodes still gave up to 1.5 mV over the
        seeds, because the driver's other cross couplings add to it (pending row data-path-latch).
-       The model must carry the path's DC transfer with its hysteresis.
-     - ``benches/dac.py`` prints path_hysteresis_max_mv at every corner. The model bench, not built
-       yet.
+       The model carries the path's DC transfer with its hysteresis.
+     - ``benches/dac.py`` prints path_hysteresis_max_mv at every corner. The model bench measures
+       the nominal path's hysteresis on its own triangles, and the offset bench each seed's, which
+       its channel carries into the calibration on the model.
    * - 25
      - Deciding each chopper phase in its own window takes 20 windows and 43.5 us, past the 40 us
        limit.
      - blocks cal_done
      - One window carries both phases, 512 samples each on its own code, so the search takes 14
        windows (30.5 us with the blanking).
-     - The model bench (cal_done_us at every corner) and the logic bench, not built yet.
+     - The model bench: cal_done_us is 31.47 at every corner, the logic found by Icarus around the
+       model (README, model table, clean-clone run on commit bbe50dd).
    * - 26
      - Codes found on the model null the far hold level, so an offset bench that drives the pad at
        vddio/4 would read the line's drop as residual offset.
      - false failures of offset_trimmed
      - The offset bench drives the pad at the far hold level from an operating point of the far
        driver in its hold, the channel and the termination, as the DAC bench now does.
-     - The offset bench, not built yet.
+     - The offset bench at four corners (row offset_trimmed, README offset table): the far hold
+       level comes from the bench's own operating point, and the trimmed offsets are 0.66 to
+       1.47 mV at most over the corners (clean-clone run on commit bbe50dd).
    * - 27
      - The flow was budgeted in wall time on 8 cores, while CI is bound by CPU time on 2.
      - CI past its bound on 2 cores
@@ -564,7 +604,9 @@ them.
      - no mission data
      - After each slip the logic waits for the slipped words to reach the checker, or searches all
        32 rotations of a 64-bit window at once.
-     - The logic bench, divider phases and latencies of 0 to 31 bits, not built yet.
+     - The receive gearbox slips on the core side where words leave the FIFO, and the sequencer
+       waits 4 words after each slip before it judges. The logic bench's case
+       divider_phase_latency aligns at all 32 bit offsets in each of the divider's 4 phases.
    * - 29
      - The whole logic, about 29,000 cells at 16 lanes and 17 channels, does not fit the flow's CI
        budget (a 16,600-cell block took 141 CPU minutes on 2 threads).

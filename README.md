@@ -32,7 +32,7 @@ Receiver
   they see ck.
 ```
 
-The neighbouring lines of the channel carry their own PRBS patterns in every lane run. The logic, the Python model and the IBIS-AMI view are not built yet (see Open items).
+The neighbouring lines of the channel carry their own PRBS patterns in every lane run. The logic (rtl/) brings the link up and trims the 17 channels, and the Python model (bowtrim/model.py) stands in for the receive path while the logic runs in Icarus, so the trim codes of every lane run are those the logic finds on the model at the lane's corner. The IBIS-AMI view is not built yet (see Open items).
 
 ## Results
 
@@ -42,18 +42,18 @@ Figures from the transistor lane, one data bit and the forwarded clock, PRBS7 at
 |---|---|---|---|---|---|
 | PRBS7 bits compared (prbs_bits) | 127 or more | 128 | 128 | 128 | 128 |
 | Bit errors (prbs_errors) | 0 | 0 | 0 | 0 | 0 |
-| Eye height at the slicer input, differential (mV) | 80 or more at ss | 1386 | 1292 | 1303 | 1480 |
-| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.840 | 0.800 | 0.768 | 0.896 |
-| Eye height at the data delay's tap, differential (mV) | 80 or more at ss (own row) | 634.5 | 254.6 | 484.7 | 791.6 |
-| Eye width at the data delay's tap (UI) | 0.55 or more at ss (own row) | 0.840 | 0.704 | 0.736 | 0.880 |
-| Eye height at the amplifier outputs, differential (mV) | reported | 249.4 | 166.0 | 223.1 | 269.2 |
-| Eye width at the amplifier outputs (UI) | reported | 0.872 | 0.800 | 0.816 | 0.888 |
-| Lane energy (pJ/bit) | 0.7 or less at tt | 0.308 | 0.227 | 0.221 | 0.435 |
-| Sampling offset from the eye centre, aperture included (UI) | within 0.1 (own row) | +0.021 | -0.054 | -0.023 | +0.057 |
+| Eye height at the slicer input, differential (mV) | 80 or more at ss | 1389 | 1294 | 1308 | 1478 |
+| Eye width at the slicer input (UI) | 0.55 or more at ss | 0.856 | 0.824 | 0.800 | 0.872 |
+| Eye height at the data delay's tap, differential (mV) | 80 or more at ss (own row) | 635.1 | 255.1 | 485.1 | 789.0 |
+| Eye width at the data delay's tap (UI) | 0.55 or more at ss (own row) | 0.840 | 0.704 | 0.752 | 0.888 |
+| Eye height at the amplifier outputs, differential (mV) | reported | 249.3 | 165.9 | 222.5 | 269.3 |
+| Eye width at the amplifier outputs (UI) | reported | 0.864 | 0.784 | 0.808 | 0.904 |
+| Lane energy (pJ/bit) | 0.7 or less at tt | 0.308 | 0.227 | 0.221 | 0.436 |
+| Sampling offset from the eye centre, aperture included (UI) | within 0.1 (own row) | +0.021 | -0.058 | -0.023 | +0.053 |
 | Slicer aperture after the ck crossing (ps) | none | 4.43 | 4.67 | 5.45 | 3.30 |
-| Hold level minus data mid-swing at the receive pad (mV) | none | +1.18 | +1.64 | +1.77 | +1.18 |
+| Hold level minus data mid-swing at the receive pad (mV) | none | +1.19 | +1.64 | +1.77 | +1.18 |
 
-The lane figures are schematic (no layout), from the lane bench, `.venv/bin/python benches/lane.py --corner C` on commit 6071d3d, and the clean-clone run of `bash .ci/run` on commit 5258506 gave the same figures. The slicers see the data limited to full swing by the data delay's copy of the clock driver, so the eye at the slicer input is that driver's swing. The lane decides at the copy's input, the data delay's tap, which is held to the specification's slicer-input limits as the project's own rows. The amplifier outputs are the last linear node, where the model and the IBIS-AMI view will be compared. Each node's eye is measured over the same 128 compared bits, aligned by its own latency found from the waveforms. The data delay's first stage and spine driver gain about 1.8 and 1.6 at ss_hot, so the tap's eye is taller than the amplifier's. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.302 pJ/bit at tt with the clock path's fanout, the data delay and the clock driver's preamplifier, and to 0.308 with the wider stages of the offset mend. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58, before the preamplifier) it added 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset. On the first cut the deck found no operating point at the 0 C corners with 1 Gohm; that was not tried again, so the effect there is not measured.
+The lane figures are schematic (no layout), from the lane bench in the clean-clone run of `bash .ci/run` on commit bbe50dd, with the trim codes that the logic found on the model at each corner (model table below). The slicers see the data limited to full swing by the data delay's copy of the clock driver, so the eye at the slicer input is that driver's swing. The lane decides at the copy's input, the data delay's tap, which is held to the specification's slicer-input limits as the project's own rows. The amplifier outputs are the last linear node, where the model is compared with the transistors and the IBIS-AMI view will be. Each node's eye is measured over the same 128 compared bits, aligned by its own latency found from the waveforms. The data delay's first stage and spine driver gain about 1.8 and 1.6 at ss_hot, so the tap's eye is taller than the amplifier's. The sampling offset is the crossing of the slicer clock at vdd/2 plus the slicer's aperture, which the lane bench measures at its own corner with the same driver feeding the slicers, against the centre of the open eye. The energy counts the core and driver rails of both ends and the forwarded-clock rails at one sixteenth, over 127 bits. It rose from 0.167 to 0.302 pJ/bit at tt with the clock path's fanout, the data delay and the clock driver's preamplifier, and to 0.308 with the wider stages of the offset mend. The lane deck sets ngspice's rshunt to 10 Mohm for its operating point at the 0 C corners. Against the same deck with 1 Gohm at tt (`time ngspice -b` on the deck that `benches/lane.py` wrote, commit c4e6f58, before the preamplifier) it added 0.0032 pJ/bit (1.1%), 0.3 mV of eye height, 0.008 UI of eye width and 0.0016 UI of sampling offset. On the first cut the deck found no operating point at the 0 C corners with 1 Gohm; that was not tried again, so the effect there is not measured.
 
 ![Eyes at tt](doc/eye_tt.png)
 
@@ -61,7 +61,83 @@ The lane figures are schematic (no layout), from the lane bench, `.venv/bin/pyth
 
 ![Channel loss](doc/channel_loss.png)
 
-The trim codes in these runs are static bench codes (coarse 4 and fine 16 on both channels, within 0.2 mV of the trim range's centre), not codes found by the logic.
+The trim codes of the lane runs are found by the logic on the model at the lane's own corner (model table below), applied to the data channel (c0 to c2, f0 to f5) and the clock replica (cc0 to cc2, cf0 to cf5).
+
+### Calibration on the model
+
+The lane bench and the model bench first measure the model's parameters at their corner by block simulations (the far hold level, the path's trip point, gain and hysteresis on slow triangles, every DAC bit by operating points for the nominal devices and the 17 named seeds, the filter, the comparator, the amplifier's gain and bandwidth, the driver's levels and edges, and the channel's pulse response). d2d_logic then runs in Icarus with its 17 offset_cal channels closed around the model's plant, one comparator decision every 2 ns with 1 mV rms of input noise, and the codes it finds go to the transistor lane.
+
+| Figure (model) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Codes found, data / clock replica (coarse, fine) | none | 3, 44 / 3, 46 | 3, 42 / 3, 46 | 3, 40 / 3, 46 | 4, 22 / 3, 46 |
+| Calibration done after reset (us) | 40 or less | 31.47 | 31.47 | 31.47 | 31.47 |
+| Data channel residual at its codes (mV) | none | -0.360 | 0.285 | -0.025 | 0.144 |
+| Fine LSB, nominal / largest of 17 seeds (mV) | none | 0.400 / 0.400 | 0.379 / 0.379 | 0.380 / 0.380 | 0.421 / 0.421 |
+| Tracking-loop K (per mV) | none | 0.503 | 0.724 | 0.586 | 0.479 |
+| Tracking corner (kHz) | 55 or less | 14.73 | 20.07 | 16.29 | 14.73 |
+| Wander corner at 20 / 16 Gb/s (kHz) | 117.5 to 118.5 / 94.55 to 94.65 at tt | 118.22 / 94.57 | 118.22 / 94.57 | 118.22 / 94.57 | 118.22 / 94.57 |
+| Timing margin at 1e-12 (UI) | 0.3 or more (reported) | 0.688 | 0.616 | 0.624 | 0.720 |
+| Model eye at the amplifier output (mV) | none | 257.7 | 172.8 | 228.5 | 284.7 |
+| Transistor eye at the amplifier output (mV) | none | 249.3 | 165.9 | 222.5 | 269.3 |
+| Model eye error (%) | 20 or less at tt | 3.37 | 4.11 | 2.73 | 5.71 |
+
+The figures come from the model bench, and the two eyes and their error from the lane bench, in the clean-clone run of `bash .ci/run` on commit bbe50dd.
+
+The tracking corner is f = K·LSB/(2π·T), with K the slope of the mean window decision against the residual offset on PRBS31 data through the model (with its comparator noise), T one decision (1088 core cycles, 2.176 us) and LSB the largest fine step of the nominal and 17 seeded DACs at the corner. The wander corner is f = P·DR/(2π·n·20·log10 e) for PRBS31 (n = 31) at a penalty of 0.01 dB. The model eye is the eye at the amplifier output built from the model's pulse response over the same compared bits as the lane's, and its error is taken against the transistor eye at the amplifier output. The timing margin is the width of the statistical eye at the amplifier output at 1e-12 with 1 ps rms random jitter and 1 mV rms noise.
+
+![Bathtub at tt](doc/bathtub_tt.png)
+
+![Bathtub at ss_hot](doc/bathtub_ss_hot.png)
+
+The lane bench writes each bathtub in its run folder (bathtub.png, beside the rates in bathtub.dat), and these two are copied from the model bench's folders at tt and ss_hot in the clean-clone run on commit bbe50dd.
+
+### Offset after trim over the named seeds
+
+The offset bench gives every device of the amplifier, the reference, both DACs, the data delay and its clock driver copy, the chopper, the comparator and both slicers a threshold offset of σ = 30 mV/√(fins × m), for each of the 17 named seeds. For each seed it measures on transistors the path's trip point against the far hold level on slow triangles both ways, the comparator's and both slicers' offsets by binary searches of single decisions, and its own DAC bit steps by operating points. The 17 seeds then calibrate at once as the 17 channels of d2d_logic on the model, each channel carrying its seed's figures, and each seed's trip point is measured again on transistors at the codes found.
+
+| Figure (schematic, 17 seeds) | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Largest trimmed offset (mV) | 8 or less | 0.655 | 0.658 | 0.872 | 1.469 |
+| Worst trimmed seed (mV) | none | +0.655 (harbor) | +0.658 (harbor) | +0.872 (quartz) | +1.469 (harbor) |
+| Largest untrimmed offset (mV) | reported | 21.22 | 20.23 | 18.47 | 24.48 |
+| Largest slicer offset, 34 slicers (mV) | reported | 14.95 | 16.36 | 12.42 | 12.80 |
+| Largest comparator offset at its input (mV) | none | 15.50 | 12.75 | 19.38 | 15.25 |
+| Largest path hysteresis (mV) | none | 0.166 | 0.855 | 0.138 | 0.158 |
+| Channels flagged | none | 0 | 0 | 0 | 0 |
+
+The figures come from the offset bench in the clean-clone run of `bash .ci/run` on commit bbe50dd.
+
+The comparator's offset is referred to the pad through the whole path's gain, so it moves the trimmed offset by microvolts. The worst trimmed seeds (harbor and quartz) sit on coarse code 5, where the model's sum of single-bit steps misses the transistor DAC's coarse nonlinearity: at ff_cold the model put harbor at +0.29 mV and the transistors at +1.47 mV.
+
+![Training trace](doc/training_trace.png)
+
+The trace shows the 17 seeds' codes at each window of the search at tt, drawn by `doc/plot_training.py` from the offset bench's calibration results in the clean-clone run on commit bbe50dd. Both chopper phases ramp the coarse code from 0 with the fine code held at 47, then run the fine SAR on their own codes, and at the end the two phases are averaged into the codes kept.
+
+### Logic bench
+
+`make cal` (or `signoff sim signoff/lane.toml logic`) runs the logic's self-checking cases in Icarus with cocotb, around the model's plant with channels that each case sets (tests/cases/logic_cases.toml). A case that fails stays in as a listed miss with its reason (tests/cases/logic_misses.toml, empty now), and is not counted in failures.
+
+| Case | What it checks | Result |
+|---|---|---|
+| normal_calibration | 17 channels with offsets over the trim range end within 1 LSB | pass: 17 channels, 0 missed, cal_done 31.5 us; amber -0.40 LSB at (3, 44); basalt +0.15 LSB at (3, 32) |
+| no_convergence_flag | offsets past the range raise the channel flag | pass: 2 channels, 0 missed, cal_done 31.5 us; past_high flagged at (7, 63); past_low flagged at (0, 0) |
+| calibration_timeout | a search cut short by CAL_TIMEOUT ends in fault | pass: fault after 8600 cycles, time-out event 1, receive state 9, link_up 0 |
+| chopped_comparator_offset | finding 1: comparator +-9 mV, path +-5 mV, within 1 LSB | pass: 4 channels, 0 missed, cal_done 31.5 us; plus_plus -0.50 LSB at (4, 28), phases apart; plus_minus -0.50 LSB at (4, 28), phases apart |
+| coarse_residual_sweep | findings 2 and 18: coarse step 27 and 33 LSB, LSB +-10%, residual over two coarse steps | pass: 36 channels, 0 missed, cal_done 31.5 us; step27_lsb0.36_0 +1.00 LSB at (2, 44); step27_lsb0.36_1 -0.75 LSB at (3, 22) |
+| trim_range_edges | +-45 and +-41.9 mV unflagged, +-60 mV flagged | pass: 6 channels, 0 missed, cal_done 31.5 us; plus_45 -0.50 LSB at (7, 38); minus_45 +0.50 LSB at (0, 24) |
+| coarse_decision_offset | second review case 4: comparator offset moving the coarse decision | pass: 4 channels, 0 missed, cal_done 31.5 us; plus_low +0.50 LSB at (4, 24), phases apart; plus_high +0.25 LSB at (4, 40), phases apart |
+| white_noise_gain | finding 6: K on 5 mV rms white noise, 4.07 per mV within 5% | pass: K 3.909 per mV against 4.074 (-4.1%), 2880 decisions, 2664 agreed, 192 not, 24 ties |
+| tracking_corner | finding 6: tracking corner at both ends of the LSB tolerance | pass: K 0.710 per mV from 425 decisions, decision every 1088 cycles, corner 18.7 kHz at 0.36 mV, 22.8 kHz at 0.44 mV |
+| divider_phase_latency | finding 7: 4 divider phases by latencies of 0 to 31 bits | pass: 128 settings in 16 runs in mission, every word as sent, 676 words or more each |
+| word_clock_phase | finding 17: word clock phase over a core period in 100 ps steps | pass: 20 settings in 2 runs in mission, every word as sent, 677 words or more each |
+| staggered_resets | finding 8: resets 8.2 us apart, a reset at sample 700 of a window | pass: reference pair up; die 2 up, coarse as reference, fine within 0; die 3 up, coarse as reference, fine within 0; die 4 up, coarse as reference, fine within 0; ... |
+| clock_never_quiet | second review case 2: a clock that never goes quiet | pass: fault after 4100 cycles, quiet time-out event 1, channels busy or done [], cal_done 0 |
+| codes_outside_bursts | second review case 3: no code moves outside bursts or on zero data | pass: 7 code moves in all, 4 of them while the payload was zero, 0 outside a burst; lines seen hold, prbs, zero |
+| kept_codes | CONTROL.keep_codes: a restart keeps the codes and runs no search | pass: 1 searches, codes (2, 40), (2, 42) kept through the restart, up again after 2000 cycles, 671 words as sent, 0 not |
+
+The results come from the logic bench in the clean-clone run of `bash .ci/run` on commit bbe50dd.
+
+The reset test holds d2d_logic (16 lanes) in reset with every input driven and counts the output bits that are unknown after reset: 0 unknown bits, in the clean-clone run on commit bbe50dd.
 
 The trim must reach the untrimmed offset of the whole path, from the pad to the slicer input, at the far hold level where calibration runs. The DAC bench measures it over the 17 named seeds, with threshold mismatch on every device of the amplifier, the data delay, its clock driver copy, the reference and both DACs, and finds each trip point on a slow triangle up and down.
 
@@ -82,7 +158,9 @@ These are schematic figures from `.venv/bin/python benches/dac.py --corner C` on
 
 ```
 make lane CORNER=tt    # one bit and the clock on transistors; CORNER=ss runs ss_hot and ss_cold, CORNER=ff runs ff_cold
-make test              # channel netlists, unit tests, then signoff run signoff/lane.toml
+make cal               # the logic's self-checking cocotb bench in Icarus around the model
+make rtl-lint          # Verilator and Yosys read the logic
+make test              # channel netlists, RTL lint, unit tests, then signoff run signoff/lane.toml
 ```
 
 `make lane` writes its deck, log and waveforms in `build/lane/CORNER/` and prints the bit count, errors, eye, energy, sampling offset, hold error and its own CPU time. Block benches run one at a time with `.venv/bin/python benches/sim.py benches/BENCH.sp --corner CORNER` from the project's root, with the Python of the venv that the Makefile makes. `--corner` also takes the crossings of the specification's ranges that `bowtrim/crossings.toml` defines, and `doc/crossed_corners.rst` holds their results.
@@ -99,8 +177,13 @@ The project needs `signoff`, the sign-off command installed on the machine. `mak
 | dac | `benches/dac.py`, both trim DACs at every code, the trip point of the path from pad to slicer input (amplifier, data delay and its clock driver copy, slicers and filter as load) on a slow triangle up and down, and the far transmitter's hold level through the channel, over the nominal devices and 17 named seeds | fine_lsb, coarse_step_low, coarse_step_high, dac_dnl, trim_margin (own, from the plan) |
 | clock_hold | `benches/clock_hold.py`, the receiver with 1 mV rms seeded noise and a 10 mV blip on the stopped clock pads, then the clock start | clock_hold_ck, clock_hold_ckb, clock_hold_ck4, clock_hold_ck2, clock_hold_present, clock_start_runts, clock_start_ck2_runts, clock_start_word_period (own) |
 | clock_presence | `benches/clock_presence.py`, the clock detector behind the replica amplifier, then the detector alone over 17 named seeds | clock_present_fall, clock_detect_hysteresis, clock_present_hysteresis, clock_detect_open_seeds, clock_detect_hysteresis_seeds (own) |
+| model | `benches/lane.py --model`, the block simulations, the model and the logic on the model, without the transistor lane | cal_done, tracking_corner, wander_20g, wander_16g (specification), timing_margin (reported) |
+| offset | `benches/offset.py`, 17 named seeds on transistors, calibrated at once by the logic on the model | offset_trimmed (specification), offset_untrimmed, offset_slicer (reported) |
+| logic | `benches/logic.py`, the logic's cocotb cases in Icarus, run once | logic_failures, logic_cases, reset_unknown (specification) |
 
-One planted fault, `tests/faults/driver_pullup_at_typical.patch`, sizes the driver's pull-up at the typical corner. The run applies it to a copy and expects driver_one_level to fail at the slow corners.
+The lane bench runs the model and the logic first, so it also prints model_eye_error_pct for the row model_eye at tt.
+
+Three planted faults are applied to copies of the project. `tests/faults/driver_pullup_at_typical.patch` sizes the driver's pull-up at the typical corner and must fail driver_one_level at the slow corners. `tests/faults/fine_dac_unit.patch` draws every fine DAC resistor a decade low and must fail tracking_corner in the model bench. `tests/faults/offset_cal_no_invert.patch` leaves the comparator output uninverted in the second chopper phase, and the logic bench's calibration cases must fail on it.
 
 | Corner | Process | vdd | vddio | Temperature | R and C scale |
 |---|---|---|---|---|---|
@@ -111,19 +194,24 @@ One planted fault, `tests/faults/driver_pullup_at_typical.patch`, sizes the driv
 
 ## CPU time
 
-CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit 5258506, on 8 cores with nothing else running. The lane, the DAC bench and the two clock benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
+CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, must stay under 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit bbe50dd, on 8 cores with nothing else running. The lane, model, offset, logic, DAC and clock benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Time-out |
 |---|---|---|---|---|---|
-| lane (CPU minutes, the aperture bench included) | 13.8 | 12.9 | 13.6 | 14.3 | 40 |
-| driver (minutes) | 2.0 | 1.5 | 2.3 | 4.3 | 20 |
+| lane (CPU minutes, the aperture bench, the model and the logic on the model included) | 14.4 | 13.6 | 14.4 | 14.9 | 40 |
+| model (CPU minutes, one 17-channel calibration in Icarus included) | 1.35 | 1.26 | 1.32 | 1.13 | 20 |
+| offset (CPU minutes, 17 seeds and one calibration) | 6.08 | 5.85 | 7.17 | 10.4 | 20 |
+| logic (CPU minutes, run once) | 4.36 | | | | 30 |
+| driver (minutes) | 1.8 | 1.5 | 2.2 | 4.1 | 20 |
 | amplifier (minutes) | under 0.1 | under 0.1 | under 0.1 | under 0.1 | 10 |
-| dac (CPU minutes, the path over 17 seeds included) | 2.13 | 1.92 | 2.28 | 2.05 | 15 |
-| clock_hold (CPU minutes) | | 3.02 | | 3.70 | 10 |
-| clock_presence (CPU minutes, the 17 seeds included) | 5.40 | 5.10 | 4.88 | 4.97 | 15 |
-| driver fault, driver_one_level at the slow corners (minutes, both corners) | | 2.5 | | | 20 |
+| dac (CPU minutes, the path over 17 seeds included) | 2.23 | 1.93 | 2.47 | 1.83 | 15 |
+| clock_hold (CPU minutes) | | 2.75 | | 2.97 | 10 |
+| clock_presence (CPU minutes, the 17 seeds included) | 4.88 | 4.80 | 4.75 | 4.19 | 15 |
+| driver fault, driver_one_level at the slow corners (minutes, both corners) | | 2.0 | | | 20 |
+| fine DAC fault, tracking_corner in the model bench (CPU minutes, four corners together) | 4.8 | | | | 20 |
+| offset_cal fault, two logic cases on the clean and the patched copy (CPU minutes) | 0.9 | | | | 30 |
 
-The unit tests (247) take about two thirds of a minute and the venv about a minute, so the whole run took 106 CPU minutes (the user and system time of `bash .ci/run`) and 18 minutes of wall time on 8 cores. A 2-core machine would need about 53 minutes at that CPU count. The benches run side by side under signoff, so each one's CPU time is higher than when it runs alone: the lane took 10.4 to 11.0 CPU minutes a corner when its four corners ran beside two other runs on commit 6071d3d.
+The unit tests (325) take under a minute and the venv about a minute, so the whole run took 149 CPU minutes (the user and system time of `bash .ci/run`) and 23 minutes of wall time on 8 cores. A 2-core machine would need about 75 minutes at that CPU count. The benches run side by side under signoff, so each one's CPU time is higher than when it runs alone. The offset bench is the place to win time back: at ff_cold the decision decks of 16 of the 17 seeds stopped on a time step too small and ran again with the step cap halved (18 reruns, two seeds twice). A decision deck takes about 7.5 CPU seconds at ff_cold (`/usr/bin/time ngspice -b` on seed amber's deck), so the reruns cost roughly 3 of its 10.4 CPU minutes.
 
 One lane corner took 27.9 CPU minutes at tt on the first cut (`time .venv/bin/python benches/lane.py --corner tt`, commit 132cf64). On commit 4331b55 the lane deck alone takes 7.16 CPU minutes at tt with a 3 ps step cap, reltol 3e-3, trtol 10 and the KLU solver, against 16.3 for the same deck at the first settings, a 1 ps cap, default tolerances and the default solver, each from `/usr/bin/time ngspice -b lane.sp` on the deck that `benches/lane.py` wrote. That is 44% of the like-for-like run and 26% of the first cut's. The faster deck's figures lie within 1.6 mV (0.12%, smaller) of eye height, 0 UI of eye width, 0.004 UI of sampling offset and 0.06% of energy of the slower run at tt. KLU takes the same time points as the default solver and moved no figure by more than 1e-5 in its own runs at tt and ss_cold. The lane bench also runs the slicer's aperture bench at its corner, about 2.5 CPU minutes.
 
@@ -155,18 +243,58 @@ q0 to q7 hold the received bits in time order, but the receive divider has no re
 | vddio | driver rail and receive reference, 0.40 V |
 | vdd_fc, vddio_fc | forwarded-clock path, counted at one sixteenth in the lane energy |
 
+### Logic
+
+d2d_logic is the logic's top, on a 500 MHz core clock with the 2 GHz transmit and receive word clocks. Its parameter LANES (16) sets the data lanes, and it carries LANES + 1 offset_cal channels, the last for the clock replica. Buses are packed by lane (lane l in bits 8l+7 to 8l of a byte bus, 32l+31 to 32l of a word bus) and by channel (coarse in 3k+2 to 3k, fine in 6k+5 to 6k).
+
+| Port | Direction | Width | Use |
+|---|---|---|---|
+| clk, rst_n | in | 1 | 500 MHz core clock, asynchronous reset (active low) |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 12, 32 | APB register access |
+| prdata, pready, pslverr | out | 32, 1, 1 | APB |
+| tx_clk | in | 1 | 2 GHz transmit word clock from the core clock's reference |
+| tx_data | out | 8 × LANES | transmit words (d0 to d7 of each lane), launched on the rising edge of tx_clk |
+| tx_hold, tx_clock_run | out | 1 | transmitter at mid-level, forwarded clock running |
+| rx_clk | in | 1 | receive word clock (ck2), any phase against clk |
+| rx_data | in | 8 × LANES | q0 to q7 of each lane, read on the rising edge of rx_clk |
+| clock_present | in | 1 | from the clock detector, asynchronous |
+| clock_enable | out | 1 | to the receive clock path |
+| comparator | in | LANES + 1 | calibration comparators (cmp of each lane, cmp_fc last) |
+| chop | out | 1 | chopper control shared by the channels |
+| coarse, fine | out | 3 × (LANES + 1), 6 × (LANES + 1) | trim codes |
+| tx_payload, tx_ready | in, out | 32 × LANES, 1 | mission words from the core, taken when tx_ready is high |
+| rx_payload, rx_valid | out | 32 × LANES, 1 | aligned mission words to the core |
+| cal_done, link_up, fault | out | 1 | every channel trimmed, mission, any flag or time-out |
+
+After reset the transmitter holds mid-level with its forwarded clock stopped (48 us by default). The receiver waits for 1 us of quiet forwarded clock, with the clock replica's coarse code forced to 7 meanwhile, and then all 17 channels search at once (14 windows of 1088 core cycles, 30.5 us). When the hold ends the transmitter starts the clock and sends the alignment word 0x0000FFFF, the receive gearbox slips one bit a word until every lane finds it, and a training burst of PRBS31 brings the checkers to lock with no error. In mission, retraining bursts framed by start and end marker words come every BURST_PERIOD, and inside them offset_cal moves each fine code by one LSB a window while the checker stays locked on data that are not all zero. Every state has a time-out, and a time-out or a no-convergence flag raises fault.
+
+| Offset | Register | Contents |
+|---|---|---|
+| 0x000 | CONTROL | start, retrain, clear_errors, burst_enable, prbs7, keep_codes (a bring-up that keeps the present codes and skips the search) |
+| 0x004 | STATUS | transmit and receive states, link status |
+| 0x008 | EVENTS | sticky time-outs and events (write 1 to clear) |
+| 0x00C | FLAGS | no_converge of each channel |
+| 0x010 to 0x020 | HOLD_CYCLES, ALIGN_CYCLES, TRAIN_CYCLES, BURST_LENGTH, BURST_PERIOD | sequence lengths in core cycles |
+| 0x030 to 0x044 | QUIET_TIMEOUT, CAL_TIMEOUT, CLOCK_TIMEOUT, ALIGN_TIMEOUT, TRAIN_TIMEOUT, BURST_TIMEOUT | time-outs in core cycles |
+| 0x100 + 4k | CODES[k] | channel k's coarse and fine codes, busy, done and no_converge |
+| 0x200 + 4l | ERRORS[l] | lane l's PRBS error bits inside bursts |
+| 0x300 + 4l | LANE_STATUS[l] | lane l's bit offset, aligned and locked |
+
+doc/registers.rst gives every field, the reset values and the link sequence.
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit per block, and the parents transmitter.sp, receiver.sp and lane.sp |
 | channel/ | the channel generator and the netlists it writes |
-| benches/ | the lane bench (lane.py), the DAC bench (dac.py), block benches and the runner sim.py |
-| bowtrim/ | lane figures, measurements, the junction rule, mismatch and named seeds, DAC figures, corner headers, crossings and kit-cell conversion |
+| rtl/ | the logic in SystemVerilog (files.f gives the compile order), with d2d_logic as its top |
+| benches/ | the lane and model bench (lane.py), the DAC bench (dac.py), the offset bench (offset.py), the logic bench (logic.py), block benches and the runner sim.py |
+| bowtrim/ | the model (model.py) and its block simulations (characterise.py), the calibration runner around d2d_logic (calibrate.py), lane figures, measurements, the junction rule, mismatch and named seeds, DAC and offset figures, corner headers, crossings and kit-cell conversion |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes and failures, crossed corners, plots |
-| tests/ | unit tests, with their written inputs in tests/cases/ and planted faults in tests/faults/ |
+| tests/ | unit tests, the logic bench's cocotb cases and testbenches (tests/logic/), written inputs in tests/cases/ and planted faults in tests/faults/ |
 
 ## Open items
 
-Everything not met or not built stands in `signoff/pending`, with its reason. The lane meets its rows at the four corners and makes no errors at the crossing of ss_hot devices with the passives 20% low (doc/crossed_corners.rst), and the trim reaches 4 sigma of the whole path's offset with 12 mV or more to spare. The data delay's copy of the clock driver still latches slightly at ss_hot (0.8 mV of hysteresis at most over the seeds). The clock gate's start, an unannounced clock stop at a fast crossing and the clock detector's margin to a pad blip in its worst seed are listed too. The logic and its bench, the Python model, the offset bench, the IBIS-AMI view and the flow follow in later work.
+Everything not met or not built stands in `signoff/pending`, with its reason. The lane meets its rows at the four corners and makes no errors at the crossing of ss_hot devices with the passives 20% low (doc/crossed_corners.rst), and the trim reaches 4 sigma of the whole path's offset with 12 mV or more to spare. The data delay's copy of the clock driver still latches slightly at ss_hot (0.8 mV of hysteresis at most over the seeds). The clock gate's start, an unannounced clock stop at a fast crossing and the clock detector's margin to a pad blip in its worst seed are listed too. The logic, its bench, the model and the offset bench are built, and the trimmed offset over the 17 named seeds stays under 1.5 mV at every corner. The slicer's measured offset and the chop kick that no model case carries stay listed. The wire-load step, the IBIS-AMI view, the datasheet and the flow follow in later work.
