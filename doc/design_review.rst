@@ -482,15 +482,16 @@ Findings of the second review
      - closed
      - The gated local driver holds ck high and ckb low until the clock detector sees the clock
        (finding 12). ``benches/clock_hold.py`` shows no transition in the hold at ss_hot and
-       ff_cold with 1 mV rms noise and a 10 mV blip on the pads.
+       ff_cold with 1 mV rms noise and a 10 mV blip on the pads. Where the clock never goes quiet, the
+       logic bench's case clock_never_quiet ends in a flagged quiet time-out with no channel
+       searched.
    * - 3
      - The receiver cannot tell when a retraining burst starts or ends, so it can track on idle data.
      - closed
      - Every burst is framed by start and end marker words, and offset_cal moves the fine code only
        on windows inside the markers over which the PRBS checker stayed locked on data that were not
        all zero. The logic bench's case codes_outside_bursts sees 7 code moves, none outside a
-       burst, with zero and with live payload, and clock_never_quiet ends in a flagged quiet
-       time-out with no channel searched.
+       burst, with zero and with live payload.
    * - 4
      - The comparator offset also shifts the coarse decision, so the dead zone can fall outside the
        fine range.
