@@ -38,8 +38,8 @@ WINDOW_US = 1088 * 2e-3
 SETTINGS_VARIABLE = "BOWTRIM_LOGIC_CASE"
 WORKERS = 2
 RESET_STATE_FAULT = 9
-KINDS = ("calibration", "timeout", "never_quiet", "noise_gain", "tracking_corner", "mission_words",
-         "two_dies", "quiet_codes", "kept_codes", "chop_kick")
+KINDS = ("calibration", "timeout", "never_quiet", "noise_gain", "tracking_corner", "tracking_votes",
+         "mission_words", "two_dies", "quiet_codes", "kept_codes", "chop_kick")
 
 # sequencer settings for links that only need to come up: a hold just past the search, short
 # alignment and training
@@ -338,7 +338,8 @@ def run_cocotb_case(case, defaults, simulator):
         return bool(result["passed"]), result["reason"]
     if kind == "noise_gain":
         result = simulator.run(name, "cal_tb", cal_sources(), {"CHANNELS": case["channels"]}, "cal_cases", "noise_gain",
-                               {key: case[key] for key in ("windows", "step_uv", "noise_uv", "tolerance")}
+                               {key: case[key] for key in ("windows", "step_uv", "noise_uv", "expected_per_mv",
+                                                           "tolerance")}
                                | {"seed": number(case["seed"])})
         return bool(result["passed"]), result["reason"]
     if kind == "tracking_corner":
@@ -348,6 +349,12 @@ def run_cocotb_case(case, defaults, simulator):
                                {"channels": [model_fields(item) for item in channels], "seed": number(case["seed"]),
                                 "windows": case["windows"], "lsb_mv": case["lsb_corners_mv"],
                                 "corner_limit_khz": case["corner_limit_khz"]})
+        return bool(result["passed"]), result["reason"]
+    if kind == "tracking_votes":
+        result = simulator.run(name, "cal_tb", cal_sources(), {"CHANNELS": len(case["channels"])}, "cal_cases",
+                               "tracking_votes",
+                               {"channels": case["channels"], "tail_cycles": case["tail_cycles"],
+                                "gap_cycles": case["gap_cycles"]})
         return bool(result["passed"]), result["reason"]
     if kind == "chop_kick":
         rows = [{**case["kick"], **case["tracking"], **row} for row in case["channels"]]

@@ -246,6 +246,17 @@ PRBS blocks in Icarus
    and proven equal by Yosys's equivalence check), and 15,800 core cycles of the hold now take 6 to
    9 CPU seconds.
 
+offset_cal tracking step rate
+   offset_cal moved the fine code on every tracking window (2.176 us). With the data path's gain
+   taken from a transistor transient rather than its DC transfer, K LSB at ss_hot is about 0.55 and
+   the sampled loop's corner, -ln(1 - K LSB) / (2 pi T), about 58.6 kHz, past the 55 kHz limit (an
+   estimate in the plan, Offset calibration, not a run of the model). A longer window does not help,
+   because it sharpens the vote and raises K by about sqrt(2). offset_cal now steps only on two
+   agreeing votes of a non-overlapping pair of windows, which doubles T and brings the estimate to
+   about 29 kHz. On the model's DC gain the logic bench's tracking_corner case measured K 0.710 per
+   mV a window and a small-gain corner of 22.8 kHz at an LSB of 0.44 mV before, and K 0.818 per mV a
+   pair and a sampled-loop corner of 16.3 kHz after (work-tree runs of 2026-12-21).
+
 Benches and tools
 ~~~~~~~~~~~~~~~~~
 

@@ -262,6 +262,28 @@ burst in which every checker locked and no error was counted. Inside later burst
 track is high, and a data channel's track_valid is high while its checker is locked on a word that
 is not all zero. The clock replica's track_valid is the AND of the data channels'.
 
+Tracking
+--------
+
+While track is high, each channel's offset_cal votes once a window (1088 core cycles, 2.176 us) on
+the 1024 comparator samples it counts: up when fewer than half say the code is too high, down when
+more than half do, and a tie on exactly half. The votes are taken in pairs that do not overlap, so
+the first and second windows of a burst form one pair, the third and fourth the next, and so on.
+Two up votes raise the fine code by one LSB, two down votes lower it by one LSB, and any other pair,
+one with a tie included, leaves it alone. The code can therefore move at most once every two windows (4.352 us), which halves the
+tracking loop's corner against a step on every window. Two agreeing votes counted on a sliding pair
+would not do this, because a steady offset makes nearly every vote agree with the one before, so the
+code would still move on almost every window.
+
+Pairing starts afresh each time track rises, so a vote never pairs with one from an earlier burst,
+taken a burst period (1 ms at the reset value) before under another offset. For the same reason a
+window in which track_valid went low casts no vote and drops a vote waiting for its partner. The
+part of a window left when a burst ends is thrown away, as is an unpaired vote. For example, votes
+up, up, down, up, up in one burst raise the code by one LSB: the pairs are (up, up) and (down, up),
+and the fifth vote is dropped at the end of the burst. A retraining burst of 8192 words holds at
+most 7 whole windows, so it moves a code by 3 LSB at most. A burst that does not hold two whole
+windows after its checkers lock (2176 words and the lock) never moves a code.
+
 Restart on kept codes
 ---------------------
 

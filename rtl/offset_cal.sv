@@ -1,9 +1,9 @@
-// Offset trim of one receive channel. Each decision window counts 512 comparator samples in each
-// chopper phase, the second inverted, after 32 blanked cycles, and its timing depends on shared
-// inputs only, so instances started together keep one chop. The search ramps the coarse code and
-// runs a fine SAR with each phase on its own codes, then keeps the midpoint of the two phases one
-// cycle after the last window.
-// Inside retraining bursts the fine code moves one LSB per valid window, and it holds between them.
+// Offset trim of one receive channel. A decision window counts 512 comparator samples in each
+// chopper phase after 32 blanked cycles, the second phase inverted, and is timed from shared inputs
+// only, so instances started together keep one chop. The search ramps the coarse code, runs a fine
+// SAR on each phase's own codes and keeps the midpoint of the two phases one cycle after the last
+// window. Inside bursts the windows are paired afresh from the burst's start, the fine code moves one
+// LSB only when both votes of a pair agree, and it holds between bursts.
 module offset_cal #(
   parameter int WINDOW = 1024,
   parameter int BLANK = 32,
@@ -49,6 +49,12 @@ module offset_cal #(
   localparam logic [5:0] FINE_SAR_START = 6'd32;
   localparam logic [5:0] FINE_START = 6'(FINE_RAMP);
 
+  // first vote of a tracking pair
+  localparam logic [1:0] PAIR_EMPTY = 2'd0;
+  localparam logic [1:0] PAIR_UP = 2'd1;
+  localparam logic [1:0] PAIR_DOWN = 2'd2;
+  localparam logic [1:0] PAIR_TIE = 2'd3;
+
   // centre of the trim range (coarse 3.5, fine 31.5)
   localparam logic [2:0] RESET_COARSE = 3'd4;
   localparam logic [5:0] RESET_FINE = 6'd16;
@@ -64,6 +70,9 @@ module offset_cal #(
   logic [5:0] fine_first, fine_second;
   logic [TIMEOUT_BITS-1:0] windows;
 
+  // Yosys would recode the pair as a one-hot state machine of 18 more cells a channel.
+  (* fsm_encoding = "none" *) logic [1:0] pair_first;
+
   // next state
   logic [CYCLE_BITS-1:0] cycle_next;
   logic [COUNT_BITS-1:0] count_next;
@@ -74,6 +83,7 @@ module offset_cal #(
   logic [2:0] coarse_first_next, coarse_second_next;
   logic [5:0] fine_first_next, fine_second_next;
   logic [TIMEOUT_BITS-1:0] windows_next;
+  logic [1:0] pair_first_next;
   logic busy_next, done_next, no_converge_next;
 
   // window timing
@@ -113,6 +123,14 @@ module offset_cal #(
 
   assign sar_first = sar_update(fine_first, sar_bit, decision_first);
   assign sar_second = sar_update(fine_second, sar_bit, decision_second);
+
+  // tracking vote of the window, a tie neither way
+  logic vote_up, vote_down;
+  logic [1:0] vote;
+
+  assign vote_up = count_total < TRACK_MIDDLE;
+  assign vote_down = count_total > TRACK_MIDDLE;
+  assign vote = vote_up ? PAIR_UP : vote_down ? PAIR_DOWN : PAIR_TIE;
 
   // midpoint of the two phases
   // We take the midpoint from the registered SAR codes in the cycle after the last window, because
@@ -188,6 +206,9 @@ module offset_cal #(
     fine_first_next = fine_first;
     fine_second_next = fine_second;
     windows_next = windows;
+    // A pair never spans two bursts or a window thrown away, because the offset may have moved in
+    // between. Outside tracking the pair is therefore always empty.
+    pair_first_next = tracking ? pair_first : PAIR_EMPTY;
     busy_next = busy;
     done_next = done;
     no_converge_next = no_converge;
@@ -257,11 +278,16 @@ module offset_cal #(
       busy_next = 1'b0;
       done_next = 1'b1;
       no_converge_next = fine_result == 6'd0 || fine_result == FINE_TOP;
-    end else if (tracking && window_end && window_clean_next) begin
-      // tracking, one LSB per valid window, a tie holds
-      if (count_total > TRACK_MIDDLE && fine_first != 6'd0) begin
+    end else if (tracking && window_end && !window_clean_next) begin
+      pair_first_next = PAIR_EMPTY;
+    end else if (tracking && window_end && pair_first == PAIR_EMPTY) begin
+      pair_first_next = vote;
+    end else if (tracking && window_end) begin
+      // second vote of the pair, one LSB when both agree
+      pair_first_next = PAIR_EMPTY;
+      if (pair_first == PAIR_DOWN && vote_down && fine_first != 6'd0) begin
         fine_first_next = fine_first - 1'b1;
-      end else if (count_total < TRACK_MIDDLE && fine_first != FINE_TOP) begin
+      end else if (pair_first == PAIR_UP && vote_up && fine_first != FINE_TOP) begin
         fine_first_next = fine_first + 1'b1;
       end
       fine_second_next = fine_first_next;
@@ -284,6 +310,7 @@ module offset_cal #(
       fine_first <= RESET_FINE;
       fine_second <= RESET_FINE;
       windows <= '0;
+      pair_first <= PAIR_EMPTY;
       busy <= 1'b0;
       done <= 1'b0;
       no_converge <= 1'b0;
@@ -303,6 +330,7 @@ module offset_cal #(
       fine_first <= fine_first_next;
       fine_second <= fine_second_next;
       windows <= windows_next;
+      pair_first <= pair_first_next;
       busy <= busy_next;
       done <= done_next;
       no_converge <= no_converge_next;

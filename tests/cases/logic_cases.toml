@@ -96,26 +96,58 @@ channels = [
   { name = "minus_high", offset_mv = -9.5, comparator_offset_mv = -20.0, path_gain = 1.5 },
 ]
 
+# K per window pair on white noise: each window votes with the residual with chance p and against
+# it with chance q (binomial over 1024 samples at a share of Phi(0.3 / 5)), so a pair moves the code
+# by p^2 - q^2 = 0.8676 on average, which the erf fit of gain_from_moves reads as 4.002 per mV. A
+# single window would give p - q = 0.8744 and 4.073 per mV.
 [[case]]
 name = "white_noise_gain"
 kind = "noise_gain"
-about = "K of the tracking decisions on white noise of 5 mV rms over 1024 independent samples, (2/pi) sqrt(N) / sigma = 4.07 per mV within 5%"
+about = "K of the tracking steps on white noise of 5 mV rms over 1024 independent samples a window, p^2 - q^2 a window pair = 4.00 per mV within 5%"
 channels = 48
 windows = 60
 step_uv = 300
 noise_uv = 5000
 seed = "cedar"
+expected_per_mv = 4.002
 tolerance = 0.05
 
 [[case]]
 name = "tracking_corner"
 kind = "tracking_corner"
-about = "K on the model's PRBS line through the tracking decisions, and the corner at both ends of the LSB tolerance, 55 kHz or less"
+about = "K per window pair on the model's PRBS line through the tracking steps, and the sampled-loop corner at both ends of the LSB tolerance with a step every two windows, 55 kHz or less"
 seed = "delta"
-windows = 24
+windows = 48
 lsb_corners_mv = [0.36, 0.44]
 corner_limit_khz = 55.0
 tracking = { lsb_mv = 1.5, data_gain = 0.4, data_ripple_mv = 5.0 }
+
+# Votes are u (up), d (down), t (a tie) and x (a window thrown away by a low track_valid, driven to
+# vote up), one string a burst. move and steps are the fine code's net move and number of moves.
+[[case]]
+name = "tracking_pairs"
+kind = "tracking_votes"
+about = "window votes driven through the comparator in one burst step only on agreeing non-overlapping pairs; single votes would give +3 in 5 steps, -3 in 5 and +3 in 3, sliding pairs +2 in 2, -2 in 2 and +1 in 1"
+tail_cycles = 600
+gap_cycles = 200
+channels = [
+  { name = "up_pair", votes = ["uuduu"], move = 1, steps = 1 },
+  { name = "down_pair", votes = ["ddudd"], move = -1, steps = 1 },
+  { name = "tie_holds", votes = ["tuutu"], move = 0, steps = 0 },
+]
+
+[[case]]
+name = "tracking_pair_restart"
+kind = "tracking_votes"
+about = "pairing starts afresh in each burst and after a thrown window; pairs carried over would give +3, -3, +2 and +1 in as many steps, single votes +6, -6, +5 and +1 in 6, 6, 5 and 5 steps"
+tail_cycles = 600
+gap_cycles = 200
+channels = [
+  { name = "burst_up", votes = ["uuu", "uuu"], move = 2, steps = 2 },
+  { name = "burst_down", votes = ["ddd", "ddd"], move = -2, steps = 2 },
+  { name = "thrown_up", votes = ["uuu", "uxu"], move = 1, steps = 1 },
+  { name = "thrown_mixed", votes = ["uxu", "udd"], move = 0, steps = 0 },
+]
 
 [[case]]
 name = "divider_phase_latency"
@@ -162,6 +194,8 @@ about = "a forwarded clock that never goes quiet ends in the quiet time-out with
 registers = { 0x030 = 4000 }
 event_bit = 0
 
+# A burst of 3600 words holds two whole windows after the checkers lock, the least that can take a
+# tracking step. 2400 words held one, so that burst could never move a code.
 [[case]]
 name = "codes_outside_bursts"
 kind = "quiet_codes"
@@ -169,7 +203,7 @@ about = "idle zero payload and payload outside the burst markers never move a co
 seed = "fjord"
 mission_offset_mv = 3.0
 bursts = 3
-registers = { 0x010 = 16000, 0x014 = 400, 0x018 = 2400, 0x01C = 2400, 0x020 = 5000 }
+registers = { 0x010 = 16000, 0x014 = 400, 0x018 = 2400, 0x01C = 3600, 0x020 = 5000 }
 channels = [
   { name = "quiet_lane", offset_mv = 3.02, data_gain = 0.4, data_ripple_mv = 5.0 },
   { name = "quiet_clock", offset_mv = -1.62, data_gain = 0.4, data_ripple_mv = 5.0 },

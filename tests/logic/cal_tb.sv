@@ -10,8 +10,10 @@ module cal_tb #(
   logic track = 1'b0;
 
   // set by the test: residual and noise at the comparator input in uV, or the test's own comparators
+  // and track_valid
   logic noise_source = 1'b1;
   logic [CHANNELS-1:0] comparator_test = '0;
+  logic [CHANNELS-1:0] track_valid_test = '1;
   int step_uv = 0;
   int noise_uv = 5000;
   int seed_base = 1;
@@ -38,7 +40,7 @@ module cal_tb #(
     int disagree = 0;
 
     offset_cal cal (
-      .clk, .rst_n, .start, .force_coarse(1'b0), .track, .track_valid(1'b1),
+      .clk, .rst_n, .start, .force_coarse(1'b0), .track, .track_valid(track_valid_test[k]),
       .comparator, .chop(chop[k]), .coarse(coarse[3*k +: 3]), .fine(fine[6*k +: 6]),
       .busy(busy[k]), .done(done[k]), .no_converge(no_converge[k])
     );

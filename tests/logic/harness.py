@@ -11,6 +11,10 @@ SETTINGS_VARIABLE = "BOWTRIM_LOGIC_CASE"
 CORE_PERIOD_NS = 2
 WINDOW_CYCLES = 1088
 
+# offset_cal takes a tracking step on two agreeing windows
+DECISIONS_PER_STEP = 2
+STEP_CYCLES = DECISIONS_PER_STEP * WINDOW_CYCLES
+
 # APB byte addresses of the register block
 CONTROL = 0x000
 STATUS = 0x004
@@ -174,18 +178,106 @@ def plant_for(channel_fields, seed):
     return CalibrationPlant([channel_parameters(fields) for fields in channel_fields], seed)
 
 
-def gain_from_moves(agree, disagree, decisions, step_mv):
+def gain_from_moves(agree, disagree, steps, step_mv):
     """K per mV from tracking moves at a residual of +-step_mv: a move that agreed with the residual's
-    sign counts +1, one against it -1, a window without a move 0."""
+    sign counts +1, one against it -1, a step time (a pair of windows) without a move 0."""
     from bowtrim.model import loop_gain
 
-    if decisions <= 0 or agree < 0 or disagree < 0 or agree + disagree > decisions or step_mv <= 0:
-        raise ValueError(f"K needs {decisions} decisions to hold {agree} agreeing and {disagree} other moves")
-    signs = numpy.zeros(decisions)
+    if steps <= 0 or agree < 0 or disagree < 0 or agree + disagree > steps or step_mv <= 0:
+        raise ValueError(f"K needs {steps} step times to hold {agree} agreeing and {disagree} other moves")
+    signs = numpy.zeros(steps)
     signs[:agree] = 1
     signs[agree:agree + disagree] = -1
-    offsets = numpy.concatenate([numpy.full(decisions, step_mv), numpy.full(decisions, -step_mv)])
+    offsets = numpy.concatenate([numpy.full(steps, step_mv), numpy.full(steps, -step_mv)])
     return loop_gain(offsets, numpy.concatenate([signs, -signs]))
+
+
+def pair_gain(step_mv, sigma_mv, samples=1024):
+    """K per mV that gain_from_moves finds on white noise of sigma_mv at +-step_mv, when a step needs
+    two agreeing window votes: a pair moves the code with p^2 - q^2 on average, where p and q are the
+    chances that one window votes with and against the residual (a tie is neither)."""
+    from scipy import special, stats
+
+    if step_mv <= 0 or sigma_mv <= 0 or samples < 2:
+        raise ValueError("the pair gain needs a positive step, noise and sample count")
+    share = stats.norm.cdf(step_mv / sigma_mv)
+    agree = stats.binom.sf(samples // 2, samples, share)
+    against = stats.binom.cdf(samples // 2 - 1, samples, share)
+    mean = agree ** 2 - against ** 2
+    return 2 * float(special.erfinv(mean)) / (numpy.sqrt(numpy.pi) * step_mv)
+
+
+def sampled_corner(gain_per_volt, lsb, period):
+    """-ln(1 - K LSB) / (2 pi T), the corner of the sampled first-order loop that steps every T."""
+    loop = gain_per_volt * lsb
+    if not (gain_per_volt > 0 and lsb > 0 and period > 0):
+        raise ValueError("the tracking corner needs a positive K, LSB and step time")
+    if loop >= 1:
+        raise ValueError(f"K LSB of {loop:.3f} leaves no first-order loop")
+    return -numpy.log1p(-loop) / (2 * numpy.pi * period)
+
+
+# scripted window votes: u up, d down, t tie, x a window thrown away (track_valid low)
+VOTES = "udtx"
+VOTE_SIGN = {"u": 1, "d": -1, "t": 0}
+
+
+def vote_bursts(bursts):
+    """Check a channel's votes, one string per burst, and return them as a list."""
+    def readable(burst):
+        return isinstance(burst, str) and burst and set(burst) <= set(VOTES)
+
+    if isinstance(bursts, str) or not bursts or not all(map(readable, bursts)):
+        raise ValueError(f"votes must be non-empty strings of {VOTES}, got {bursts!r}")
+    return list(bursts)
+
+
+def vote_moves(bursts, rule, burst_restart=True, thrown_restart=True):
+    """(net move, steps) of the fine code under a tracking rule: "single" steps on every vote,
+    "sliding" on a vote that agrees with the one before, "pairs" on two agreeing votes of
+    non-overlapping pairs. Pairing or the run starts afresh at each burst and after a thrown window
+    when the flags say so."""
+    if rule not in ("single", "sliding", "pairs"):
+        raise ValueError(f"no tracking rule {rule!r}")
+    moves = []
+    held = None
+    for burst in vote_bursts(bursts):
+        if burst_restart:
+            held = None
+        for vote in burst:
+            if vote == "x":
+                if thrown_restart:
+                    held = None
+                continue
+            sign = VOTE_SIGN[vote]
+            if rule == "single":
+                if sign:
+                    moves.append(sign)
+            elif rule == "sliding":
+                if sign and held == sign:
+                    moves.append(sign)
+                held = sign
+            elif held is None:
+                held = sign
+            else:
+                if sign and held == sign:
+                    moves.append(sign)
+                held = None
+    return sum(moves), len(moves)
+
+
+def vote_comparator(vote, second_phase):
+    """Comparator level that makes a tracking window vote as asked. The second chopper phase counts
+    the inverted comparator, so a steady level ties. A thrown window would vote up if it counted."""
+    if vote == "u":
+        return int(second_phase)
+    if vote == "d":
+        return int(not second_phase)
+    if vote == "t":
+        return 1
+    if vote == "x":
+        return int(second_phase)
+    raise ValueError(f"no vote {vote!r}")
 
 
 def decision_period(moves):

@@ -98,9 +98,92 @@ def test_gain_from_moves_sign_and_garble():
         harness.gain_from_moves(10, 5, 0, 0.3)
 
 
+def test_pair_gain_of_the_white_noise_case():
+    # p^2 - q^2 at +-0.3 mV on 5 mV of noise, against p - q of a single window
+    assert harness.pair_gain(0.3, 5.0) == pytest.approx(4.002, abs=0.002)
+    case = {case["name"]: case for case in logic.read_cases()[1]}["white_noise_gain"]
+    assert case["expected_per_mv"] == pytest.approx(harness.pair_gain(case["step_uv"] / 1e3, case["noise_uv"] / 1e3),
+                                                    abs=0.001)
+    # a small residual leaves the window's tie chance, C(1024, 512) / 2^1024 = 0.0249, as the only loss
+    assert harness.pair_gain(0.005, 5.0) == pytest.approx((1 - 0.02493) * 2 / math.pi * 32 / 5.0, rel=2e-3)
+    assert harness.pair_gain(0.3, 10.0) == pytest.approx(harness.pair_gain(0.15, 5.0) / 2, rel=1e-9)
+    for bad in ((0.0, 5.0), (0.3, 0.0), (-0.3, 5.0)):
+        with pytest.raises(ValueError):
+            harness.pair_gain(*bad)
+
+
+def test_gain_from_moves_of_pairs_matches_the_pair_gain():
+    pairs = 200000
+    above, below = expected_decision(0.3, 5.0)
+    gain = harness.gain_from_moves(round(above ** 2 * pairs), round(below ** 2 * pairs), pairs, 0.3)
+    assert gain == pytest.approx(harness.pair_gain(0.3, 5.0), rel=0.01)
+    # single windows counted as pairs hold more moves than pairs
+    with pytest.raises(ValueError):
+        harness.gain_from_moves(round(above * 2 * pairs), round(below * 2 * pairs), pairs, 0.3)
+
+
+def test_sampled_corner_of_the_tracking_loop():
+    # K LSB = 0.551: 58.6 kHz with a step every window (2.176 us), half that every two windows
+    assert harness.sampled_corner(1450.0, 0.551 / 1450.0, 2.176e-6) == pytest.approx(58.56e3, rel=1e-3)
+    assert harness.sampled_corner(1450.0, 0.551 / 1450.0, 4.352e-6) == pytest.approx(29.28e3, rel=1e-3)
+    # the small-gain corner K LSB / (2 pi T) lies below it
+    assert harness.sampled_corner(1000.0, 1e-4, 1e-6) == pytest.approx(-math.log(0.9) / (2 * math.pi * 1e-6))
+    for bad in ((0.0, 1e-3, 1e-6), (1e3, -1e-3, 1e-6), (1e3, 1e-3, 0.0), (1e3, 1e-3 * 1.0, 1e-6)):
+        with pytest.raises(ValueError):
+            harness.sampled_corner(*bad)
+
+
+def window_count(vote):
+    """offset_cal's tracking count over one window driven for the vote."""
+    first = sum(harness.vote_comparator(vote, False) for _ in range(harness.HALF))
+    second = sum(1 - harness.vote_comparator(vote, True) for _ in range(harness.HALF))
+    return first + second
+
+
+def test_vote_comparator_makes_the_vote():
+    assert window_count("u") == 0 and window_count("d") == 1024 and window_count("t") == 512
+    assert window_count("x") == window_count("u")
+    with pytest.raises(ValueError):
+        harness.vote_comparator("q", False)
+
+
+def test_vote_moves_of_the_three_rules():
+    assert harness.vote_moves(["uuduu"], "single") == (3, 5)
+    assert harness.vote_moves(["uuduu"], "sliding") == (2, 2)
+    assert harness.vote_moves(["uuduu"], "pairs") == (1, 1)
+    assert harness.vote_moves(["ddudd"], "pairs") == (-1, 1)
+    assert harness.vote_moves(["tuutu"], "pairs") == (0, 0)
+    assert harness.vote_moves(["tuutu"], "sliding") == (1, 1)
+    # the third vote of a burst never pairs with the next burst, nor a vote across a thrown window
+    assert harness.vote_moves(["uuu", "uuu"], "pairs") == (2, 2)
+    assert harness.vote_moves(["uuu", "uuu"], "pairs", False, False) == (3, 3)
+    assert harness.vote_moves(["uxu"], "pairs") == (0, 0)
+    assert harness.vote_moves(["uxu"], "pairs", True, False) == (1, 1)
+    for garbled in ([], [""], ["uqu"], "uu"):
+        with pytest.raises(ValueError):
+            harness.vote_moves(garbled, "pairs")
+    with pytest.raises(ValueError):
+        harness.vote_moves(["uu"], "majority")
+
+
+def test_vote_cases_tell_the_rules_apart():
+    cases = [case for case in logic.read_cases()[1] if case["kind"] == "tracking_votes"]
+    assert {case["name"] for case in cases} == {"tracking_pairs", "tracking_pair_restart"}
+    for case in cases:
+        for row in case["channels"]:
+            answer = (row["move"], row["steps"])
+            assert answer == harness.vote_moves(row["votes"], "pairs")
+            assert answer != harness.vote_moves(row["votes"], "single")
+            assert answer != harness.vote_moves(row["votes"], "sliding")
+            if len(row["votes"]) > 1:
+                assert answer != harness.vote_moves(row["votes"], "pairs", False, False)
+
+
 def test_decision_period_finds_the_window():
     period, whole = harness.decision_period([[1088, 2176, 5440], [3264, 4352]])
     assert (period, whole) == (1088, True)
+    period, whole = harness.decision_period([[2176, 4352, 8704], [6528, 8704]])
+    assert (period, whole) == (harness.STEP_CYCLES, True)
     period, whole = harness.decision_period([[1088, 2176, 2700]])
     assert not whole
     with pytest.raises(ValueError):
