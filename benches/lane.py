@@ -229,7 +229,10 @@ def run_model(header, cells, folder, vdd):
         "clock_residual_mv": (corner.replica.hold_v - model.trip(corner.replica, *codes[1])) * 1e3,
         "tracking_gain_per_mv": gain * 1e-3,
         "cal_done_us": result.cal_done_us,
+        "tracking_step_gain": gain * corner.lsb_largest_v,
         "tracking_corner_khz": model.tracking_corner(gain, corner.lsb_largest_v) * 1e-3,
+        "tracking_corner_single_khz": model.tracking_corner(
+            gain, corner.lsb_largest_v, model.DECISION_CYCLES * model.CORE_PERIOD) * 1e-3,
         "wander_20g_khz": model.wander_corner(WANDER_PENALTY_DB, 20e9, WANDER_RUN_LENGTH) * 1e-3,
         "wander_16g_khz": model.wander_corner(WANDER_PENALTY_DB, 1 / UI, WANDER_RUN_LENGTH) * 1e-3,
     })

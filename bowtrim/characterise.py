@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from bowtrim import dac, measure, mismatch, model, seeds, spice
+from bowtrim import dac, lane, measure, mismatch, model, seeds, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SEEDED_DACS = ["reference", "coarse_dac", "fine_dac"]
@@ -46,6 +46,17 @@ EYE_SAMPLES_PER_UI = 125
 TRACKING_SAMPLES_PER_UI = 16
 TRACKING_BITS = 16384
 TRACKING_RESIDUAL = 0.5e-3
+
+# tracking transient: two copies of the path on the model's PRBS7 pad waveform, the residual offset
+# either side of the trip point, a lead of whole bits and then whole periods that are measured
+TRACKING_OFFSET = 2e-3
+TRACKING_LEAD_BITS = 48
+TRACKING_PERIODS = 1
+TRACKING_STEP = 5e-12
+TRACKING_HISTORY = 6
+TRACKING_REACH = 16
+RIPPLE_BITS = 2 ** 20
+PRBS7_PERIOD = 2 ** 7 - 1
 
 
 class CharacterisationError(RuntimeError):
@@ -355,11 +366,12 @@ def seeded_cells(netlist, name, folder):
 
 
 def tracking_levels(edges, low, channel, samples_per_ui=TRACKING_SAMPLES_PER_UI):
-    """Mid-swing, data gain and filtered ripple of the slicer input on PRBS31 through the model.
+    """Mid-swing, and the data gain and filtered ripple through the path's DC transfer, on PRBS31.
 
-    The pad waveform goes through the path's DC transfer about a trip point TRACKING_RESIDUAL either
-    side of the mid-swing, and through the filter; the mean's slope is the data gain, and the rms of
-    the filtered level at the core clock is the ripple.
+    The pad waveform goes through the DC transfer about a trip point TRACKING_RESIDUAL either side
+    of the mid-swing, and through the filter; the mean's slope is the data gain, and the rms of the
+    filtered level at the core clock is the ripple. The DC transfer clips like an ideal limiter, so
+    these two are printed beside the transient's for comparison and the model takes the transient's.
     """
     bits = model.prbs31(TRACKING_BITS, model.PRBS_SEED)
     pad = model.pattern_wave(bits, edges["victim_rise"], edges["victim_fall"], low, samples_per_ui)
@@ -375,6 +387,175 @@ def tracking_levels(edges, low, channel, samples_per_ui=TRACKING_SAMPLES_PER_UI)
     filtered = model.one_pole(level, step, 1 / (2 * math.pi * channel.filter_tau_s))
     clocked = filtered[round(5 * channel.filter_tau_s / step)::round(model.CORE_PERIOD / step)]
     return midswing, float(data_gain), float(numpy.std(clocked))
+
+
+# tracking transient
+
+def tracking_patterns(count):
+    """Victim and neighbour bits of the tracking transient, the lane's PRBS7 streams."""
+    return (numpy.array(measure.prbs(7, count, lane.SEED_VICTIM)),
+            numpy.array(measure.prbs(7, count, lane.SEED_NEIGHBOUR_A)),
+            numpy.array(measure.prbs(7, count, lane.SEED_NEIGHBOUR_B)))
+
+
+def tracking_pad(edges, low, samples_per_ui=TRACKING_SAMPLES_PER_UI):
+    """The model's pad waveform for the tracking transient, its victim bits and the measured window.
+
+    The victim and both neighbours run from the first bit, and the pad is periodic once the channel's
+    memory has passed, well inside the lead. The window is the last TRACKING_PERIODS whole periods.
+    """
+    count = TRACKING_LEAD_BITS + TRACKING_PERIODS * PRBS7_PERIOD
+    victim, neighbour_a, neighbour_b = tracking_patterns(count)
+    pad = model.pattern_wave(victim, edges["victim_rise"], edges["victim_fall"], low, samples_per_ui)
+    for name, bits in (("a", neighbour_a), ("b", neighbour_b)):
+        pad += model.crosstalk_wave(bits, edges[f"{name}_rise"], edges[f"{name}_fall"], samples_per_ui, 0)[:len(pad)]
+    return pad, victim, TRACKING_LEAD_BITS * model.UI
+
+
+def tracking_deck(header, cells, pad, step, centre, cap=TRACKING_STEP):
+    """Two copies of the path from amplifier to filter on the pad waveform, TRACKING_OFFSET either side of centre.
+
+    The waveform is moved so that its mean over the measured periods sits on centre.
+    """
+    bench = dac_bench()
+    count = TRACKING_PERIODS * PRBS7_PERIOD * round(model.UI / step)
+    levels = numpy.asarray(pad) - numpy.mean(pad[-count:]) + centre
+    stop = step * len(levels)
+    points = [f"{index * step:.5e}, {level:.7f}" for index, level in enumerate(levels)]
+    lines = opening(header, cells, "receive path on the pad's PRBS7 waveform either side of its trip")
+    lines += ["* supplies and trim codes", "Vdd vdd 0 {vdd}", "Vddio vddio 0 {vddio}",
+              *bench.static_codes(*bench.SWEEP_CODES), "Vck_high ck_high 0 {vdd}", "",
+              "* pad waveform from the model, and each copy's residual offset",
+              "* A PWL source puts a breakpoint on every point and cuts the step after each, which took",
+              "* 4.1 times the CPU time of this B source's pwl function, and the gain moved by 0.6%."]
+    lines.append("Bpad source 0 v = pwl(time")
+    lines += ["+ , " + ", ".join(points[start:start + 6]) for start in range(0, len(points), 6)]
+    lines.append("+ )")
+    for name, sign in (("low", -1), ("high", 1)):
+        lines += ["", f"* copy {name}: its own reference and DACs, amplifier, data delay, parked slicers and filter",
+                  f"Vshift_{name} source_{name} source dc {sign * TRACKING_OFFSET:.4e}",
+                  f"Rpad_{name} source_{name} inp_{name} {{25*rscale}}",
+                  f"Xref_{name} vddio ref_{name} 0 reference",
+                  f"Xcoarse_{name} c0 c1 c2 ref_{name} vddio 0 coarse_dac",
+                  f"Xfine_{name} f0 f1 f2 f3 f4 f5 ref_{name} vddio 0 fine_dac",
+                  f"Xamp_{name} inp_{name} ref_{name} outp_{name} outn_{name} vdd 0 rx_amplifier",
+                  f"Xdelay_{name} outp_{name} outn_{name} slicep_{name} slicen_{name} vdd 0 data_delay",
+                  f"Xslice_reset_{name} slicep_{name} slicen_{name} ck_high qr_{name} qbr_{name} vdd 0 slicer",
+                  f"Xslice_evaluate_{name} slicep_{name} slicen_{name} 0 qe_{name} qbe_{name} vdd 0 slicer",
+                  f"Xaaf_{name} slicep_{name} slicen_{name} filtp_{name} filtn_{name} 0 aaf"]
+    lines += ["", ".option method=gear", ".control", "set wr_singlescale",
+              "set wr_vecnames", f"tran {cap:.3e} {stop:.6e} 0 {cap:.3e}",
+              "wrdata tracking.dat v(source) v(slicep_low) v(slicen_low) v(slicep_high) v(slicen_high)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def slot_levels(time, wave, start, count, ui=model.UI):
+    """Mean of a waveform over each of count slots of one UI from start (trapezoids, exact for its points)."""
+    time, wave = numpy.asarray(time, dtype=float), numpy.asarray(wave, dtype=float)
+    stop = start + count * ui
+    if len(time) < 2 or not numpy.all(numpy.isfinite(wave)) or numpy.any(numpy.diff(time) <= 0):
+        raise CharacterisationError("slot levels need a finite waveform on rising times")
+    if time[0] > start or time[-1] < stop - 1e-3 * ui:
+        raise CharacterisationError(f"the waveform ({time[0]:.4e} to {time[-1]:.4e} s) does not cover the slots "
+                                    f"from {start:.4e} to {stop:.4e} s")
+    bounds = start + ui * numpy.arange(count + 1)
+    points = numpy.union1d(time, bounds)
+    values = numpy.interp(points, time, wave)
+    area = numpy.concatenate([[0.0], numpy.cumsum(numpy.diff(points) * (values[1:] + values[:-1]) / 2)])
+    return numpy.diff(area[numpy.searchsorted(points, bounds)]) / ui
+
+
+def data_gain_of(low, high, offset):
+    """Mean level per volt of residual offset from slot levels over whole periods at -offset and +offset."""
+    low, high = numpy.asarray(low, dtype=float), numpy.asarray(high, dtype=float)
+    if low.size == 0 or low.shape != high.shape or not (offset > 0):
+        raise CharacterisationError("the data gain needs two equal runs of slot levels and a positive offset")
+    return float((high.mean() - low.mean()) / (2 * offset))
+
+
+def history_keys(bits, latency, history):
+    """For slot p, the bits p - latency + 1 back to p - latency + 2 - history as a number, newest in bit 0.
+
+    The bits are taken as periodic, so a slot early in the record looks back into its end.
+    """
+    bits = numpy.asarray(bits, dtype=numpy.int64)
+    return sum(numpy.roll(bits, latency - 1 + back) << back for back in range(history))
+
+
+def latency_of(levels, bits, reach=TRACKING_REACH, least=0.5):
+    """Slots from a bit to the level that follows it most closely, over one or more whole periods.
+
+    The level must correlate with the bit at that latency by least or more.
+    """
+    signs = 2.0 * numpy.asarray(bits) - 1
+    centred = numpy.asarray(levels) - numpy.mean(levels)
+    scale = numpy.linalg.norm(centred) * numpy.linalg.norm(signs)
+    scores = [float(centred @ numpy.roll(signs, lag)) / scale if scale > 0 else 0.0 for lag in range(reach + 1)]
+    if not max(scores) >= least:
+        raise CharacterisationError(f"the slicer input follows the pad's bits by a correlation of "
+                                    f"{max(scores):.3f} at best, under {least}")
+    return int(numpy.argmax(scores))
+
+
+def level_table(levels, bits, latency, history=TRACKING_HISTORY):
+    """Mean slot level for each history of bits (history_keys); every history must occur."""
+    keys = history_keys(bits, latency, history)
+    counts = numpy.bincount(keys, minlength=2 ** history)
+    if numpy.any(counts == 0):
+        raise CharacterisationError(f"the pattern leaves {numpy.count_nonzero(counts == 0)} histories of "
+                                    f"{history} bits unseen")
+    return numpy.bincount(keys, weights=numpy.asarray(levels, dtype=float), minlength=2 ** history) / counts
+
+
+def filtered_ripple(levels, tau, step=model.UI):
+    """Rms of slot levels after the model's filter, read at the core clock once the filter has settled."""
+    filtered = model.one_pole(levels, step, 1 / (2 * math.pi * tau))
+    return float(numpy.std(filtered[round(5 * tau / step)::round(model.CORE_PERIOD / step)]))
+
+
+def prbs31_ripple(table, latency, tau, history=TRACKING_HISTORY):
+    """Ripple of the filtered level with PRBS31 data, each slot's level looked up by its history."""
+    bits = model.prbs31(RIPPLE_BITS, model.PRBS_SEED)
+    levels = table[history_keys(bits, latency, history)][latency + history:]
+    return filtered_ripple(levels, tau)
+
+
+def tracking_transient(data, bits, start, offset=TRACKING_OFFSET):
+    """Data gain, ripple table and zero of the path from the tracking transient's two copies.
+
+    data holds the slicer inputs of both copies; bits are the victim's bits from time 0, and the
+    whole periods from start are measured.
+    """
+    names = ["v(slicep_low)", "v(slicen_low)", "v(slicep_high)", "v(slicen_high)"]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise CharacterisationError(f"the tracking transient wrote no {', '.join(missing)}")
+    first = round(start / model.UI)
+    count = len(bits) - first
+    if first < 0 or count <= 0 or count % PRBS7_PERIOD:
+        raise CharacterisationError(f"the measured window holds {count} bits, not whole PRBS7 periods")
+    low, high = (slot_levels(data["time"], data[f"v(slicep_{name})"] - data[f"v(slicen_{name})"], start, count)
+                 for name in ("low", "high"))
+    gain = data_gain_of(low, high, offset)
+    if not gain > 0:
+        raise CharacterisationError(f"the path's mean moves {gain:.4g} V per volt of offset, not upwards")
+    centre = (low + high) / 2
+    window = numpy.asarray(bits)[first:]
+    latency = latency_of(centre, window)
+    return {"data_gain": gain, "zero_v": -float(centre.mean()) / gain, "latency_bits": latency,
+            "table": level_table(centre, window, latency)}
+
+
+def tracking_run(header, cells, folder, edges, low, trip_v, tau, reruns):
+    """The tracking transient at this corner and what the model takes from it."""
+    step = model.UI / TRACKING_SAMPLES_PER_UI
+    pad, bits, start = tracking_pad(edges, low)
+    data = run_transient(lambda cap: tracking_deck(header, cells, pad, step, trip_v, cap), TRACKING_STEP, folder,
+                         "tracking.dat", reruns)
+    found = tracking_transient(data, bits, start)
+    found["ripple_v"] = prbs31_ripple(found["table"], found["latency_bits"], tau)
+    return found
 
 
 def pad_edges(data, step):
@@ -495,8 +676,10 @@ def run_corner(header, cells, folder, vdd):
         hold_v=hold_v, trip_v=trip_v, reference_codes=codes, coarse_bit_v=coarse_bit_v, fine_bit_v=fine_bit_v,
         path_gain=path_gain, path_swing_v=swing, hysteresis_v=hysteresis_v, filter_tau_s=filter_tau,
         comparator_offset_v=comparator_v, name="data")
-    midswing, data_gain, ripple = tracking_levels(pad_edges(data, model.UI / TRACKING_SAMPLES_PER_UI), pad_low,
-                                                  data_channel)
+    tracking_edges = pad_edges(data, model.UI / TRACKING_SAMPLES_PER_UI)
+    midswing, dc_gain, dc_ripple = tracking_levels(tracking_edges, pad_low, data_channel)
+    tracking = tracking_run(header, cells, folder / "tracking", tracking_edges, pad_low, trip_v, filter_tau, reruns)
+    data_gain, ripple = tracking["data_gain"], tracking["ripple_v"]
     data_channel = model.ChannelParameters(**{**data_channel.__dict__, "midswing_v": midswing,
                                               "data_gain": data_gain, "data_ripple_v": ripple})
 
@@ -522,6 +705,8 @@ def run_corner(header, cells, folder, vdd):
         "pulse_peak_mv": float(pulse.max()) * 1e3,
         "crosstalk_peak_mv": max(float(numpy.abs(edges[name]).max()) for name in ("a_rise", "b_rise")) * 1e3,
         "midswing_mv": midswing * 1e3, "data_gain": data_gain, "data_ripple_mv": ripple * 1e3,
+        "data_gain_dc": dc_gain, "data_gain_ratio": data_gain / dc_gain, "data_ripple_dc_mv": dc_ripple * 1e3,
+        "tracking_zero_mv": tracking["zero_v"] * 1e3, "tracking_latency_bits": tracking["latency_bits"],
         "replica_bias_mv": replica_bias * 1e3, "replica_trip_mv": replica_trip * 1e3,
         "replica_reference_mv": replica_reference * 1e3, "replica_gain": replica_gain,
         "replica_swing_mv": replica_swing * 1e3, "path_reruns": len(reruns),

@@ -13,6 +13,10 @@ COUNTED = 512                  # samples counted in each chopper phase
 BLANK = 32                     # cycles not counted after a code change or a chop toggle
 DECISION_CYCLES = 2 * (BLANK + COUNTED)
 
+# offset_cal takes a tracking step after two agreeing decisions, taken in pairs that do not overlap
+DECISIONS_PER_STEP = 2
+STEP_PERIOD = DECISIONS_PER_STEP * DECISION_CYCLES * CORE_PERIOD
+
 # line
 UI = 62.5e-12
 BITS_PER_CYCLE = round(CORE_PERIOD / UI)
@@ -333,11 +337,22 @@ def plant_decisions(channel, offsets, windows, seed, line="prbs"):
     return decisions
 
 
-def tracking_corner(gain_per_volt, lsb, period=DECISION_CYCLES * CORE_PERIOD):
-    """f = K LSB / (2 pi T)."""
+def tracking_corner(gain_per_volt, lsb, period=STEP_PERIOD):
+    """Corner of the sampled first-order loop, f = -ln(1 - K LSB) / (2 pi Ts), at most 1 / (2 Ts).
+
+    Ts is the time between tracking steps. The residual offset shrinks by (1 - K LSB) a step, and
+    the corner is that of the continuous pole with the same decay. The figure is held at the
+    Nyquist rate of the steps, which the formula reaches at K LSB = 1 - exp(-pi), about 0.957.
+    Beyond it, and wherever K LSB >= 1 (every step overshoots), the loop's corner lies at or above
+    that rate, so the figure is a lower bound there.
+    """
+    if not (math.isfinite(gain_per_volt) and math.isfinite(lsb) and math.isfinite(period)):
+        raise ModelError("the tracking corner needs a finite K, LSB and step time")
     if not (gain_per_volt > 0 and lsb > 0 and period > 0):
-        raise ModelError("the tracking corner needs a positive K, LSB and decision time")
-    return gain_per_volt * lsb / (2 * math.pi * period)
+        raise ModelError("the tracking corner needs a positive K, LSB and step time")
+    step_gain = gain_per_volt * lsb
+    decay = -math.log1p(-step_gain) if step_gain < 1 else math.inf
+    return min(decay, math.pi) / (2 * math.pi * period)
 
 
 def wander_corner(penalty_db, bit_rate, run_length):

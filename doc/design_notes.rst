@@ -645,3 +645,131 @@ The checks were these commands:
   (15.7 CPU minutes as the bench prints it);
 * ``BOWTRIM_CWIRE=0.30f signoff sim signoff/lane.toml lane --corner ss_hot --out
   build/serializer_work/lane_ss_hot_doubled`` (15.2 CPU minutes).
+
+Tracking loop gain
+------------------
+
+In mission the offset loop tracks on PRBS data. offset_cal takes its decisions as in calibration
+and moves the fine code one LSB after two agreeing decisions, taken in pairs that do not overlap.
+If p is the chance of a high decision at a residual offset x and q = 1 - p, the expected step per
+pair is LSB (p^2 - q^2) = LSB (p - q) = LSB K x, with K the slope of the mean decision against the
+offset. The loop is then a sampled first-order loop with gain K LSB a step and a step every two
+decisions (Ts = 2 x 2.176 us), and its corner is
+
+.. math::
+
+   f = \frac{-\ln(1 - K \cdot LSB)}{2 \pi T_s}
+
+which is the corner of the continuous pole that decays as fast as the residual offset does, by
+(1 - K LSB) a step. It lies 12% above the small-gain form K LSB / (2 pi Ts) at K LSB = 0.2 and 28%
+above it at 0.4. The model reports the corner at most at the Nyquist rate of the steps, 1 / (2 Ts) or
+114.9 kHz, which the formula reaches at K LSB = 0.957. A loop with K LSB of 1 or more overshoots at
+every step and has no -3 dB point below that rate, so the figure there is the rate itself and
+reads as a lower bound. It is never a NaN, and every such loop fails the 55 kHz row.
+
+The model bench prints tracking_corner_khz with a step every two decisions (the row's figure) and,
+for the record, tracking_corner_single_khz with a step every decision. K comes from the model's
+plant (benches/lane.py, tracking_gain), which takes two figures of the path on PRBS data: the data
+gain, the mean of the filtered slicer input per volt of residual offset, and the ripple, the rms of
+the filtered level at the core clock.
+
+Data gain from the DC transfer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first model passed its pad waveform through the path's DC transfer, which has a gain above
+20,000 and clips like an ideal limiter. The mean of a limited waveform moves only through the time
+the waveform spends beside the trip point. The transistor path is band-limited by the amplifier's
+pole and the data delay's stages, so a small offset moves its output over a wider part of every
+edge, and the mean moves about 1.5 times as far. K was low by the same factor.
+
+The model bench now takes both figures from a short transient of the path (bowtrim/characterise.py,
+tracking_run):
+
+* Two copies of the path, each with its own reference and both DACs at the reference codes, the
+  amplifier, the data delay, both slicers parked as in the DAC bench (one in reset, one
+  evaluating) and the filter. Each copy is driven through the hold's 25 ohm.
+* The pad waveform is the model's at the corner: the lane's PRBS7 victim pattern built from the
+  driver's edges through the channel, plus both neighbours' crosstalk. Its mean over the measured
+  period sits on the path's trip point, and the copies see it 2 mV below and 2 mV above.
+* The run lasts 48 bits of lead and one whole PRBS7 period (10.9 ns), with Gear and a 5 ps step cap.
+* The data gain is the difference of the two copies' mean slicer input over the period, divided by
+  4 mV. The filter is linear with unity DC gain, so this mean is the filtered mean.
+* For the ripple, the mean of the two copies' slicer input over each UI is tabulated against the
+  six bits about the path's latency (the lag at which the level follows the bits best, 3 UI at tt
+  and 4 at ss_hot). The table is looked up along 2^20 bits of PRBS31, passed through the model's
+  filter at its measured corner, and read at the core clock.
+
+The pad is a B source with the pwl function of time. A PWL source put a breakpoint on each of its
+points, and the step cut after every breakpoint took 4.1 times the CPU time for a gain 0.6% away.
+The KLU solver lost the operating point on the fine DAC fault at tt, so the deck keeps the default
+solver. In work-tree runs of 2026-12-21 at tt, the slope was the same within 0.3% for copies at
+(-5, -1), (-2, +2) and (-4, +4) mV, and one period gave a gain 0.4% from that of the second
+period of a longer run.
+
+The path's mean crosses zero 1.1 to 6.2 mV below the DC trip point (tracking_zero_mv, table
+below). PRBS7's extra one accounts for 1.1 to 1.9 mV of that (the path's swing over 127, divided by
+the data gain), so on balanced data the loop would settle about 3 mV below the DC trip point at tt
+and ss_cold, 4.3 mV at ff_cold and on it at ss_hot. The model does not carry that shift.
+
+.. list-table:: Tracking loop on the model bench, work-tree runs of 2026-12-21
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Data gain, transistor transient (V/V)
+     - 3.508
+     - 4.675
+     - 4.273
+     - 3.008
+   * - Data gain, DC transfer on PRBS31 (V/V)
+     - 2.326
+     - 3.227
+     - 2.626
+     - 2.288
+   * - Ratio
+     - 1.509
+     - 1.449
+     - 1.627
+     - 1.315
+   * - Ripple, transistor / DC transfer (mV rms)
+     - 43.8 / 44.5
+     - 34.9 / 35.1
+     - 35.2 / 35.3
+     - 56.9 / 58.8
+   * - Zero of the mean against the DC trip point (mV)
+     - -4.64
+     - -1.14
+     - -4.52
+     - -6.20
+   * - K (per mV)
+     - 0.773
+     - 1.053
+     - 0.957
+     - 0.650
+   * - K LSB, with the largest fine LSB
+     - 0.309
+     - 0.399
+     - 0.364
+     - 0.273
+   * - Tracking corner, a step every two decisions (kHz)
+     - 13.53
+     - 18.64
+     - 16.52
+     - 11.67
+   * - Tracking corner, a step every decision (kHz)
+     - 27.05
+     - 37.27
+     - 33.05
+     - 23.35
+
+The four runs were ``.venv/bin/python benches/lane.py --model --corner CORNER --folder
+build/model_CORNER``, two at a time. The bench printed 2.69, 2.70, 2.48 and 2.38 CPU minutes while
+the machine carried 8 to 11 runs on 8 cores. The tracking transient alone, rerun by ngspice on the
+bench's deck, took 0.31 CPU minutes at tt and 0.29 at ss_hot at a load of about 8.
+
+The fine DAC fault (tests/faults/fine_dac_unit.patch) on a copy of the work tree, run by the same
+command at tt, gave a fine LSB of 2.33 mV, a data gain of 3.560 and K of 0.783 per mV, so K LSB is
+1.83 and tracking_corner_khz is the bound of 114.89 kHz, against the row's 55.

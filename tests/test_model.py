@@ -27,8 +27,9 @@ def test_wander_formula():
 
 
 def test_tracking_corner_formula():
-    # K of 0.5 per mV and 0.4 mV a step over 1088 cycles of 2 ns
-    assert model.tracking_corner(500.0, 0.4e-3) == pytest.approx(14.63e3, rel=1e-3)
+    # K of 0.5 per mV and 0.4 mV a step, one step every two decisions of 1088 cycles of 2 ns:
+    # -ln(1 - 0.2) / (2 pi 4.352 us)
+    assert model.tracking_corner(500.0, 0.4e-3) == pytest.approx(8.161e3, rel=1e-3)
     with pytest.raises(model.ModelError):
         model.tracking_corner(-500.0, 0.4e-3)
 
