@@ -703,8 +703,8 @@ The pad is a B source with the pwl function of time. A PWL source put a breakpoi
 points, and the step cut after every breakpoint took 4.1 times the CPU time for a gain 0.6% away.
 The KLU solver lost the operating point on the fine DAC fault at tt, so the deck keeps the default
 solver. In work-tree runs of 2026-12-21 at tt, the slope was the same within 0.3% for copies at
-(-5, -1), (-2, +2) and (-4, +4) mV, and one period gave a gain 0.4% from that of the second
-period of a longer run.
+(-5, -1), (-2, +2) and (-4, +4) mV, and the first and second periods of a longer run gave gains
+0.9% apart.
 
 The path's mean crosses zero 1.1 to 6.2 mV below the DC trip point (tracking_zero_mv, table
 below). PRBS7's extra one accounts for 1.1 to 1.9 mV of that (the path's swing over 127, divided by
