@@ -66,7 +66,7 @@ async def noise_gain(dut):
 @cocotb.test()
 async def tracking_corner_case(dut):
     """K on the model's PRBS line through offset_cal's tracking steps, and the loop corner from it."""
-    from bowtrim.model import loop_gain, trip
+    from bowtrim.model import loop_gain, tracking_corner, trip
 
     config = harness.settings()
     channels = int(dut.CHANNELS.value)
@@ -131,7 +131,7 @@ async def tracking_corner_case(dut):
     period_s = period_cycles * harness.CORE_PERIOD_NS * 1e-9
     gain_per_mv = loop_gain(offsets, decisions)
     try:
-        corners = {f"{lsb_mv:.2f}": harness.sampled_corner(gain_per_mv * 1e3, lsb_mv * 1e-3, period_s) / 1e3
+        corners = {f"{lsb_mv:.2f}": tracking_corner(gain_per_mv * 1e3, lsb_mv * 1e-3, period_s) / 1e3
                    for lsb_mv in config["lsb_mv"]}
     except ValueError as error:
         harness.verdict(config, False, f"K {gain_per_mv:.3f} per mV gives no corner: {error}",

@@ -7,12 +7,13 @@ from pathlib import Path
 import numpy
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
+from bowtrim.model import DECISIONS_PER_STEP
+
 SETTINGS_VARIABLE = "BOWTRIM_LOGIC_CASE"
 CORE_PERIOD_NS = 2
 WINDOW_CYCLES = 1088
 
 # offset_cal takes a tracking step on two agreeing windows
-DECISIONS_PER_STEP = 2
 STEP_CYCLES = DECISIONS_PER_STEP * WINDOW_CYCLES
 
 # APB byte addresses of the register block
@@ -205,16 +206,6 @@ def pair_gain(step_mv, sigma_mv, samples=1024):
     against = stats.binom.cdf(samples // 2 - 1, samples, share)
     mean = agree ** 2 - against ** 2
     return 2 * float(special.erfinv(mean)) / (numpy.sqrt(numpy.pi) * step_mv)
-
-
-def sampled_corner(gain_per_volt, lsb, period):
-    """-ln(1 - K LSB) / (2 pi T), the corner of the sampled first-order loop that steps every T."""
-    loop = gain_per_volt * lsb
-    if not (gain_per_volt > 0 and lsb > 0 and period > 0):
-        raise ValueError("the tracking corner needs a positive K, LSB and step time")
-    if loop >= 1:
-        raise ValueError(f"K LSB of {loop:.3f} leaves no first-order loop")
-    return -numpy.log1p(-loop) / (2 * numpy.pi * period)
 
 
 # scripted window votes: u up, d down, t tie, x a window thrown away (track_valid low)

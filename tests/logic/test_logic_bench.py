@@ -122,17 +122,6 @@ def test_gain_from_moves_of_pairs_matches_the_pair_gain():
         harness.gain_from_moves(round(above * 2 * pairs), round(below * 2 * pairs), pairs, 0.3)
 
 
-def test_sampled_corner_of_the_tracking_loop():
-    # K LSB = 0.551: 58.6 kHz with a step every window (2.176 us), half that every two windows
-    assert harness.sampled_corner(1450.0, 0.551 / 1450.0, 2.176e-6) == pytest.approx(58.56e3, rel=1e-3)
-    assert harness.sampled_corner(1450.0, 0.551 / 1450.0, 4.352e-6) == pytest.approx(29.28e3, rel=1e-3)
-    # the small-gain corner K LSB / (2 pi T) lies below it
-    assert harness.sampled_corner(1000.0, 1e-4, 1e-6) == pytest.approx(-math.log(0.9) / (2 * math.pi * 1e-6))
-    for bad in ((0.0, 1e-3, 1e-6), (1e3, -1e-3, 1e-6), (1e3, 1e-3, 0.0), (1e3, 1e-3 * 1.0, 1e-6)):
-        with pytest.raises(ValueError):
-            harness.sampled_corner(*bad)
-
-
 def window_count(vote):
     """offset_cal's tracking count over one window driven for the vote."""
     first = sum(harness.vote_comparator(vote, False) for _ in range(harness.HALF))
