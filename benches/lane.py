@@ -14,9 +14,9 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bowtrim import ami, aperture, characterise, kitcells, measure, model, seeds, spice  # noqa: E402
-from bowtrim.lane import (COMPARED_BITS, HOLD_END, HOLD_START, PREFIX_BITS, SETTLE, UI, WORD, bench_cells,  # noqa: E402
-                          measure_lane, patterns)
+from bowtrim import ami, aperture, characterise, kitcells, lane, measure, model, seeds, spice  # noqa: E402
+from bowtrim.lane import (COMPARED_BITS, HOLD_END, HOLD_START, PREFIX_BITS, SETTLE, TAP, UI, WORD,  # noqa: E402
+                          bench_cells, measure_lane, patterns)
 
 # transmit clock phases from the serializer bench, as delays after the word launch
 CK2_DELAY = 375e-12
@@ -37,6 +37,13 @@ INPUT_NOISE = 1e-3           # input-referred noise of the statistical eye, rms
 TARGET_RATE = 1e-12
 WANDER_PENALTY_DB = 0.01
 WANDER_RUN_LENGTH = 31
+
+# The model has no clock path of its own yet, so the model bench takes each slicer's sampling offset
+# from the eye centre (UI) from the lane run at each corner in the clean-clone run on 172476c. At
+# ss_hot each slicer has its own, as the design review (finding 31) read them from that run's
+# waveforms; elsewhere the bench printed only the mean of both, which stands for each.
+SAMPLING_OFFSETS = {"tt": {"fall": 0.020, "rise": 0.020}, "ss_hot": {"fall": -0.090, "rise": -0.027},
+                    "ss_cold": {"fall": -0.029, "rise": -0.029}, "ff_cold": {"fall": 0.053, "rise": 0.053}}
 
 # tracking loop gain: copies of the data channel at residual offsets within +-SPAN/K of the trip
 TRACKING_OFFSETS = 13
@@ -188,26 +195,114 @@ def model_eye(corner, codes, victim, neighbour_a, neighbour_b, first):
     return wave, step, t_first, compared, eye
 
 
-def statistical_eye(corner, wave, step, t_first, compared, folder, name):
-    """Bathtub at the amplifier output with JITTER and INPUT_NOISE, its plot, and the opening at TARGET_RATE."""
-    rates = model.bathtub(wave, characterise.EYE_SAMPLES_PER_UI, round(t_first / step), compared, JITTER,
-                          INPUT_NOISE * corner.amplifier_gain, step)
+def tap_threshold(corner):
+    """Tap level at the path's trip point, and the gain from pad to tap there.
+
+    The trim codes move the pad against the reference, so the decision at every code sits at the tap
+    level that the pad at trip_v gives at the reference codes.
+    """
+    amplifier = float(numpy.interp(corner.data.trip_v, corner.transfer_in, corner.transfer_out))
+    low, high = numpy.interp([corner.data.trip_v - 2e-3, corner.data.trip_v + 2e-3], corner.transfer_in,
+                             corner.transfer_out)
+    return float(corner.tap.level(amplifier)), float((high - low) / 4e-3 * corner.tap.gain(amplifier))
+
+
+def model_tap(corner, wave, step, t_amplifier, compared, threshold):
+    """The model's tap for an amplifier wave, its first compared bit and its eye about the threshold."""
+    tap = model.tap_wave(corner.tap, wave, step)
+    time = step * numpy.arange(len(tap))
+    t_first = measure.find_first_bit(time, tap, compared, UI, t_amplifier, t_amplifier + 1.5 * UI, step, threshold)
+    return tap, t_first, measure.eye(time, tap, t_first, UI, compared, step, threshold)
+
+
+def tap_bathtub(wave, step, t_first, compared, threshold, noise, centre_ui, offsets):
+    """Bathtub at the tap and the margin about each slicer's instant, the eye centre plus its offset."""
+    rates = model.bathtub(wave, characterise.EYE_SAMPLES_PER_UI, round(t_first / step), compared, JITTER, noise, step,
+                          threshold)
+    instants = {name: centre_ui + offset for name, offset in offsets.items()}
+    margin, worst, sides = model.instant_margin(rates, instants, TARGET_RATE)
+    return rates, instants, margin, worst, sides
+
+
+def statistical_eye(curves, folder, name):
+    """Plot and table of bathtubs at the tap, each with its slicers' instants marked."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
     figure, axes = pyplot.subplots(figsize=(6, 4))
-    phases = numpy.arange(len(rates)) * step / UI
-    axes.semilogy(phases, numpy.maximum(rates, 1e-30))
+    columns, header = [], ["phase_ui"]
+    for (label, rates, instants), colour in zip(curves, ("C0", "C1")):
+        phases = numpy.arange(len(rates)) / len(rates)
+        axes.semilogy(phases, numpy.maximum(rates, 1e-30), color=colour, label=label)
+        for instant in instants.values():
+            axes.axvline(instant % 1.0, color=colour, linestyle=":")
+        columns.append(rates)
+        header.append(label.replace(" ", "_"))
     axes.axhline(TARGET_RATE, color="grey", linestyle="--")
     axes.set_ylim(1e-30, 1)
     axes.set_xlabel("sampling phase (UI)")
     axes.set_ylabel("bit error rate")
-    axes.set_title(f"bathtub at the amplifier output, {name} (model)")
+    axes.set_title(f"bathtub at the data delay's tap, {name}")
+    axes.legend()
     figure.tight_layout()
     figure.savefig(folder / "bathtub.png", dpi=120)
     pyplot.close(figure)
-    numpy.savetxt(folder / "bathtub.dat", numpy.column_stack([phases, rates]), header="phase_ui error_rate")
-    return model.timing_margin(rates, TARGET_RATE)
+    numpy.savetxt(folder / "bathtub.dat", numpy.column_stack([phases, *columns]), header=" ".join(header))
+
+
+def margin_lines(prefix, instants, sides):
+    return [f"{prefix}_{name}_{side}_ui = {value:.4g}" for name in instants
+            for side, value in zip(("early", "late"), sides[name])]
+
+
+def measured_offsets(figures):
+    """Each slicer's sampling offset as the lane measured it, and where it came from."""
+    names = {"fall": "sampling_offset_fall_ui", "rise": "sampling_offset_rise_ui"}
+    if all(figures.get(key) is not None for key in names.values()):
+        return {name: figures[key] for name, key in names.items()}, "each slicer's own"
+    if figures.get("sampling_offset_ui") is None:
+        raise measure.MeasurementError("the lane printed no sampling offset, so the tap has no sampling instant")
+    return {name: figures["sampling_offset_ui"] for name in names}, "the mean of both slicers for each"
+
+
+def tap_comparison(corner, data, figures, amplifier, compared, threshold, noise, folder, name):
+    """The model's and the transistors' bathtubs at the tap about the lane's measured instants.
+
+    amplifier holds the model's amplifier wave over the lane's compared bits, its step and its first
+    bit. Each tap's instants are its own eye centre plus each slicer's offset from the eye centre at
+    the slicer input, which lies one local driver behind the tap.
+    """
+    wave, step, t_amplifier = amplifier
+    offsets, source = measured_offsets(figures)
+    tap, t_tap, tap_eye = model_tap(corner, wave, step, t_amplifier, compared, threshold)
+    rates, instants, margin, worst, sides = tap_bathtub(tap, step, t_tap, compared, threshold, noise,
+                                                        tap_eye["centre_ui"], offsets)
+
+    # transistor tap on the model's grid, its first bit found again about the threshold
+    time = data["time"]
+    samples = characterise.EYE_SAMPLES_PER_UI
+    grid = figures["t_first_tap"] + step * numpy.arange(-3 * samples, (len(compared) + 3) * samples)
+    if grid[0] < time[0] or grid[-1] > time[-1]:
+        raise measure.MeasurementError("the lane's waveforms do not cover the compared bits at the tap")
+    transistor = numpy.interp(grid, time, lane.differential(data, TAP))
+    grid = grid - grid[0]
+    t_transistor = measure.find_first_bit(grid, transistor, compared, UI, 2.5 * UI, 3.5 * UI, step, threshold)
+    transistor_eye = measure.eye(grid, transistor, t_transistor, UI, compared, step, threshold)
+    found = tap_bathtub(transistor, step, t_transistor, compared, threshold, noise, transistor_eye["centre_ui"],
+                        offsets)
+    transistor_rates, transistor_instants, transistor_margin, transistor_worst, transistor_sides = found
+
+    statistical_eye([("model", rates, instants), ("transistors", transistor_rates, transistor_instants)], folder,
+                    f"{name} (model and transistors)")
+    comparison = {"model_tap_eye_height_mv": tap_eye["height"] * 1e3, "model_tap_eye_width_ui": tap_eye["width_ui"],
+                  "model_tap_opening_ui": model.timing_margin(rates, TARGET_RATE),
+                  "tap_opening_ui": model.timing_margin(transistor_rates, TARGET_RATE),
+                  "model_tap_timing_margin_ui": margin, "tap_timing_margin_ui": transistor_margin,
+                  "tap_margin_difference_ui": margin - transistor_margin}
+    lines = [f"tap margins about the measured instants ({source}), twice the shorter side; worst slicer "
+             f"{worst} on the model and {transistor_worst} on the transistors"]
+    lines += margin_lines("model_tap", instants, sides) + margin_lines("tap", transistor_instants, transistor_sides)
+    return comparison, lines
 
 
 def run_model(header, cells, folder, vdd):
@@ -258,14 +353,31 @@ def main():
     wave, step, t_first, compared, eye = model_eye(corner, codes[0], victim, neighbour_a, neighbour_b, first)
     figures["model_amp_eye_height_mv"] = eye["height"] * 1e3
     figures["model_amp_eye_width_ui"] = eye["width_ui"]
-    figures["timing_margin_ui"] = statistical_eye(corner, wave, step, t_first, compared, folder, args.corner)
+
+    # model's bathtub at the tap about each slicer's instant, trimmed threshold and input noise at the tap
+    threshold, tap_gain = tap_threshold(corner)
+    noise = INPUT_NOISE * tap_gain
+    if args.corner not in SAMPLING_OFFSETS:
+        sys.exit(f"no sampling offsets for corner {args.corner}, so the model has no sampling instants there")
+    offsets = SAMPLING_OFFSETS[args.corner]
+    tap, t_tap, tap_eye = model_tap(corner, wave, step, t_first, compared, threshold)
+    rates, instants, margin, worst, sides = tap_bathtub(tap, step, t_tap, compared, threshold, noise,
+                                                        tap_eye["centre_ui"], offsets)
+    statistical_eye([("model", rates, instants)], folder, f"{args.corner} (model)")
+    figures.update({"model_tap_eye_height_mv": tap_eye["height"] * 1e3, "model_tap_eye_width_ui": tap_eye["width_ui"],
+                    "model_tap_threshold_mv": threshold * 1e3, "model_tap_gain": tap_gain,
+                    "model_tap_opening_ui": model.timing_margin(rates, TARGET_RATE), "timing_margin_ui": margin})
 
     print(f"model seeds: calibration {CALIBRATION_SEED}, tracking {TRACKING_SEED}; largest fine LSB from "
           f"{corner.lsb_largest_name}")
     print(f"codes from the logic on the model: data coarse {codes[0][0]} fine {codes[0][1]}, "
           f"clock replica coarse {codes[1][0]} fine {codes[1][1]}")
+    print(f"timing margin at the tap about each slicer's instant, twice the shorter side, worst slicer {worst}; "
+          f"sampling offsets {offsets['fall']:+.3f} UI (fall) and {offsets['rise']:+.3f} UI (rise) from the lane "
+          "run of the clean-clone run on 172476c")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("\n".join(margin_lines("model_tap", instants, sides)))
     if args.model:
         print_cpu()
         return
@@ -281,12 +393,17 @@ def main():
 
     # the model's eye over the same compared bits as the transistor eye at the amplifier output
     first = figures["shift"] + PREFIX_BITS
-    _, _, _, _, eye = model_eye(corner, codes[0], victim, neighbour_a, neighbour_b, first)
+    wave, step, t_first, compared, eye = model_eye(corner, codes[0], victim, neighbour_a, neighbour_b, first)
     figures["model_amp_eye_height_mv"] = eye["height"] * 1e3
     figures["model_eye_error_pct"] = 100 * abs(eye["height"] * 1e3 / figures["amp_eye_height_mv"] - 1)
     ami_height = ami.lane_eye(corner, victim, neighbour_a, neighbour_b, first, folder / "ami")
     figures["ami_eye_height_mv"] = ami_height * 1e3
     figures["ami_eye_error_pct"] = 100 * abs(ami_height * 1e3 / figures["amp_eye_height_mv"] - 1)
+
+    # bathtubs at the tap, the model's and the transistors', about the measured instants
+    comparison, lines = tap_comparison(corner, data, figures, (wave, step, t_first), compared, threshold, noise,
+                                       folder, args.corner)
+    figures.update(comparison)
 
     print(f"prbs_bits = {figures['prbs_bits']}")
     print(f"slicer_aperture_ps = {slicer['aperture_s'] * 1e12:.4g}")
@@ -294,11 +411,15 @@ def main():
     for name in ("alignment_tied_shifts", "prbs_errors", "unsettled_reads", "eye_height_mv", "eye_width_ui",
                  "tap_eye_height_mv", "tap_eye_width_ui", "amp_eye_height_mv", "amp_eye_width_ui",
                  "energy_pj_per_bit", "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv",
-                 "model_amp_eye_height_mv", "model_eye_error_pct", "ami_eye_height_mv", "ami_eye_error_pct"):
+                 "model_amp_eye_height_mv", "model_eye_error_pct", "ami_eye_height_mv", "ami_eye_error_pct",
+                 "model_tap_eye_height_mv", "model_tap_eye_width_ui", "model_tap_opening_ui", "tap_opening_ui",
+                 "model_tap_timing_margin_ui", "tap_timing_margin_ui",
+                 "tap_margin_difference_ui"):
         if figures[name] is None:
             print(f"{name} not printed: the eye at the slicer input is closed, so it has no centre", file=sys.stderr)
         else:
             print(f"{name} = {figures[name]:.6g}")
+    print("\n".join(lines))
     print_cpu()
 
 

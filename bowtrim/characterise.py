@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
+from scipy import optimize
 
 from bowtrim import dac, measure, mismatch, model, seeds, spice
 
@@ -40,6 +41,13 @@ RERUNS = 2
 REPLICA_SPAN = 0.15
 REPLICA_STEP = 1e-3
 REPLICA_GAIN_WIDTH = 5e-3
+
+# data delay to its tap: the pad steps through a short pattern, then a DC sweep in fine steps
+TAP_PATTERN = (0, 0, 0, 1, 0, 0, 1, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 1, 0, 0, 0)
+TAP_START = 0.3e-9
+TAP_EDGE = 25e-12
+TAP_SWEEP_STEP = 1e-3
+TAP_POLE_GUESS = (3e-12, 10e-12)
 
 # waveforms of the model
 EYE_SAMPLES_PER_UI = 125
@@ -161,6 +169,31 @@ def amplifier_deck(header, cells, codes):
               "let target_db = difference_db[0] - 3",
               "meas ac bandwidth when difference_db=$&target_db fall=1",
               "print bandwidth", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tap_deck(header, cells, codes, low, high, cap=1e-12):
+    """The amplifier into the data delay and its real load: a pad pattern in transient, then a DC sweep."""
+    bench = dac_bench()
+    start, stop, _ = AMPLIFIER_SWEEP
+    points = [(0.0, low)]
+    for index, (before, after) in enumerate(zip(TAP_PATTERN[:-1], TAP_PATTERN[1:])):
+        if before != after:
+            edge = TAP_START + (index + 1) * model.UI
+            points += [(edge, high if before else low), (edge + TAP_EDGE, high if after else low)]
+    end = TAP_START + len(TAP_PATTERN) * model.UI
+    source = " ".join(f"{time:.5e} {level:.5f}" for time, level in points)
+    lines = opening(header, cells, "data delay from the amplifier output to its tap")
+    lines += [*bench.reference_lines(bench.static_codes(*codes)),
+              "* pad behind the line's 25 ohm, amplifier, data delay, slicers and filter",
+              f"Vpad source 0 dc {low:.5f} pwl({source})", "Rpad source inp {25*rscale}",
+              "Xamp inp ref outp outn vdd 0 rx_amplifier", *path_load_lines(), "",
+              ".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {end:.4e} 0 {cap:.2e}",
+              "wrdata tap_tran.dat v(outp) v(outn) v(xdelay.tap_p) v(xdelay.tap_n)",
+              f"dc vpad {start} {stop} {TAP_SWEEP_STEP}",
+              "wrdata tap_dc.dat v(source) v(outp) v(outn) v(xdelay.tap_p) v(xdelay.tap_n)",
+              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -317,6 +350,55 @@ def replica_sweep(up, down):
     return trip, hysteresis, gain, swing
 
 
+def tap_curve(sweep):
+    """Tap differential against the amplifier's differential output, from the DC sweep."""
+    amplifier = sweep["v(outp)"] - sweep["v(outn)"]
+    tap = sweep["v(xdelay.tap_p)"] - sweep["v(xdelay.tap_n)"]
+    dac.one_way(sweep["v(source)"], amplifier, rising=True)
+    if numpy.any(numpy.diff(amplifier) <= 0):
+        raise CharacterisationError("the amplifier output does not rise with the pad over the tap's sweep")
+    return amplifier, tap
+
+
+def fit_tap(time, amplifier, tap, curve_in, curve_out, start):
+    """The poles and the order of curve and poles that best give the tap from the amplifier output.
+
+    Both orders are fitted to the transient from start on, and the one with the smaller rms error
+    is kept; the error is given as a share of the tap's swing.
+    """
+    step = model.UI / EYE_SAMPLES_PER_UI
+    grid = numpy.arange(start, time[-1], step)
+    if len(grid) < 10 * EYE_SAMPLES_PER_UI:
+        raise CharacterisationError("the tap transient is too short to fit the poles")
+    source = numpy.interp(grid, time, amplifier)
+    target = numpy.interp(grid, time, tap)
+    swing = float(numpy.ptp(target))
+    if not swing > 0:
+        raise CharacterisationError("the tap does not move in its transient")
+    fits = []
+    for order in model.TAP_ORDERS:
+        def error(logs, order=order):
+            path = model.TapPath(curve_in, curve_out, tuple(numpy.exp(logs)), order)
+            return model.tap_wave(path, source, step) - target
+        result = optimize.least_squares(error, numpy.log(TAP_POLE_GUESS), xtol=1e-10, ftol=1e-12)
+        rms = float(numpy.sqrt(numpy.mean(result.fun ** 2))) / swing
+        fits.append((rms, order, tuple(sorted(float(tau) for tau in numpy.exp(result.x)))))
+    rms, order, taus = min(fits)
+    return model.TapPath(curve_in, curve_out, taus, order, rms), {fit[1]: fit[0] for fit in fits}
+
+
+def tap_path(header, cells, folder, codes, low, high, reruns):
+    """The data delay's transfer from the amplifier output to its tap, from one transient and one sweep."""
+    data = run_transient(lambda cap: tap_deck(header, cells, codes, low, high, cap), 1e-12, folder, "tap_tran.dat",
+                         reruns)
+    sweep = dac.read_sweep(folder / "tap_dc.dat",
+                           ["v(source)", "v(outp)", "v(outn)", "v(xdelay.tap_p)", "v(xdelay.tap_n)"])
+    curve_in, curve_out = tap_curve(sweep)
+    amplifier = data["v(outp)"] - data["v(outn)"]
+    tap = data["v(xdelay.tap_p)"] - data["v(xdelay.tap_n)"]
+    return fit_tap(data["time"], amplifier, tap, curve_in, curve_out, TAP_START)
+
+
 def largest_entry(values):
     """Name of the largest value; the values must all be finite numbers."""
     if not values or not all(math.isfinite(value) for value in values.values()):
@@ -344,6 +426,7 @@ class Corner:
     lsb_largest_v: float
     lsb_largest_name: str
     seed_lsbs: dict = field(default_factory=dict)
+    tap: model.TapPath | None = None
 
 
 def seeded_cells(netlist, name, folder):
@@ -482,6 +565,7 @@ def run_corner(header, cells, folder, vdd):
     pad_low = levels_of(data, "v(far)", EDGE_TIMES["victim_rise"] - 0.2e-9, EDGE_TIMES["victim_rise"])
     pad_high = levels_of(data, "v(far)", EDGE_TIMES["victim_fall"] - 0.2e-9, EDGE_TIMES["victim_fall"])
     pulse = model.pulse_response(edges["victim_rise"], edges["victim_fall"], EYE_SAMPLES_PER_UI)
+    tap, tap_errors = tap_path(header, cells, folder / "tap", codes, pad_low, pad_high, reruns)
 
     # clock replica
     found, _ = run_deck(replica_deck(header, cells, codes), folder / "replica")
@@ -525,8 +609,12 @@ def run_corner(header, cells, folder, vdd):
         "replica_bias_mv": replica_bias * 1e3, "replica_trip_mv": replica_trip * 1e3,
         "replica_reference_mv": replica_reference * 1e3, "replica_gain": replica_gain,
         "replica_swing_mv": replica_swing * 1e3, "path_reruns": len(reruns),
+        "tap_tau_short_ps": tap.taus[0] * 1e12, "tap_tau_long_ps": tap.taus[-1] * 1e12,
+        "tap_curve_first": int(tap.order == "curve_first"),
+        "tap_fit_error_pct": 100 * tap.fit_error,
+        "tap_fit_error_other_pct": 100 * max(tap_errors.values()),
     })
     return Corner(data=data_channel, replica=replica, figures=figures, edges=edges, pad_low_v=pad_low,
                   transfer_in=transfer_in, transfer_out=transfer_out, bandwidth_hz=bandwidth,
                   amplifier_gain=amplifier_gain, lsb_largest_v=lsbs[largest], lsb_largest_name=largest,
-                  seed_lsbs=lsbs)
+                  seed_lsbs=lsbs, tap=tap)

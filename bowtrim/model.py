@@ -482,15 +482,15 @@ def eye_samples(wave, samples_per_ui, start, bits):
     return numpy.asarray(wave[start:start + count * samples_per_ui]).reshape(count, samples_per_ui).T
 
 
-def bathtub(wave, samples_per_ui, start, bits, jitter_s, noise_v, step):
-    """Error rate at every phase of the UI with Gaussian random jitter and noise, threshold at 0.
+def bathtub(wave, samples_per_ui, start, bits, jitter_s, noise_v, step, threshold=0.0):
+    """Error rate at every phase of the UI with Gaussian random jitter and noise about a threshold.
 
     Bit k spans samples start + k samples_per_ui onwards. A bit at phase t errs with probability
-    Q(s v(t + j) / sigma_v), s its sign, averaged over the jitter j and then over the bits.
+    Q(s (v(t + j) - threshold) / sigma_v), s its sign, averaged over the jitter j and then over the bits.
     """
     bits = numpy.asarray(bits, dtype=int)
-    if not (jitter_s >= 0 and noise_v > 0):
-        raise ModelError("the statistical eye needs a jitter of zero or more and a positive noise")
+    if not (jitter_s >= 0 and noise_v > 0) or not math.isfinite(threshold):
+        raise ModelError("the statistical eye needs a jitter of zero or more, a positive noise and a finite threshold")
     wave = numpy.asarray(wave, dtype=float)
     reach = math.ceil(7 * jitter_s / step)
     shifts = numpy.arange(-reach, reach + 1)
@@ -501,7 +501,7 @@ def bathtub(wave, samples_per_ui, start, bits, jitter_s, noise_v, step):
         raise ModelError("the waveform does not cover the compared bits and the jitter")
     rates = numpy.zeros(samples_per_ui)
     for shift, weight in zip(shifts, weights):
-        values = eye_samples(wave, samples_per_ui, start + shift, bits)
+        values = eye_samples(wave, samples_per_ui, start + shift, bits) - threshold
         rates += weight * special.ndtr(-sign[None, :] * values / noise_v).mean(axis=1)
     return rates
 
@@ -512,3 +512,100 @@ def timing_margin(rates, target=1e-12):
     if rates.size == 0 or not numpy.all(numpy.isfinite(rates)):
         raise ModelError("the bathtub holds no finite rates")
     return float(numpy.count_nonzero(rates <= target) / rates.size)
+
+
+def margin_sides(rates, instant_ui, target=1e-12):
+    """Open UI before and after a sampling instant, to the nearest phase where the rate passes target.
+
+    The bathtub wraps, phase 0 following phase 1, and the instant is a phase in UI (any real number).
+    An instant where the rate already passes target has no margin on either side.
+    """
+    rates = numpy.asarray(rates, dtype=float)
+    if rates.size == 0 or not numpy.all(numpy.isfinite(rates)) or not math.isfinite(instant_ui):
+        raise ModelError("the margin about an instant needs a finite bathtub and a finite instant")
+    count = rates.size
+    position = (instant_ui % 1.0) * count
+    here = int(math.floor(position)) % count
+    if rates[here] > target or rates[(here + 1) % count] > target:
+        return 0.0, 0.0
+    if numpy.all(rates <= target):
+        return 0.5, 0.5
+
+    # walk each way from the instant to the last open phase
+    before = 0
+    while rates[(here - before - 1) % count] <= target:
+        before += 1
+    after = 1
+    while rates[(here + after + 1) % count] <= target:
+        after += 1
+    fraction = position - math.floor(position)
+    # the opening ends half a phase beyond its last open sample on each side
+    return (before + fraction + 0.5) / count, (after - fraction + 0.5) / count
+
+
+def instant_margin(rates, instants_ui, target=1e-12):
+    """Twice the shorter side of the opening about the worst of the instants, and every instant's sides.
+
+    An instant away from the centre of the bathtub keeps only its shorter side against a slip of the
+    clock, so twice that side is the width of the centred opening it is worth.
+    """
+    instants = dict(instants_ui)
+    if not instants:
+        raise ModelError("the margin needs at least one sampling instant")
+    sides = {name: margin_sides(rates, instant, target) for name, instant in instants.items()}
+    worst = min(sides, key=lambda name: (min(sides[name]), name))
+    return 2 * min(sides[worst]), worst, sides
+
+
+# data delay from the amplifier output to its tap
+
+TAP_ORDERS = ("curve_first", "poles_first")
+
+
+@dataclass
+class TapPath:
+    curve_in: numpy.ndarray       # amplifier output, differential, rising, V
+    curve_out: numpy.ndarray      # tap differential at each curve_in in DC, V
+    taus: tuple                   # time constants of the poles, s
+    order: str                    # "curve_first" (static curve, then poles) or "poles_first"
+    fit_error: float = 0.0        # rms error of the fit against the transistor tap over its swing
+
+    def __post_init__(self):
+        self.curve_in = numpy.asarray(self.curve_in, dtype=float)
+        self.curve_out = numpy.asarray(self.curve_out, dtype=float)
+        if self.curve_in.shape != self.curve_out.shape or self.curve_in.size < 2 or \
+                not numpy.all(numpy.isfinite(self.curve_in)) or not numpy.all(numpy.isfinite(self.curve_out)) or \
+                numpy.any(numpy.diff(self.curve_in) <= 0):
+            raise ModelError("the tap's DC curve needs two or more finite points on rising amplifier levels")
+        if not self.taus or not all(math.isfinite(tau) and tau > 0 for tau in self.taus):
+            raise ModelError("the tap's poles need positive time constants")
+        if self.order not in TAP_ORDERS:
+            raise ModelError(f"the tap's order must be one of {', '.join(TAP_ORDERS)}, got {self.order!r}")
+
+    def level(self, amplifier_v):
+        """The static curve g at an amplifier level, inside the swept range."""
+        amplifier_v = numpy.asarray(amplifier_v, dtype=float)
+        if amplifier_v.min() < self.curve_in[0] or amplifier_v.max() > self.curve_in[-1]:
+            raise ModelError(f"the amplifier output leaves the tap's DC curve ({amplifier_v.min() * 1e3:.1f} to "
+                             f"{amplifier_v.max() * 1e3:.1f} mV against {self.curve_in[0] * 1e3:.1f} to "
+                             f"{self.curve_in[-1] * 1e3:.1f})")
+        return numpy.interp(amplifier_v, self.curve_in, self.curve_out)
+
+    def gain(self, amplifier_v, half_width=2e-3):
+        """Slope of the static curve about an amplifier level."""
+        low, high = self.level([amplifier_v - half_width, amplifier_v + half_width])
+        return float((high - low) / (2 * half_width))
+
+
+def poles(wave, step, taus):
+    """The wave through one pole y' = (x - y) / tau for each tau, each started at its first sample."""
+    for tau in taus:
+        wave = one_pole(wave, step, 1 / (2 * math.pi * tau))
+    return wave
+
+
+def tap_wave(tap, amplifier_out, step):
+    """Tap differential from the amplifier output: P(g(v)) or g(P(v)), g the DC curve, P the poles."""
+    if tap.order == "curve_first":
+        return poles(tap.level(amplifier_out), step, tap.taus)
+    return tap.level(poles(numpy.asarray(amplifier_out, dtype=float), step, tap.taus))

@@ -645,3 +645,90 @@ The checks were these commands:
   (15.7 CPU minutes as the bench prints it);
 * ``BOWTRIM_CWIRE=0.30f signoff sim signoff/lane.toml lane --corner ss_hot --out
   build/serializer_work/lane_ss_hot_doubled`` (15.2 CPU minutes).
+
+Timing margin at the tap
+------------------------
+
+The lane decides at the data delay's tap, the input of its copy of the clock driver, because the copy
+limits the data to full swing before the slicers. The model's bathtub and timing margin are
+therefore taken at the tap, not at the amplifier output, which stays the node where the model's eye
+height is compared with the transistors'.
+
+Tap transfer
+~~~~~~~~~~~~
+
+The model carries the data delay from the amplifier output to the tap as a static curve g and poles
+P (``model.TapPath`` and ``model.tap_wave``). The first stage and the spine driver compress, so a gain
+and poles alone would overstate the tap's swing. Both come from one deck at the corner
+(``characterise.tap_deck``), with the amplifier driving the data delay, the slicers and the filter
+as in the receiver and the trim at the reference codes:
+
+* a DC sweep of the pad in 1 mV steps gives g, the tap differential against the amplifier's
+  differential output;
+* a 30-bit pad pattern between the corner's pad levels gives the transient from which the poles are
+  fitted, once with g ahead of the poles and once behind them, and the order with the smaller rms
+  error is kept.
+
+The deck probes only the block's ports and its nodes tap_p and tap_n. At ss_hot the fit gives two
+equal poles of 14.9 ps with g ahead of them, at 2.40% rms of the tap's swing against 2.52% for the
+other order. Its ngspice run costs about 0.15 CPU minutes a corner (0.153 at ss_hot, measured under
+a load of about 9 on 8 cores).
+
+Threshold, noise and sampling instant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim codes move the reference, so the decision sits at the tap level that the pad at the path's
+trip point (trip_v, at the reference codes) gives through the amplifier and g. The model's wave is
+computed at the logic's codes, so the residual offset after trim and the hold error are carried by
+the wave and the threshold together, about the pad residual times the gain from pad to tap. The
+1 mV rms of input noise is referred to the tap by that gain at the threshold (5.6 at ss_hot).
+
+The margin about a sampling instant is twice the open part of the 1e-12 bathtub on the instant's
+shorter side, for the worse of the two slicers, and both sides of each slicer are printed as well
+(``model_tap_fall_early_ui`` and so on). We double the shorter side because an instant away from the
+centre can only lose that much to a slip of the clock before the rate passes 1e-12, and for an
+instant at the centre the figure is the bathtub's opening.
+
+Each instant is the tap eye's centre plus that slicer's sampling offset from the eye centre at the
+slicer input, which lies one local driver behind the tap. The lane bench uses the offsets that the
+lane measures for each slicer, or their mean for both when only the mean is printed, and says which.
+The model has no clock path of its own yet, so the model bench takes the offsets of the lane runs in
+the clean-clone run on commit 172476c: at ss_hot −0.090 UI for the slicer on the falling edge of ck
+and −0.027 UI for the other (the design review, finding 31), and the mean of both at the other
+corners. An estimate of each instant from block simulations of the clock path is still open.
+
+Results at ss_hot
+~~~~~~~~~~~~~~~~~
+
+The lane bench at ss_hot (work-tree run of 2026-12-21, on this section's code) compares the model's
+bathtub with one on the transistor tap waveform, with the same threshold, jitter and noise, over the
+same 128 compared bits. The lane printed only the mean sampling offset (−0.0587 UI), so both slicers
+sat there.
+
+.. list-table:: Timing margin at the tap, ss_hot (UI)
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - Opening of the bathtub at 1e-12
+     - 0.504
+     - 0.448
+   * - Margin about the mean sampling instant
+     - 0.387
+     - 0.331
+   * - Margin about each slicer's instant (finding 31's offsets, from the same bathtubs)
+     - 0.323
+     - 0.267
+   * - Eye width at the tap (the model's on the model bench's compared bits)
+     - 0.760
+     - 0.696
+   * - Eye height at the tap (mV, the same)
+     - 257.1
+     - 251.9
+
+The model bench at ss_hot (work-tree run of 2026-12-21) gives timing_margin_ui = 0.340 on its own
+compared bits. The model is 0.056 UI optimistic, and most of that lies ahead of the tap: its eye at
+the amplifier output is 0.832 UI wide against 0.784 on the transistors. With each slicer on its own
+instant the transistor margin falls below the 0.3 UI stretch at ss_hot, and the slicer on the
+falling edge of ck sets it.
