@@ -700,10 +700,13 @@ corners. An estimate of each instant from block simulations of the clock path is
 Results at ss_hot
 ~~~~~~~~~~~~~~~~~
 
-The lane bench at ss_hot (work-tree run of 2026-12-21, on this section's code) compares the model's
+The lane bench at ss_hot (work-tree run of 2026-12-21 on commit 9ce3292) compares the model's
 bathtub with one on the transistor tap waveform, with the same threshold, jitter and noise, over the
 same 128 compared bits. The lane printed only the mean sampling offset (−0.0587 UI), so both slicers
-sat there.
+sat there. The row of each slicer's own instant was read from the run's bathtub.dat with the
+offsets moved to −0.090 and −0.027 UI, not printed by the bench. The run took 19.6 CPU minutes under
+a load of about 9 on 8 cores, and an earlier run of the same bench, which printed two figures fewer,
+gave the same figures.
 
 .. list-table:: Timing margin at the tap, ss_hot (UI)
    :header-rows: 1
@@ -717,18 +720,19 @@ sat there.
    * - Margin about the mean sampling instant
      - 0.387
      - 0.331
-   * - Margin about each slicer's instant (finding 31's offsets, from the same bathtubs)
+   * - Margin about each slicer's instant (finding 31's offsets on the same bathtubs)
      - 0.323
      - 0.267
-   * - Eye width at the tap (the model's on the model bench's compared bits)
+   * - Eye width at the tap
      - 0.760
      - 0.696
-   * - Eye height at the tap (mV, the same)
+   * - Eye height at the tap (mV)
      - 257.1
      - 251.9
 
-The model bench at ss_hot (work-tree run of 2026-12-21) gives timing_margin_ui = 0.340 on its own
-compared bits. The model is 0.056 UI optimistic, and most of that lies ahead of the tap: its eye at
-the amplifier output is 0.832 UI wide against 0.784 on the transistors. With each slicer on its own
-instant the transistor margin falls below the 0.3 UI stretch at ss_hot, and the slicer on the
-falling edge of ck sets it.
+The model section of the same run, like the model bench at ss_hot, gives timing_margin_ui = 0.340
+with those offsets. It differs from the 0.323 above by one sample of the eye centre (0.008 UI a
+side), because the two steps align the model's tap on different windows. The model is 0.056 UI
+optimistic, and most of that lies ahead of the tap: its eye at the amplifier output is 0.832 UI wide
+against 0.784 on the transistors. With each slicer on its own instant the transistor margin falls
+below the 0.3 UI stretch at ss_hot, and the slicer on the falling edge of ck sets it.

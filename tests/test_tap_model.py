@@ -108,9 +108,10 @@ def test_tap_refuses_bad_inputs():
 
 
 def test_tap_curve_from_sweep_files():
-    with pytest.raises(dac.DacError):
-        dac.read_sweep(CASES / "tap_dc_garbled.dat",
-                       ["v(source)", "v(outp)", "v(outn)", "v(xdelay.tap_p)", "v(xdelay.tap_n)"])
+    columns = ["v(source)", "v(outp)", "v(outn)", "v(xdelay.tap_p)", "v(xdelay.tap_n)"]
+    for name in ("tap_dc_garbled.dat", "tap_dc_missing.dat"):
+        with pytest.raises(dac.DacError):
+            dac.read_sweep(CASES / name, columns)
     source = np.linspace(0.0, 0.2, 21)
     sweep = {"v(source)": source, "v(outp)": source, "v(outn)": -source,
              "v(xdelay.tap_p)": 3 * source, "v(xdelay.tap_n)": -3 * source}
