@@ -270,14 +270,15 @@ def main():
         print_cpu()
         return
 
-    # slicer aperture at this corner, added to the ck crossings
+    # each slicer's aperture at this corner, added to its own clock's crossings
     slicer = aperture.slicer_aperture(header, cells, folder / "aperture", settings["vdd"])
+    apertures = {name: slicer[f"{name}_s"] for name in ("fall", "rise")}
 
     (folder / "lane.sp").write_text(deck(header, cells, words, victim, neighbour_a, neighbour_b, stop, codes))
     spice.run(folder / "lane.sp", folder, minutes=35)
     data = measure.read_wrdata(folder / "lane.dat")
     figures = measure_lane(data, settings["vdd"], settings["params"]["vddio"], victim, HOLD_END + SETTLE,
-                           aperture_s=slicer["aperture_s"])
+                           apertures)
 
     # the model's eye over the same compared bits as the transistor eye at the amplifier output
     first = figures["shift"] + PREFIX_BITS
@@ -289,11 +290,16 @@ def main():
     figures["ami_eye_error_pct"] = 100 * abs(ami_height * 1e3 / figures["amp_eye_height_mv"] - 1)
 
     print(f"prbs_bits = {figures['prbs_bits']}")
-    print(f"slicer_aperture_ps = {slicer['aperture_s'] * 1e12:.4g}")
+    for name in ("fall", "rise"):
+        print(f"slicer_aperture_{name}_ps = {apertures[name] * 1e12:.4g}")
     print(figures["alignment"])
+    if figures["sampling_slicer"]:
+        edge = {"fall": "falling", "rise": "rising"}[figures["sampling_slicer"]]
+        print(f"sampling offset held by the slicer on the {edge} edge of ck")
     for name in ("alignment_tied_shifts", "prbs_errors", "unsettled_reads", "eye_height_mv", "eye_width_ui",
                  "tap_eye_height_mv", "tap_eye_width_ui", "amp_eye_height_mv", "amp_eye_width_ui",
-                 "energy_pj_per_bit", "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv",
+                 "energy_pj_per_bit", "sampling_offset_fall_ui", "sampling_offset_rise_ui", "sampling_spread_fall_ui",
+                 "sampling_spread_rise_ui", "sampling_offset_ui", "sampling_spread_ui", "hold_error_mv",
                  "model_amp_eye_height_mv", "model_eye_error_pct", "ami_eye_height_mv", "ami_eye_error_pct"):
         if figures[name] is None:
             print(f"{name} not printed: the eye at the slicer input is closed, so it has no centre", file=sys.stderr)

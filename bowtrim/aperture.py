@@ -1,6 +1,7 @@
-"""Slicer aperture: the effective sampling instant of both slicers against the crossings of ck."""
+"""Slicer aperture: the effective sampling instant of each slicer after the falling crossing of its own clock."""
 
 import argparse
+import resource
 from pathlib import Path
 
 import numpy
@@ -9,7 +10,7 @@ from bowtrim import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["clock_coupling", "rx_amplifier", "rx_clock_buffer", "clock_fanout", "local_clock_buffer", "clock_driver", "clock_gate", "slicer",
-          "divider", "demux"]
+          "divider", "demux", "aaf"]
 
 PERIOD = 125e-12             # slicer clock, 8 GHz
 CM = 0.2                     # spine tap common mode
@@ -37,11 +38,19 @@ TIMING_CYCLES = 10
 WARM_UP_TOGGLES = 6
 TIMING_STEP = CLOCK_START + 6.25 * PERIOD   # one data step in the timing run, for the driver's delay
 
-# step sweep, source step time after the predicted ck crossing of each slicer; the step reaches
+# step sweep, source step time after the predicted clock crossing of each slicer; the step reaches
 # the slicer input about 5 ps later
 SWEEP_START = -4e-12
 SWEEP_STEP = 0.5e-12
 SWEEP_POINTS = 41
+
+# The sweep runs in two decks: a coarse pass over the whole range, then the full sweep's own points
+# across the coarse flip. Both decks keep each sweep's direction, so the flip follows the same
+# previous decision as in the full sweep. A decision within a few tenths of a picosecond of the flip
+# can go either way from one deck to the next, so the fine pass reaches DITHER_LIMIT beyond the
+# coarse bracket on each side.
+COARSE_EVERY = 4
+SPARE_POINTS = 3
 
 # A flip that dithers over more than this is not read as one sampling instant.
 DITHER_LIMIT = 1.5e-12
@@ -54,21 +63,34 @@ class ApertureError(measure.MeasurementError):
     """A sweep whose decisions give no single sampling instant."""
 
 
+SWEEPS = [("fall", "rise"), ("fall", "fall"), ("rise", "rise"), ("rise", "fall")]
+
+
 def sweep_offsets():
     return SWEEP_START + SWEEP_STEP * numpy.arange(SWEEP_POINTS)
 
 
-def flip_instant(delays, decisions, early):
-    """Step delay at which the decisions change from early (step before sampling) to the other value.
+def coarse_offsets():
+    return sweep_offsets()[::COARSE_EVERY]
 
-    The delays are step crossings after the clock crossing, one per decision. A sweep must start on
-    the early decision and end on the other one. Points that disagree are allowed only within
-    DITHER_LIMIT of each other, and the instant is then placed by the count of early decisions.
-    """
+
+def full_plan():
+    """Step offsets of every sweep, by slicer and step direction, over the whole range."""
+    return {key: sweep_offsets() for key in SWEEPS}
+
+
+def coarse_plan():
+    return {key: coarse_offsets() for key in SWEEPS}
+
+
+def checked_sweep(delays, decisions, early):
+    """Delays in order and which decisions are early, for a sweep that brackets one flip."""
     delays = numpy.asarray(delays, dtype=float)
     decisions = numpy.asarray(decisions)
     if delays.ndim != 1 or delays.shape != decisions.shape or delays.size < 2:
         raise ApertureError("a sweep needs two decisions or more, one per delay")
+    if not numpy.all(numpy.isfinite(delays)):
+        raise ApertureError("a sweep's delays must be finite")
     if not numpy.all((decisions == 0) | (decisions == 1)) or early not in (0, 1):
         raise ApertureError("decisions and the early decision must be 0 or 1")
 
@@ -79,7 +101,17 @@ def flip_instant(delays, decisions, early):
     if not is_early[0] or is_early[-1]:
         raise ApertureError(f"the sweep from {delays[0] * 1e12:.2f} to {delays[-1] * 1e12:.2f} ps does not "
                             "bracket the flip: it must start on the early decision and end on the late one")
+    return delays, is_early
 
+
+def flip_instant(delays, decisions, early):
+    """Step delay at which the decisions change from early (step before sampling) to the other value.
+
+    The delays are step crossings after the clock crossing, one per decision. A sweep must start on
+    the early decision and end on the other one. Points that disagree are allowed only within
+    DITHER_LIMIT of each other, and the instant is then placed by the count of early decisions.
+    """
+    delays, is_early = checked_sweep(delays, decisions, early)
     first_late = int(numpy.argmin(is_early))
     last_early = int(len(is_early) - 1 - numpy.argmax(is_early[::-1]))
     if last_early < first_late:
@@ -93,21 +125,65 @@ def flip_instant(delays, decisions, early):
     return float((delays[count - 1] + delays[count]) / 2)
 
 
-def schedule(timing):
+def fine_offsets(delays, decisions, early):
+    """Points of the full sweep's grid across the coarse flip, SPARE_POINTS to spare on each side.
+
+    The points run from the last early decision before the first late one to the first late
+    decision after the last early one, so a coarse pass that dithers keeps the whole of its
+    disagreement in the fine pass, where flip_instant judges it.
+    """
+    delays, is_early = checked_sweep(delays, decisions, early)
+    first_late = int(numpy.argmin(is_early))
+    last_early = int(len(is_early) - 1 - numpy.argmax(is_early[::-1]))
+    start = delays[first_late - 1] - SPARE_POINTS * SWEEP_STEP
+    stop = delays[last_early + 1] + SPARE_POINTS * SWEEP_STEP
+    grid = sweep_offsets()
+    if start < grid[0] - SWEEP_STEP / 2 or stop > grid[-1] + SWEEP_STEP / 2:
+        # a flip near an end of the range gets its spare points from outside it
+        grid = SWEEP_START + SWEEP_STEP * numpy.arange(-SPARE_POINTS, SWEEP_POINTS + SPARE_POINTS)
+    return grid[(grid > start - SWEEP_STEP / 2) & (grid < stop + SWEEP_STEP / 2)]
+
+
+def fine_plan(slots, sweeps):
+    """Fine points of every sweep from the coarse pass's slots and decisions.
+
+    The points are step offsets at the source, as the slots place them, because the step's arrival
+    after the clock crossing is known only once it has been simulated.
+    """
+    plan = {}
+    for name, direction in SWEEPS:
+        offsets = [slot["arrival"] - slot["decide"] for slot in slots
+                   if slot["slicer"] == name and (slot["after"] > 0) == (direction == "rise")]
+        decisions = sweeps[(name, direction)][1]
+        if len(offsets) != len(decisions):
+            raise ApertureError(f"the {name} slicer's {direction} sweep has {len(offsets)} slots and "
+                                f"{len(decisions)} decisions")
+        plan[(name, direction)] = fine_offsets(offsets, decisions, early=1 if direction == "rise" else 0)
+    return plan
+
+
+def schedule(timing, plan=None):
     """Decision instants and slot programs of both slicers, in time order.
 
-    The rising-step sweep runs from early to late steps and the falling-step sweep from late to
-    early, so in both the decisions change from 1 to 0 and the flip follows a decision of 1. Any
-    offset or memory of the previous decision then moves the two flips in opposite directions, and
-    their mean holds neither.
+    plan gives the step offsets of each sweep, by slicer and step direction (the full sweep unless
+    given). The rising-step sweep runs from early to late steps and the falling-step sweep from
+    late to early, so in both the decisions change from 1 to 0 and the flip follows a decision of
+    1. Any offset or memory of the previous decision then moves the two flips in opposite
+    directions, and their mean holds neither.
     """
+    plan = full_plan() if plan is None else plan
+    missing = [key for key in SWEEPS if key not in plan or len(plan[key]) < 2]
+    if missing:
+        raise ApertureError(f"the plan gives fewer than two points to the sweeps {missing}")
+
     # One slot a clock period, the fall slicer's sweeps first, so that no data pulse is shorter
     # than the data copy of the local buffer passes cleanly.
     slots = []
     cycle = FIRST_CYCLE
     for name, phase in (("fall", timing["fall_phase"]), ("rise", timing["rise_phase"])):
-        for polarity, offsets in ((1, sweep_offsets()), (-1, sweep_offsets()[::-1])):
-            for offset in offsets:
+        for polarity, direction in ((1, "rise"), (-1, "fall")):
+            offsets = numpy.sort(numpy.asarray(plan[(name, direction)], dtype=float))
+            for offset in offsets if polarity > 0 else offsets[::-1]:
                 decide = timing["clock_start"] + phase + cycle * PERIOD
                 slots.append({"slicer": name, "decide": decide, "level": -polarity, "after": polarity,
                               "step": decide + offset - timing["driver_delay"], "arrival": decide + offset})
@@ -190,9 +266,12 @@ def deck(header, cells, stop, slots, cm):
 
     points = data_points(slots) if slots else warm_up(1) + [(TIMING_STEP - DATA_EDGE / 2, 1),
                                                             (TIMING_STEP + DATA_EDGE / 2, -1)]
+    # the data delay's driver copy with its gate loads, and the offset filter on the slicer input
     lines += ["* data through a copy of the local clock driver, as in the data delay",
               pwl("Vinp", "src_p", points, 1), pwl("Vinn", "src_n", points, -1),
-              "Xdata src_p src_n high 0 slicen slicep data_a data_b vdd 0 clock_driver", ""]
+              "Xdata src_p src_n high 0 slicen slicep data_a data_b vdd 0 clock_driver",
+              "Cgate_a data_a 0 {0.28f*cscale}", "Cgate_b data_b 0 {0.28f*cscale}",
+              "Xaaf slicep slicen filtp filtn 0 aaf", ""]
 
     # the receiver's ck and ckb loads behind the local buffer
     lines += ["* slicers, dividers and demultiplexers as in the receiver",
@@ -221,28 +300,35 @@ def edge_time(time, values, vdd, edge):
     return float(numpy.mean(spans))
 
 
+# Each slicer decides on the falling crossing of its own clock: Xslice_fall on ck, Xslice_rise on
+# ckb, which falls as ck rises.
+CLOCKS = {"fall": "v(ck)", "rise": "v(ckb)"}
+
+
 def clock_timing(data, vdd):
-    """Phases of the ck crossings within the clock period, checked for a steady clock, and ck's edges."""
+    """Phase of each slicer's clock crossing within the period, checked for a steady clock, and its edges."""
     time = data["time"]
     settled = RUN_START + 3 * PERIOD
-    phases = {}
-    for name, edge in (("fall_phase", "fall"), ("rise_phase", "rise")):
-        crossings = measure.crossings(time, data["v(ck)"], vdd / 2, edge)
+    result = {"clock_start": CLOCK_START}
+    for name, probe in CLOCKS.items():
+        crossings = measure.crossings(time, data[probe], vdd / 2, "fall")
         crossings = crossings[crossings > settled]
+        what = probe[2:-1]
         if crossings.size < 2:
-            raise ApertureError(f"ck makes {crossings.size} {edge} crossings after run, a running clock expected")
+            raise ApertureError(f"{what} makes {crossings.size} falling crossings after run, a running clock expected")
         phase = crossings - CLOCK_START - PERIOD * numpy.round((crossings - CLOCK_START) / PERIOD)
         if numpy.ptp(phase) > WANDER_LIMIT:
-            raise ApertureError(f"ck {edge} crossings wander by {numpy.ptp(phase) * 1e12:.2f} ps")
-        phases[name] = float(numpy.mean(phase))
+            raise ApertureError(f"{what} falling crossings wander by {numpy.ptp(phase) * 1e12:.2f} ps")
+        result[f"{name}_phase"] = float(numpy.mean(phase))
+        result[f"{name}_clock_edge_s"] = edge_time(time, data[probe], vdd, "fall")
+
     # the data driver's delay, from the source step to the crossing at the slicer input
     steps = measure.crossings(time, data["v(slicep)"] - data["v(slicen)"], 0.0, "fall")
     steps = steps[steps > TIMING_STEP]
     if steps.size == 0:
         raise ApertureError("the timing run's data step never reached the slicer input")
-    return {"clock_start": CLOCK_START, **phases, "driver_delay": float(steps[0] - TIMING_STEP),
-            "ck_fall_edge_s": edge_time(time, data["v(ck)"], vdd, "fall"),
-            "ck_rise_edge_s": edge_time(time, data["v(ck)"], vdd, "rise")}
+    result["driver_delay"] = float(steps[0] - TIMING_STEP)
+    return result
 
 
 def nearest(crossings, when, what):
@@ -255,18 +341,21 @@ def nearest(crossings, when, what):
 
 
 def read_sweeps(data, vdd, slots):
-    """Step delays after the ck crossing and the decisions of every slot, by slicer and step direction."""
+    """Step delays after each slicer's own clock crossing and the decisions of every slot.
+
+    The result is keyed by slicer and step direction.
+    """
     time = data["time"]
     differential = data["v(slicep)"] - data["v(slicen)"]
-    clocks = {"fall": measure.crossings(time, data["v(ck)"], vdd / 2, "fall"),
-              "rise": measure.crossings(time, data["v(ck)"], vdd / 2, "rise")}
+    clocks = {name: measure.crossings(time, data[probe], vdd / 2, "fall") for name, probe in CLOCKS.items()}
     outputs = {"fall": data["v(qf)"], "rise": data["v(qr)"]}
     steps = {"rise": measure.crossings(time, differential, 0.0, "rise"),
              "fall": measure.crossings(time, differential, 0.0, "fall")}
     sweeps = {}
     for slot in slots:
         decision = int(numpy.interp(slot["decide"] + PERIOD - 15e-12, time, outputs[slot["slicer"]]) > vdd / 2)
-        clock = nearest(clocks[slot["slicer"]], slot["decide"], f"ck crossing for the {slot['slicer']} slicer")
+        clock = nearest(clocks[slot["slicer"]], slot["decide"],
+                        f"{CLOCKS[slot['slicer']][2:-1]} crossing for the {slot['slicer']} slicer")
         direction = "rise" if slot["after"] > 0 else "fall"
         step = nearest(steps[direction], slot["arrival"], "step crossing at the slicer input")
         key = (slot["slicer"], direction)
@@ -277,26 +366,39 @@ def read_sweeps(data, vdd, slots):
 
 
 def figures(sweeps, timing):
-    """Sampling instant of each slicer after its ck crossing, and their mean for the lane.
+    """Sampling instant of each slicer after the falling crossing of its own clock.
 
     The split is half the distance between the rising- and falling-step flips, the time that offset
     and memory of the previous decision move each of them.
     """
+    missing = [key for key in SWEEPS if key not in sweeps]
+    if missing:
+        raise ApertureError(f"no decisions for the sweeps {missing}")
     result = dict(timing)
     for name in ("fall", "rise"):
         rising = flip_instant(*sweeps[(name, "rise")], early=1)
         falling = flip_instant(*sweeps[(name, "fall")], early=0)
         result[f"{name}_s"] = (rising + falling) / 2
         result[f"{name}_split_s"] = (rising - falling) / 2
-    result["aperture_s"] = (result["fall_s"] + result["rise_s"]) / 2
     return result
 
 
-def slicer_aperture(header, cells, folder, vdd, cm=CM):
+def run_sweep(header, cells, folder, vdd, cm, timing, plan):
+    """One sweep deck in folder with the plan's points; its slots and its sweeps as read_sweeps gives them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    slots = schedule(timing, plan)
+    stop = max(slot["decide"] for slot in slots) + PERIOD
+    (folder / "aperture.sp").write_text(deck(header, cells, stop, slots, cm))
+    spice.run(folder / "aperture.sp", folder, minutes=20)
+    return slots, read_sweeps(measure.read_wrdata(folder / "aperture.dat"), vdd, slots)
+
+
+def slicer_aperture(header, cells, folder, vdd, cm=CM, full=False):
     """Run the timing and sweep decks in folder and return the aperture figures, in seconds.
 
-    aperture_s is the mean of both slicers' sampling instants after the ck crossing they decide on
-    (falling for Xslice_fall, rising for Xslice_rise, whose own clock ckb falls there).
+    fall_s and rise_s are the sampling instants of Xslice_fall after the falling crossing of ck and
+    of Xslice_rise after the falling crossing of ckb. The sweep runs coarse and then fine, or over
+    every point of the range in one deck when full is set.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -310,12 +412,10 @@ def slicer_aperture(header, cells, folder, vdd, cm=CM):
     timing = clock_timing(measure.read_wrdata(folder / "timing" / "aperture.dat"), vdd)
 
     # step sweeps
-    slots = schedule(timing)
-    stop = max(slot["decide"] for slot in slots) + PERIOD
-    (folder / "aperture.sp").write_text(deck(header, cells, stop, slots, cm))
-    spice.run(folder / "aperture.sp", folder, minutes=20)
-    data = measure.read_wrdata(folder / "aperture.dat")
-    return figures(read_sweeps(data, vdd, slots), timing)
+    if full:
+        return figures(run_sweep(header, cells, folder / "full", vdd, cm, timing, full_plan())[1], timing)
+    coarse = run_sweep(header, cells, folder / "coarse", vdd, cm, timing, coarse_plan())
+    return figures(run_sweep(header, cells, folder / "fine", vdd, cm, timing, fine_plan(*coarse))[1], timing)
 
 
 def own_inputs(folder, corner):
@@ -334,14 +434,17 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     parser.add_argument("--cm", type=float, default=CM)
+    parser.add_argument("--full", action="store_true", help="sweep every point of the range in one deck")
     args = parser.parse_args()
 
     folder = Path(args.folder or ROOT / "build" / "aperture" / args.corner).resolve()
     header, cells = own_inputs(folder, args.corner)
-    result = slicer_aperture(header, cells, folder, spice.corner(args.corner)["vdd"], cm=args.cm)
+    result = slicer_aperture(header, cells, folder, spice.corner(args.corner)["vdd"], cm=args.cm, full=args.full)
     for name, value in result.items():
         if name.endswith("_s"):
             print(f"{name[:-2]}_ps = {value * 1e12:.4g}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_minutes = {sum(item.ru_utime + item.ru_stime for item in usage) / 60:.3g}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Schedule, patterns and figures of the transistor lane run."""
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -33,6 +34,11 @@ SLICER_INPUT = ("v(xlane.xrx.slicep)", "v(xlane.xrx.slicen)")
 # the input of its copy of the clock driver. The amplifier outputs are the last linear node.
 TAP = ("v(xlane.xrx.xdelay.tap_p)", "v(xlane.xrx.xdelay.tap_n)")
 AMPLIFIER_OUTPUT = ("v(xlane.xrx.outp)", "v(xlane.xrx.outn)")
+
+# Each slicer decides on the falling crossing of its own clock and feeds one demultiplexer
+# (circuits/receiver.sp): Xslice_fall on ck into q0, q2, q4 and q6, Xslice_rise on ckb into q1,
+# q3, q5 and q7.
+SLICERS = {"fall": ("v(xlane.xrx.ck)", (0, 2, 4, 6)), "rise": ("v(xlane.xrx.ckb)", (1, 3, 5, 7))}
 
 # Both lead the slicer input by less than this; each one's first bit is sought in this window.
 UPSTREAM_WINDOW = 0.5e-9
@@ -118,12 +124,63 @@ def alignment_text(count):
     return text + ", no other shift within one mismatch on the prefix"
 
 
-def measure_lane(data, vdd, vddio, sent, words_start, aperture_s=0.0):
+def checked_apertures(apertures):
+    """Each slicer's aperture in seconds, which must be given, finite and well inside a UI."""
+    if not isinstance(apertures, dict) or set(apertures) != set(SLICERS):
+        raise measure.MeasurementError(f"apertures must be given for exactly the slicers {sorted(SLICERS)}, "
+                                       f"got {apertures!r}")
+    for name, value in apertures.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or abs(value) >= UI / 2:
+            raise measure.MeasurementError(f"the {name} slicer's aperture {value!r} is not a time in seconds "
+                                           "within half a UI")
+    return apertures
+
+
+def decided_bits(slicer):
+    """Indices of the compared bits that one slicer decides, from the outputs it feeds."""
+    outputs = SLICERS[slicer][1]
+    return numpy.array([bit for bit in range(COMPARED_BITS) if (PREFIX_BITS + bit) % 8 in outputs])
+
+
+def slicer_offsets(data, vdd, slicer_input, t_first, compared, apertures):
+    """Sampling offset and spread of each slicer against the centre of the bits it decides, in UI.
+
+    A slicer whose eye is closed has no centre, so its figures are None.
+    """
+    time = data["time"]
+    result = {}
+    for name, (probe, _) in SLICERS.items():
+        if probe not in data:
+            raise measure.MeasurementError(f"the waveforms hold no {probe}")
+        decided = decided_bits(name)
+        own = measure.decided_eye(time, slicer_input, t_first, UI, compared, 0.5e-12, decided)
+        result[f"centre_{name}_ui"] = own["centre_ui"]
+        if own["width_ui"] == 0:
+            result[f"sampling_offset_{name}_ui"] = result[f"sampling_spread_{name}_ui"] = None
+            continue
+        instants = measure.crossings(time, data[probe], vdd / 2, "fall") + apertures[name]
+        offset, spread = measure.slicer_offset_ui(instants, t_first, UI, own["centre_ui"], decided)
+        result[f"sampling_offset_{name}_ui"] = offset
+        result[f"sampling_spread_{name}_ui"] = spread
+
+    # the row holds the worse slicer
+    offsets = {name: result[f"sampling_offset_{name}_ui"] for name in SLICERS}
+    if any(value is None for value in offsets.values()):
+        result.update(sampling_slicer=None, sampling_offset_ui=None, sampling_spread_ui=None)
+    else:
+        worse, offset = measure.worse_offset(offsets)
+        result.update(sampling_slicer=worse, sampling_offset_ui=offset,
+                      sampling_spread_ui=result[f"sampling_spread_{worse}_ui"])
+    return result
+
+
+def measure_lane(data, vdd, vddio, sent, words_start, apertures):
     """Figures of one lane run from its waveforms.
 
-    aperture_s is the slicer's effective sampling instant after its clock crossing, from a slicer
-    bench at the same corner; it is added to the crossings before they are compared with the eye.
+    apertures holds each slicer's effective sampling instant after the falling crossing of its own
+    clock, in seconds, from the aperture bench at the same corner (keys fall and rise).
     """
+    apertures = checked_apertures(apertures)
     time = data["time"]
 
     # received words from the flip-flops
@@ -154,14 +211,8 @@ def measure_lane(data, vdd, vddio, sent, words_start, aperture_s=0.0):
     t_tap, tap = upstream_eye(data, TAP, compared, t_first)
     t_amplifier, amplifier = upstream_eye(data, AMPLIFIER_OUTPUT, compared, t_first)
 
-    # sampling instants: every edge of the slicer clock lies on one slicer's decision
-    clock_edges = measure.crossings(time, data["v(xlane.xrx.ck)"], vdd / 2, "both") + aperture_s
-    window = clock_edges[(clock_edges > t_first) & (clock_edges < t_first + COMPARED_BITS * UI)]
-    # A closed eye has no centre, so the sampling offset is left out rather than given a value.
-    if eye["width_ui"] > 0:
-        offset, spread = measure.sampling_offset_ui(window, t_first, UI, eye["centre_ui"])
-    else:
-        offset, spread = None, None
+    # each slicer's instants against the eye of the bits it decides
+    sampling = slicer_offsets(data, vdd, slicer_input, t_first, compared, apertures)
 
     # energy over whole PRBS periods of the compared window, forwarded clock at one sixteenth
     start = reads[0]
@@ -184,5 +235,5 @@ def measure_lane(data, vdd, vddio, sent, words_start, aperture_s=0.0):
             "amp_eye_height_mv": amplifier["height"] * 1e3, "amp_eye_width_ui": amplifier["width_ui"],
             "t_first_tap": t_tap, "t_first_amp": t_amplifier,
             "alignment_tied_shifts": len(count["tied"]), "alignment": alignment_text(count), "shift": count["shift"],
-            "energy_pj_per_bit": energy, "sampling_offset_ui": offset, "sampling_spread_ui": spread,
+            "energy_pj_per_bit": energy, **sampling,
             "hold_error_mv": (hold - midswing) * 1e3, "t_first": t_first, "centre_ui": eye["centre_ui"]}

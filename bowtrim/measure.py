@@ -245,6 +245,47 @@ def eye(t, v, t_first, ui, bits, step, threshold=0.0):
             "centre_ui": float(centre * step / ui)}
 
 
+def decided_eye(t, v, t_first, ui, bits, step, decided, threshold=0.0):
+    """Eye width and centre of the decided bits alone, such as those one slicer decides.
+
+    Bit k starts at t_first + k*ui as in eye, but its phases run from half a UI before to half a
+    UI after its slot, because the bits of one slicer can stay open longer than the UI window of
+    the whole eye. The centre is the middle of the longest open run, in UI after the slot start
+    (-0.5 to 1.5), or NaN if the eye is closed.
+    """
+    t, v = _trace(t, v)
+    bits = _bit_array(bits, "bits")
+    decided = np.asarray(decided)
+    if ui <= 0 or step <= 0:
+        raise MeasurementError(f"ui and step must be positive, got {ui} and {step}")
+    if decided.ndim != 1 or decided.size == 0 or not np.issubdtype(decided.dtype, np.integer):
+        raise MeasurementError("decided must be a flat, non-empty list of bit indices")
+    if decided.min() < 0 or decided.max() >= len(bits) or len(np.unique(decided)) != decided.size:
+        raise MeasurementError(f"decided must hold distinct bit indices from 0 to {len(bits) - 1}")
+    chosen = bits[decided]
+    if not chosen.any() or chosen.all():
+        raise MeasurementError("the decided bits need both ones and zeros to form an eye")
+
+    phases = step * np.arange(math.ceil(2 * ui / step - 1e-9)) - ui / 2
+    times = t_first + ui * decided[None, :] + phases[:, None]
+    values = np.interp(_inside(t, times, "eye sample times"), t, v)
+    is_open = (values[:, chosen == 1].min(axis=1) > threshold) & (values[:, chosen == 0].max(axis=1) < threshold)
+
+    # longest open run; the phases span two UI, so no run wraps
+    best_start, best_length, start = 0, 0, None
+    for index, value in enumerate(np.append(is_open, False)):
+        if value and start is None:
+            start = index
+        elif not value and start is not None:
+            if index - start > best_length:
+                best_start, best_length = start, index - start
+            start = None
+    if best_length == 0:
+        return {"width_ui": 0.0, "centre_ui": math.nan}
+    centre = phases[best_start] + (best_length - 1) * step / 2
+    return {"width_ui": float(best_length * step / ui), "centre_ui": float(centre / ui)}
+
+
 def find_first_bit(t, v, bits, ui, earliest, latest, step, threshold=0.0):
     """The t_first in [earliest, latest] that gives the largest eye height."""
     if latest < earliest:
@@ -293,21 +334,48 @@ def energy_pj_per_bit(t, rails, t_from, t_to, bit_rate):
     return energy / bits * 1e12
 
 
-def wrap_ui(x):
-    """x wrapped into [-0.5, 0.5)."""
-    wrapped = np.mod(np.asarray(x, dtype=float) + 0.5, 1.0) - 0.5
-    return float(wrapped) if wrapped.ndim == 0 else wrapped
+def slicer_offset_ui(instants, t_first, ui, centre_ui, decided):
+    """Mean offset and spread, in UI, of one slicer's sampling instants from the centres of the bits it decides.
+
+    Bit k is centred at t_first + (k + centre_ui) * ui and decided lists the bits of the slicer.
+    Every decided bit must have exactly one instant nearer its centre than any other bit's, and no
+    instant may lie nearest a bit that the slicer does not decide, because the slicer would then
+    be sampling its neighbour's bits (a swapped clock edge).
+    """
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    decided = np.asarray(decided)
+    if instants.ndim != 1 or instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise MeasurementError("a slicer's offset needs finite sampling instants")
+    if ui <= 0 or not math.isfinite(centre_ui) or not -0.5 <= centre_ui < 1.5:
+        raise MeasurementError(f"a slicer's offset needs a positive ui and an eye centre from -0.5 to 1.5 UI, "
+                               f"got {centre_ui}")
+    if decided.ndim != 1 or decided.size == 0 or not np.issubdtype(decided.dtype, np.integer):
+        raise MeasurementError("decided must be a flat, non-empty list of bit indices")
+
+    # nearest bit of every instant inside the decided bits' span
+    position = (instants - t_first) / ui - centre_ui
+    nearest = np.round(position).astype(int)
+    inside = (nearest >= decided.min()) & (nearest <= decided.max())
+    position, nearest = position[inside], nearest[inside]
+    stray = sorted(set(nearest.tolist()) - set(decided.tolist()))
+    if stray:
+        raise MeasurementError(f"{len(stray)} sampling instants lie nearest bits that the slicer does not decide "
+                               f"(first bit {stray[0]}), so its clock edge or its bits are swapped")
+    counts = np.bincount(nearest - decided.min(), minlength=decided.max() - decided.min() + 1)[decided - decided.min()]
+    if np.any(counts != 1):
+        raise MeasurementError(f"{np.count_nonzero(counts == 0)} decided bits have no sampling instant and "
+                               f"{np.count_nonzero(counts > 1)} have more than one")
+
+    offsets = position - nearest
+    return float(offsets.mean()), float(offsets.max() - offsets.min())
 
 
-def sampling_offset_ui(clock_times, t_first, ui, centre_ui):
-    """Mean offset of the sampling instants from the eye centre in UI, wrapped, and their spread."""
-    clock_times = np.atleast_1d(np.asarray(clock_times, dtype=float))
-    if clock_times.size == 0 or ui <= 0 or math.isnan(centre_ui):
-        raise MeasurementError("sampling offset needs clock times, a positive ui and an eye centre")
-    offsets = wrap_ui((clock_times - t_first) / ui - centre_ui)
-
-    # Spread and mean are taken relative to the first offset to avoid splitting a cluster that
-    # straddles +-0.5 UI.
-    reference = offsets[0]
-    relative = wrap_ui(offsets - reference)
-    return wrap_ui(reference + relative.mean()), float(relative.max() - relative.min())
+def worse_offset(offsets):
+    """Name and value of the offset with the larger magnitude, its sign kept; the first on a tie."""
+    if not offsets:
+        raise MeasurementError("no offsets to compare")
+    for name, value in offsets.items():
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"the {name} offset is {value}, not a number")
+    name = max(offsets, key=lambda key: abs(offsets[key]))
+    return name, offsets[name]

@@ -645,3 +645,110 @@ The checks were these commands:
   (15.7 CPU minutes as the bench prints it);
 * ``BOWTRIM_CWIRE=0.30f signoff sim signoff/lane.toml lane --corner ss_hot --out
   build/serializer_work/lane_ss_hot_doubled`` (15.2 CPU minutes).
+
+Sampling offset of each slicer
+------------------------------
+
+The lane has two slicers on the same data. Xslice_fall decides as ck falls and feeds q0, q2, q4
+and q6, and Xslice_rise decides as ckb falls (ck rising) and feeds q1, q3, q5 and q7. Each slicer
+therefore decides every other bit, with its own clock edge and its own aperture, and it has its own
+timing margin. The lane bench measures each one on its own:
+
+* its aperture, from the aperture bench at the lane's corner, as the delay from the falling
+  crossing of its own clock at vdd/2 to its effective sampling instant. The bench drives the
+  slicers through the data delay's copy of the clock driver with its gate loads, with the offset
+  filter on the slicer input and the receiver's ck and ckb loads, as in the lane;
+* its sampling instants in the lane, the falling crossings of its own clock plus that aperture;
+* its eye, over the compared bits that it decides and no others, each bit looked at from half a
+  UI before its slot to half a UI after it, so that an eye longer than the window of the whole eye
+  is not cut. The offset is taken from the centre of that eye.
+
+The lane bench prints both slicers (sampling_offset_fall_ui, sampling_offset_rise_ui, their spreads
+and slicer_aperture_fall_ps and slicer_aperture_rise_ps), and sampling_offset_ui is the one of
+larger magnitude with its sign, which the sampling_offset row holds. Every decided bit must have
+exactly one sampling instant, and an instant that lies nearest a bit of the other slicer stops the
+bench, because it means a swapped clock edge.
+
+We centre each slicer on its own bits because its errors come only from those bits. Note that a
+duty-cycle error of the data alone moves both centres together, since consecutive bit centres stay
+a UI apart. The centres part only where jitter or intersymbol interference differs between the
+edges into even and odd bits.
+
+The aperture sweep runs in two decks after the timing deck: a coarse pass at every fourth point
+of the 0.5 ps grid over the whole range, then the grid's own points across the coarse flip with
+1.5 ps (the dither limit) to spare on each side. That is 118 slot cycles against 184 for the
+single full deck.
+
+sampling offset as a mean of both slicers
+   The lane bench took the offset as the mean over every edge of ck with the mean of both
+   apertures, so the slicer on the falling edge hid behind the other (design review, finding 31).
+   The bench now measures each slicer on its own edges and aperture and holds the worse.
+
+fine aperture pass placed by measured delays
+   The first fine pass never flipped at ss_hot. Its points were placed by the coarse pass's measured
+   delays (step crossing at the slicer input after the clock crossing), which lie about 3 ps before
+   the source offsets that the slots are scheduled by. The fine pass now takes the coarse slots'
+   source offsets.
+
+fine aperture pass one point wide
+   With one spare point on each side, the rising-step sweep of the slicer on ckb did not flip in the
+   fine deck at ss_hot: a coarse decision 6.28 ps after the crossing had gone late while fine
+   decisions at 6.21 and 6.76 ps went early. A decision within a few tenths of a picosecond of the
+   flip can change from deck to deck, so the fine pass now reaches the dither limit past the coarse
+   bracket.
+
+Results at ss_hot
+~~~~~~~~~~~~~~~~~
+
+Work-tree runs of 2026-12-21 on commit 2d3d9fc with the changes above, on a machine loaded to 10 to
+14 runs on 8 cores, so the CPU minutes are inflated. The circuits are those of that commit.
+
+.. list-table:: Lane at ss_hot
+   :header-rows: 1
+
+   * - Figure
+     - Before (mean of both slicers)
+     - After (each slicer on its own)
+   * - Apertures (ps)
+     - 4.667, the mean of 5.33 after ck falls and 4.01 after ck rises
+     - 5.304 after ck falls, 6.201 after ckb falls
+   * - Slicer on the falling edge of ck (UI)
+     - not printed
+     - -0.0947, spread 0.0032
+   * - Slicer on the rising edge of ck (UI)
+     - not printed
+     - -0.0308, spread 0.0042
+   * - sampling_offset_ui (UI)
+     - -0.0587, spread 0.0891
+     - -0.0947, spread 0.0032
+   * - Lane bench (CPU minutes)
+     - 20.4
+     - 18.5
+
+Both runs made 0 errors in 128 bits with the same eyes and codes. The sampling_offset row holds
+with 0.005 UI to spare, and the plan's 0.06 UI target is missed by the slicer on the falling edge
+of ck. Measured against the centre of the whole eye, with the first run's apertures (5.33 ps from
+ck and 6.48 ps from ckb), the first run's waveforms give -0.0904 and -0.0263 UI, and against each
+slicer's own bits -0.0944 and -0.0263 UI: its own bits move the falling-edge slicer's centre 0.004
+UI later and leave the other's in place. Adding the offset filter and the gate loads of the driver
+copy to the aperture bench moved the aperture on ckb from 6.48 to 6.18 ps (full sweeps).
+
+.. list-table:: Aperture bench at ss_hot, both decks as the lane bench builds them
+   :header-rows: 1
+
+   * - Sweep
+     - On ck (ps)
+     - On ckb (ps)
+     - CPU minutes
+   * - Full, 41 points a sweep in one deck
+     - 5.333
+     - 6.182
+     - 5.5
+   * - Coarse and fine decks
+     - 5.304
+     - 6.201
+     - 3.8
+
+The two agree within 0.03 ps, under the 0.25 ps that the 0.5 ps grid resolves. The runs were
+``.venv/bin/python benches/lane.py --corner ss_hot`` (before and after the change) and
+``.venv/bin/python -m bowtrim.aperture --corner ss_hot`` with and without ``--full``.

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bowtrim.measure import (MeasurementError, align_and_count, crossings, energy_pj_per_bit, eye,
-                             find_first_bit, interleave, prbs, read_wrdata, sample,
-                             sampling_offset_ui, wrap_ui)
+from bowtrim.measure import (MeasurementError, align_and_count, crossings, decided_eye, energy_pj_per_bit, eye,
+                             find_first_bit, interleave, prbs, read_wrdata, sample, slicer_offset_ui,
+                             worse_offset)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -423,26 +423,144 @@ def test_energy_fails_on_bad_window(t_from, t_to):
         energy_pj_per_bit(t, [(0.7, np.full_like(t, -1e-3), 1.0)], t_from, t_to, 16e9)
 
 
-# sampling offset
+# each slicer's eye and sampling offset
 
-@pytest.mark.parametrize("x, wrapped", [(0.2, 0.2), (0.7, -0.3), (-0.7, 0.3), (0.5, -0.5),
-                                        (-0.5, -0.5), (1.25, 0.25), (-3.1, -0.1)])
-def test_wrap_ui(x, wrapped):
-    assert wrap_ui(x) == pytest.approx(wrapped)
+def nrz_late_into_even(bits, late, rise):
+    """NRZ whose edges into an even bit come late when the two bits before it are equal."""
+    t, v = [-1.0], [0.3 if bits[0] else -0.3]
+    for k in range(1, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        boundary = k + (late if k % 2 == 0 and k >= 2 and bits[k - 1] == bits[k - 2] else 0.0)
+        t += [boundary - rise / 2, boundary + rise / 2]
+        v += [v[-1], 0.3 if bits[k] else -0.3]
+    t.append(len(bits) + 1.0)
+    v.append(v[-1])
+    return np.array(t), np.array(v)
 
 
-def test_late_clock_gives_positive_offset():
+def test_eye_of_the_bits_one_slicer_decides():
+    # Late edges into the even bits cross 0 V at 0.2 UI, so their eye runs from 0.2 to 1 UI about
+    # 0.6 UI, while the odd bits stay open over the whole UI about 0.5 UI.
+    bits = prbs(7, 64, 0x5A)
+    t, v = nrz_late_into_even(bits, 0.2, 0.1)
+    even = decided_eye(t, v, 0.0, 1.0, bits, 0.01, list(range(0, 64, 2)))
+    odd = decided_eye(t, v, 0.0, 1.0, bits, 0.01, list(range(1, 64, 2)))
+    assert even["centre_ui"] == pytest.approx(0.6, abs=0.01)
+    assert even["width_ui"] == pytest.approx(0.80, abs=0.02)
+    assert odd["centre_ui"] == pytest.approx(0.5, abs=0.01)
+    assert odd["width_ui"] == pytest.approx(1.0, abs=0.02)
+    assert eye(t, v, 0.0, 1.0, bits, 0.01)["centre_ui"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_an_eye_longer_than_the_ui_is_not_cut():
+    # Every edge into an even bit 0.25 UI late: the even bits are open from 0.25 to 1 UI and the
+    # odd ones from 0 to 1.25 UI of their own slots.
+    bits = [0, 1] * 8 + [1, 1, 0, 0] * 4
+    t, v = [-1.0], [-0.3]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            boundary = k + (0.25 if k % 2 == 0 else 0.0)
+            t += [boundary - 0.02, boundary + 0.02]
+            v += [v[-1], 0.3 if bits[k] else -0.3]
+    t, v = np.array(t + [len(bits) + 2.0]), np.array(v + [v[-1]])
+    even = decided_eye(t, v, 0.0, 1.0, bits, 0.01, list(range(0, len(bits), 2)))
+    odd = decided_eye(t, v, 0.0, 1.0, bits, 0.01, list(range(1, len(bits), 2)))
+    assert even["centre_ui"] == pytest.approx(0.625, abs=0.01)
+    assert even["width_ui"] == pytest.approx(0.75, abs=0.02)
+    assert odd["centre_ui"] == pytest.approx(0.625, abs=0.01)
+    assert odd["width_ui"] == pytest.approx(1.25, abs=0.02)
+
+
+def test_decided_eye_closed():
+    bits = prbs(7, 64, 0x5A)
+    t, v = nrz_late_into_even(bits, 0.2, 0.1)
+    result = decided_eye(t, v, 0.0, 1.0, [1 - bit for bit in bits], 0.01, list(range(0, 64, 2)))
+    assert result["width_ui"] == 0 and np.isnan(result["centre_ui"])
+
+
+@pytest.mark.parametrize("decided", [[], [0, 0, 2], [0, 2, 64], [-1, 1], [0.0, 2.0], [[0, 2]], [0, 1]])
+def test_decided_eye_refuses_bad_decided_bits(decided):
+    bits = prbs(7, 64, 0x5A)
+    t, v = nrz_late_into_even(bits, 0.2, 0.1)
+    if decided == [0, 1]:
+        bits = [1, 1] + list(bits[2:])
+    with pytest.raises(MeasurementError):
+        decided_eye(t, v, 0.0, 1.0, bits, 0.01, decided)
+
+
+EVEN = np.arange(0, 16, 2)
+ODD = np.arange(1, 16, 2)
+
+
+def instants(decided, offset, t_first=3.0, centre=0.55, wobble=0.0):
+    """One sampling instant a decided bit, offset from its centre, the odd ones moved by wobble."""
+    offsets = offset + wobble * (np.arange(len(decided)) % 2)
+    return t_first + decided + centre + offsets
+
+
+@pytest.mark.parametrize("decided", [EVEN, ODD])
+@pytest.mark.parametrize("offset", [-0.09, -0.027, 0.061])
+def test_slicer_offset_of_known_instants(decided, offset):
+    mean, spread = slicer_offset_ui(instants(decided, offset, wobble=0.04), 3.0, 1.0, 0.55, decided)
+    assert mean == pytest.approx(offset + 0.02, abs=1e-9)
+    assert spread == pytest.approx(0.04, abs=1e-9)
+
+
+def test_slicer_offset_in_seconds():
     ui = 62.5e-12
-    t_first = 1e-9
-    phases = np.array([0.58, 0.60, 0.56, 0.58])
-    clock_times = t_first + (np.array([0, 1, 4, 9]) + phases) * ui
-    offset, spread = sampling_offset_ui(clock_times, t_first, ui, 0.5)
-    assert offset == pytest.approx(0.08)
-    assert spread == pytest.approx(0.04)
+    times = (instants(EVEN, -0.09) - 3.0) * ui + 1e-9
+    mean, spread = slicer_offset_ui(times, 1e-9, ui, 0.55, EVEN)
+    assert mean == pytest.approx(-0.09, abs=1e-6)
+    assert spread == pytest.approx(0.0, abs=1e-6)
 
 
-def test_offset_straddling_half_ui():
-    # offsets of 0.47, -0.49 and -0.5 UI sit together across the wrap, 0.0233 UI past 0.47
-    offset, spread = sampling_offset_ui([0.97, 2.01, 3.0], 0.0, 1.0, 0.5)
-    assert offset == pytest.approx(0.47 + 0.07 / 3)
-    assert spread == pytest.approx(0.04)
+def test_instants_outside_the_decided_bits_are_left_out():
+    times = np.concatenate([[3.0 - 2 + 0.55], instants(EVEN, -0.05), [3.0 + 16 + 0.55, 3.0 + 40.5]])
+    assert slicer_offset_ui(times, 3.0, 1.0, 0.55, EVEN)[0] == pytest.approx(-0.05)
+
+
+def test_swapped_edge_is_caught():
+    # the other slicer's instants lie a UI away, on bits this slicer does not decide
+    with pytest.raises(MeasurementError, match="swapped"):
+        slicer_offset_ui(instants(ODD, -0.09), 3.0, 1.0, 0.55, EVEN)
+    with pytest.raises(MeasurementError, match="swapped"):
+        slicer_offset_ui(instants(EVEN, 0.0), 3.0, 1.0, 0.55, ODD)
+
+
+def test_a_missing_or_doubled_instant_fails():
+    times = instants(EVEN, -0.05)
+    with pytest.raises(MeasurementError, match="no sampling instant"):
+        slicer_offset_ui(np.delete(times, 3), 3.0, 1.0, 0.55, EVEN)
+    with pytest.raises(MeasurementError, match="more than one"):
+        slicer_offset_ui(np.append(times, times[3] + 0.1), 3.0, 1.0, 0.55, EVEN)
+
+
+@pytest.mark.parametrize("times, centre", [([], 0.55), ([np.nan], 0.55), (None, np.nan), (None, 1.6),
+                                           (None, -0.6)])
+def test_slicer_offset_fails_on_garbled_input(times, centre):
+    times = instants(EVEN, -0.05) if times is None else times
+    with pytest.raises(MeasurementError):
+        slicer_offset_ui(times, 3.0, 1.0, centre, EVEN)
+
+
+def test_slicer_offset_fails_on_garbled_bits():
+    with pytest.raises(MeasurementError):
+        slicer_offset_ui(instants(EVEN, -0.05), 3.0, 1.0, 0.55, EVEN.astype(float))
+    with pytest.raises(MeasurementError):
+        slicer_offset_ui(instants(EVEN, -0.05), 3.0, 1.0, 0.55, [])
+
+
+@pytest.mark.parametrize("fall, rise, name, value", [(-0.090, -0.027, "fall", -0.090),
+                                                     (-0.027, -0.090, "rise", -0.090),
+                                                     (0.050, -0.080, "rise", -0.080),
+                                                     (0.080, -0.050, "fall", 0.080),
+                                                     (-0.040, 0.070, "rise", 0.070)])
+def test_worse_offset_in_either_order_keeps_its_sign(fall, rise, name, value):
+    assert worse_offset({"fall": fall, "rise": rise}) == (name, value)
+
+
+@pytest.mark.parametrize("offsets", [{}, {"fall": None, "rise": 0.01}, {"fall": -0.02, "rise": np.nan}])
+def test_worse_offset_fails_on_a_missing_value(offsets):
+    with pytest.raises(MeasurementError):
+        worse_offset(offsets)
