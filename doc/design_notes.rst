@@ -752,3 +752,5 @@ copy to the aperture bench moved the aperture on ckb from 6.48 to 6.18 ps (full 
 The two agree within 0.03 ps, under the 0.25 ps that the 0.5 ps grid resolves. The runs were
 ``.venv/bin/python benches/lane.py --corner ss_hot`` (before and after the change) and
 ``.venv/bin/python -m bowtrim.aperture --corner ss_hot`` with and without ``--full``.
+``signoff sim signoff/lane.toml lane --corner ss_hot`` on commit 64cddfb gave the same apertures and
+offsets, with the sampling_offset row met at -0.0947 UI, in 15.4 CPU minutes at a load of about 6.
