@@ -38,12 +38,9 @@ TARGET_RATE = 1e-12
 WANDER_PENALTY_DB = 0.01
 WANDER_RUN_LENGTH = 31
 
-# The model has no clock path of its own yet, so the model bench takes each slicer's sampling offset
-# from the eye centre (UI) from the lane run at each corner in the clean-clone run on 172476c. At
-# ss_hot each slicer has its own, as the design review (finding 31) read them from that run's
-# waveforms; elsewhere the bench printed only the mean of both, which stands for each.
-SAMPLING_OFFSETS = {"tt": {"fall": 0.020, "rise": 0.020}, "ss_hot": {"fall": -0.090, "rise": -0.027},
-                    "ss_cold": {"fall": -0.029, "rise": -0.029}, "ff_cold": {"fall": 0.053, "rise": 0.053}}
+# The model has no clock path of its own yet, so the model bench takes both slicers' instants at the
+# centre of its tap eye. The lane bench holds the model's bathtub about each slicer's measured instant.
+EYE_CENTRE = {"fall": 0.0, "rise": 0.0}
 
 # tracking loop gain: copies of the data channel at residual offsets within +-SPAN/K of the trip
 TRACKING_OFFSETS = 13
@@ -360,9 +357,7 @@ def main():
     # model's bathtub at the tap about each slicer's instant, trimmed threshold and input noise at the tap
     threshold, tap_gain = tap_threshold(corner)
     noise = INPUT_NOISE * tap_gain
-    if args.corner not in SAMPLING_OFFSETS:
-        sys.exit(f"no sampling offsets for corner {args.corner}, so the model has no sampling instants there")
-    offsets = SAMPLING_OFFSETS[args.corner]
+    offsets = EYE_CENTRE
     tap, t_tap, tap_eye = model_tap(corner, wave, step, t_first, compared, threshold)
     rates, instants, margin, worst, sides = tap_bathtub(tap, step, t_tap, compared, threshold, noise,
                                                         tap_eye["centre_ui"], offsets)
@@ -375,9 +370,9 @@ def main():
           f"{corner.lsb_largest_name}")
     print(f"codes from the logic on the model: data coarse {codes[0][0]} fine {codes[0][1]}, "
           f"clock replica coarse {codes[1][0]} fine {codes[1][1]}")
-    print(f"timing margin at the tap about each slicer's instant, twice the shorter side, worst slicer {worst}; "
-          f"sampling offsets {offsets['fall']:+.3f} UI (fall) and {offsets['rise']:+.3f} UI (rise) from the lane "
-          "run of the clean-clone run on 172476c")
+    print("timing margin at the tap about the model's tap eye centre for both slicers, twice the shorter side; "
+          "the model has no sampling instants of its own yet, and the lane bench prints the margin about each "
+          "slicer's measured instant")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("\n".join(margin_lines("model_tap", instants, sides)))
