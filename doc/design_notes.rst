@@ -645,3 +645,63 @@ The checks were these commands:
   (15.7 CPU minutes as the bench prints it);
 * ``BOWTRIM_CWIRE=0.30f signoff sim signoff/lane.toml lane --corner ss_hot --out
   build/serializer_work/lane_ss_hot_doubled`` (15.2 CPU minutes).
+
+CI time of the flow and the clock presence bench
+------------------------------------------------
+
+The clean-clone sign-off run took 166.2 CPU minutes against the budget of 160, and the flow bench
+took 30.2 of them against the plan's 25. The cause was the one-lane build's size (6,685 cells after
+synthesis against the 2,000 to 3,000 the plan counted on), since detailed routing takes most of the
+flow's time. The register block and the sequencer's timers are now sized to their use, which takes
+the build to 6,391 cells after synthesis and 7,289 routed, against 7,656 (doc/flow.rst gives the
+change, its proof and both runs). The routed build met every flow row, with 0 violations and hold
+slack of 49.3 and 10.8 ps at the slow and fast libraries. Its run of ``flow/flow.py`` on the work
+tree of 2026-12-21 took 49.5 CPU minutes on 2 threads at a load of 9 to 13 on 8 cores, so it does
+not show whether the 25 CPU minutes of the plan are met. With the fault patch on a copy of that
+tree, ``signoff sim signoff/lane.toml flow`` still stopped after the floorplan with derate_pct = 0
+and the derate row missed (1.55 CPU minutes).
+
+The clock presence bench ran its 17 seeds at every corner. The seeds now run only at the corners
+that set the seed rows, found by running the bench once at each corner. The highest open threshold
+is set at ss_cold and the smallest hysteresis at ss_hot, so both seed rows are judged at those two
+corners. At tt and ff_cold the bench prints no seed figure, so a seed row asked for there is
+reported as not measured and fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Clock detector over the 17 seeds
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Highest open threshold (mV, row limit -20 or less)
+     - -49.57
+     - -56.12
+     - -38.26
+     - -50.41
+   * - Smallest hysteresis (mV, row limit 10 or more)
+     - 26.15
+     - 22.35
+     - 23.32
+     - 26.60
+   * - Mean and sigma of the open threshold (mV)
+     - -73.55, 13.72
+     - -82.75, 14.58
+     - -61.89, 13.78
+     - -73.61, 13.39
+   * - Bench CPU minutes, all of it / the seeds
+     - 4.30 / 1.53
+     - 4.27 / 1.50
+     - 4.55 / 1.38
+     - 3.82 / 1.66
+
+The tt, ss_hot and ss_cold columns come from ``signoff sim signoff/lane.toml clock_presence
+--corner C --out build/cp_C``, work-tree runs of 2026-12-21 on commit 2d3d9fc (the ss_cold run
+already had the bench's new seed selection, which prints the same figures). The ff_cold column comes
+from ``benches/clock_presence.py --corner ff_cold --seeds`` on the work tree with that change. The
+machine carried a load of 9 to 13 on 8 cores during these runs, so the CPU minutes read high (the
+clean-clone run gave 2.58 to 3.60 a corner). The same bench at ff_cold without its seeds took 1.94
+CPU minutes (``signoff sim`` as above) against 3.82 with them, so the seeds cost about half of a
+corner's run.

@@ -149,57 +149,81 @@ cpu_minutes is the user and system time of the script and every process it waite
 Results
 -------
 
-The one-lane build below was run with ``signoff sim signoff/lane.toml flow --out
-build/flowcpu_work/sim`` on 2026-12-21 with NUM_CORES = 2, on the working tree at commit ce6b96f
-with the settings above, before they were committed. Other jobs kept the 8-core machine at a load
-of 4.6 to 5.9 during the run, which inflates CPU time.
+The table gives two runs of the one-lane build with NUM_CORES = 2 and the settings above. The
+first was run with ``signoff sim signoff/lane.toml flow --out build/flowcpu_work/sim`` on the
+working tree at commit ce6b96f, at a machine load of 4.6 to 5.9 on 8 cores. The second was run
+with ``.venv/bin/python flow/flow.py`` on the work tree of 2026-12-21 with the registers and timers
+sized to their use (below), at a load of 9 to 13, so its CPU time reads far higher than the build
+costs on a quiet machine. Its detailed routing alone took 40.8 CPU minutes against 25.3 in the
+first run, although it routed fewer cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 52 16 16 16
 
    * - Figure (one lane, routed)
      - Limit
-     - Result
+     - ce6b96f
+     - Sized registers
    * - Worst setup slack, slow library (ns)
      - 0 or more
      - 0.0894
+     - 0.0932
    * - Worst hold slack, slow library (ns)
      - 0 or more
      - 0.0560
+     - 0.0493
    * - Worst setup slack, fast library (ns)
      - 0 or more
      - 0.2143
+     - 0.2146
    * - Worst hold slack, fast library (ns)
      - 0 or more
      - 0.0136
+     - 0.0108
    * - Detailed route violations
+     - 0
      - 0
      - 0
    * - Derate read back (%)
      - 5 or more
      - 5.00
-   * - Standard cells (843 tie cells included, 17,536 fill, decap and tap cells left out)
+     - 5.00
+   * - Cells after synthesis
+     - none
+     - 6,685
+     - 6,391
+   * - Standard cells, routed (tie cells included, fill, decap and tap cells left out)
      - none
      - 7,656
+     - 7,289
+   * - Detailed route violations after iterations 0, 1 and 2
+     - none
+     - 1,354, 105, 18
+     - 1,279, 98, 40
    * - CPU time on 2 threads (minutes)
      - none
      - 31.1
+     - 49.5 (load 9 to 13)
    * - Wall time (minutes)
      - none
      - 18.1
+     - 35.6
 
-Synthesis gives 6,685 cells, and the tie cells, placement, the clock trees and repair bring that
-to 7,656. The hold repair now aims at 20 ps on estimated wires, which adds about 70 cells and
-leaves 13.6 ps at the fast corner after routing.
+The tie cells, placement, the clock trees and repair add about 900 cells to the synthesised
+netlist. The hold repair aims at 20 ps on estimated wires and leaves 10.8 to 13.6 ps at the fast
+corner after routing.
 
 CPU time
 --------
 
 Detailed routing takes most of the time, and its first three iterations reroute every net. In the
-run above it took 25.3 CPU minutes, of which the first three iterations took 10.3, 11.4 and 2.5 and
-the rest 0.4. Global routing took 1.0, and everything else together 4.8 with the timing sessions. That is still above the plan's
-20 CPU minutes for this build, because the plan counted on 2,000 to 3,000 cells.
+run on ce6b96f it took 25.3 CPU minutes, of which the first three iterations took 10.3, 11.4 and
+2.5 and the rest 0.4. Global routing took 1.0, and everything else together 4.8 with the timing
+sessions. That is above the plan's 20 CPU minutes for this build, because the plan counted on
+2,000 to 3,000 cells. In the run with the sized registers the same iterations took 19.3, 16.4, 4.5
+and 0.5 CPU minutes at about twice the load, so that run cannot show what the 5% fewer routed cells
+saved.
 
 Two settings cut the time without changing what is checked. Each candidate was a whole run of
 ``flow/flow.py`` with NUM_CORES = 2, two at a time, on the same RTL.
@@ -279,6 +303,40 @@ the transmit gearbox's core word, the PRBS generator's output word and the FIFO'
 removes 96 flops' tie cells from the one-lane build (1,536 at 16 lanes). The logic bench passes
 all its cases with these changes, with no unknown output in the reset test.
 
+Registers and timers sized to their use
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The register block and the sequencer carried 20 bits for every time and time-out, although the
+largest reset value among them, BURST_PERIOD aside, is 50,000 cycles (100 us). These registers and the sequencer's
+transmit and receive timers are now 16 bits (up to 131 us), set by TIME_BITS. BURST_PERIOD and its
+timer keep 20 bits (PERIOD_BITS), because the 1 ms default of 500,000 cycles needs 19. Two
+smaller changes follow LANES or the bits in use: EVENTS keeps a flop only for its nine bits with a
+source (EVENTS_USED), and the index of CODES, ERRORS and LANE_STATUS is as wide as LANES needs
+instead of 6 bits over 64-bit copies of the status vectors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Synthesis of the one-lane build
+     - Before
+     - After
+   * - Cells after synthesis
+     - 6,685
+     - 6,391
+   * - Flops with asynchronous reset (one tie cell each after the floorplan)
+     - 839
+     - 777
+
+Both counts come from the flow's own synthesis (``make synth`` with ``flow/config.mk``) on commit
+2d3d9fc and on the work tree with the change, on 2026-12-21. With TIME_BITS and PERIOD_BITS set to
+20, the new registers and sequencer were proven equal to those of commit 2d3d9fc at LANES = 1 and
+16 by Yosys (``equiv_make``, ``equiv_simple -seq 5``, ``equiv_induct -seq 5``, after
+``async2sync``), so the only change in function is the narrower range. The logic bench covers that
+range: its largest write to a 16-bit register is 16,000 (HOLD_CYCLES). It passed all 17 cases with
+no unknown output after reset on the work tree with the change (11.0 CPU minutes at a load of 10
+to 13 on the 8-core machine, against about 4 on a quiet one).
+
 Layout fault
 ------------
 
@@ -291,6 +349,8 @@ On a copy of the working tree with the patch applied, ``signoff sim signoff/lane
 build/flowcpu_work/sim`` printed derate_pct = 0 and reported the derate row as missed (0% against
 at least 5%). The run stopped after the floorplan and took 1.43 CPU minutes and 1.4 minutes of wall
 time, at a load of about 6. The other five rows had no value, because nothing was routed.
+The same check on a copy of the work tree with the sized registers (2026-12-21) gave the same
+verdicts in 1.55 CPU minutes.
 
 16-lane build
 -------------

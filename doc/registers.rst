@@ -9,7 +9,9 @@ zero. Bits not listed read zero and ignore writes.
 The sequencer starts on its own after reset with the reset values below, so a bench that only
 shortens the hold writes HOLD_CYCLES in the first microseconds. Every time and time-out is counted
 in core cycles of 2 ns and is read live, so a value written below the count already reached ends
-the state in the next cycle.
+the state in the next cycle. The times and time-outs are 16 bits wide (up to 131 us) and
+BURST_PERIOD is 20 bits (up to 2.1 ms). The sequencer's timers have the same widths, and the upper
+bits of a write are ignored.
 
 Register map
 ------------
@@ -48,22 +50,22 @@ Register map
      - HOLD_CYCLES
      - RW
      - 24000
-     - [19:0] mid-level hold with the forwarded clock stopped, 48 us
+     - [15:0] mid-level hold with the forwarded clock stopped, 48 us
    * - 0x014
      - ALIGN_CYCLES
      - RW
      - 2048
-     - [19:0] alignment words sent after the hold
+     - [15:0] alignment words sent after the hold
    * - 0x018
      - TRAIN_CYCLES
      - RW
      - 16384
-     - [19:0] PRBS words of the first training burst
+     - [15:0] PRBS words of the first training burst
    * - 0x01C
      - BURST_LENGTH
      - RW
      - 8192
-     - [19:0] PRBS words of a retraining burst
+     - [15:0] PRBS words of a retraining burst
    * - 0x020
      - BURST_PERIOD
      - RW
@@ -73,32 +75,32 @@ Register map
      - QUIET_TIMEOUT
      - RW
      - 50000
-     - [19:0] wait for 1 us of quiet forwarded clock before calibration
+     - [15:0] wait for 1 us of quiet forwarded clock before calibration
    * - 0x034
      - CAL_TIMEOUT
      - RW
      - 20000
-     - [19:0] wait for every channel's search to finish
+     - [15:0] wait for every channel's search to finish
    * - 0x038
      - CLOCK_TIMEOUT
      - RW
      - 50000
-     - [19:0] wait for the forwarded clock after calibration
+     - [15:0] wait for the forwarded clock after calibration
    * - 0x03C
      - ALIGN_TIMEOUT
      - RW
      - 2048
-     - [19:0] wait for every lane to find the alignment word
+     - [15:0] wait for every lane to find the alignment word
    * - 0x040
      - TRAIN_TIMEOUT
      - RW
      - 40000
-     - [19:0] wait for a clean training burst and its end marker
+     - [15:0] wait for a clean training burst and its end marker
    * - 0x044
      - BURST_TIMEOUT
      - RW
      - 16384
-     - [19:0] wait for the end marker of a retraining burst and for the guard words
+     - [15:0] wait for the end marker of a retraining burst and for the guard words
    * - 0x100 + 4k
      - CODES[k]
      - RO

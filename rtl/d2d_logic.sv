@@ -55,12 +55,17 @@ module d2d_logic #(
   logic       core_rst_n;
 
   // configuration and status
-  logic        restart, retrain, clear_errors, burst_enable, prbs7, keep_codes;
-  logic [19:0] hold_cycles, align_cycles, train_cycles, burst_length, burst_period;
-  logic [19:0] quiet_timeout, cal_timeout, clock_timeout, align_timeout, train_timeout,
-               burst_timeout;
-  logic [15:0] events, events_held;
-  logic [31:0] status;
+  // Times and time-outs are 16 bits (131 us) and the burst period 20 bits (2.1 ms). The registers,
+  // the timers and their comparators follow these widths.
+  localparam int TimeBits = 16, PeriodBits = 20;
+  localparam logic [15:0] EventsUsed = 16'h073F;
+  logic                  restart, retrain, clear_errors, burst_enable, prbs7, keep_codes;
+  logic [TimeBits-1:0]   hold_cycles, align_cycles, train_cycles, burst_length;
+  logic [PeriodBits-1:0] burst_period;
+  logic [TimeBits-1:0]   quiet_timeout, cal_timeout, clock_timeout, align_timeout, train_timeout,
+                         burst_timeout;
+  logic [15:0]           events, events_held;
+  logic [31:0]           status;
 
   // sequencer
   logic [2:0]       tx_select;
@@ -93,7 +98,9 @@ module d2d_logic #(
     else reset_sync <= {reset_sync[0], 1'b1};
   assign core_rst_n = reset_sync[1];
 
-  registers #(.LANES(LANES)) register_block (
+  registers #(
+    .LANES(LANES), .TIME_BITS(TimeBits), .PERIOD_BITS(PeriodBits), .EVENTS_USED(EventsUsed)
+  ) register_block (
     .clk, .rst_n(core_rst_n),
     .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .restart, .retrain, .clear_errors, .burst_enable, .prbs7, .keep_codes,
@@ -103,7 +110,7 @@ module d2d_logic #(
     .aligned, .locked
   );
 
-  sequencer #(.LANES(LANES)) link_sequencer (
+  sequencer #(.LANES(LANES), .TIME_BITS(TimeBits), .PERIOD_BITS(PeriodBits)) link_sequencer (
     .clk, .rst_n(core_rst_n),
     .hold_cycles, .align_cycles, .train_cycles, .burst_length, .burst_period,
     .quiet_timeout, .cal_timeout, .clock_timeout, .align_timeout, .train_timeout, .burst_timeout,

@@ -7,23 +7,25 @@
 // markers. Every receive state that waits for the far die has a time-out register, and a time-out
 // parks it in a fault state.
 module sequencer #(
-  parameter int LANES = 16
+  parameter int LANES = 16,
+  parameter int TIME_BITS = 16,
+  parameter int PERIOD_BITS = 20
 ) (
   input  logic              clk,
   input  logic              rst_n,
 
   // configuration
-  input  logic [19:0]       hold_cycles,
-  input  logic [19:0]       align_cycles,
-  input  logic [19:0]       train_cycles,
-  input  logic [19:0]       burst_length,
-  input  logic [19:0]       burst_period,
-  input  logic [19:0]       quiet_timeout,
-  input  logic [19:0]       cal_timeout,
-  input  logic [19:0]       clock_timeout,
-  input  logic [19:0]       align_timeout,
-  input  logic [19:0]       train_timeout,
-  input  logic [19:0]       burst_timeout,
+  input  logic [TIME_BITS-1:0] hold_cycles,
+  input  logic [TIME_BITS-1:0] align_cycles,
+  input  logic [TIME_BITS-1:0] train_cycles,
+  input  logic [TIME_BITS-1:0] burst_length,
+  input  logic [PERIOD_BITS-1:0] burst_period,
+  input  logic [TIME_BITS-1:0] quiet_timeout,
+  input  logic [TIME_BITS-1:0] cal_timeout,
+  input  logic [TIME_BITS-1:0] clock_timeout,
+  input  logic [TIME_BITS-1:0] align_timeout,
+  input  logic [TIME_BITS-1:0] train_timeout,
+  input  logic [TIME_BITS-1:0] burst_timeout,
   input  logic              burst_enable,
   input  logic              keep_codes,
   input  logic              restart,
@@ -82,7 +84,8 @@ module sequencer #(
 
   tx_state_t tx_state, tx_next;
   rx_state_t rx_state, rx_next;
-  logic [19:0] tx_timer, burst_timer, rx_timer, tx_limit, rx_limit;
+  logic [TIME_BITS-1:0]   tx_timer, rx_timer, tx_limit, rx_limit;
+  logic [PERIOD_BITS-1:0] burst_timer;
   logic        tx_elapsed, rx_expired;
   logic [8:0]  quiet_count;
   logic [1:0]  present_sync;
@@ -123,7 +126,7 @@ module sequencer #(
       T_HOLD:  tx_limit = hold_cycles;
       T_ALIGN: tx_limit = align_cycles;
       T_PRBS:  tx_limit = first_burst ? train_cycles : burst_length;
-      T_GUARD: tx_limit = 20'(GuardWords);
+      T_GUARD: tx_limit = TIME_BITS'(GuardWords);
       default: tx_limit = '0;
     endcase
   assign tx_elapsed = tx_timer >= tx_limit;
@@ -149,8 +152,8 @@ module sequencer #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       tx_state <= T_HOLD;
-      tx_timer <= 20'd1;
-      burst_timer <= 20'd1;
+      tx_timer <= 1;
+      burst_timer <= 1;
       first_burst <= 1'b1;
       retrain_pending <= 1'b0;
       tx_up <= 1'b0;
@@ -160,10 +163,10 @@ module sequencer #(
       tx_clock_run <= 1'b0;
     end else begin
       tx_state <= tx_next;
-      tx_timer <= (tx_next != tx_state) ? 20'd1
-                : (tx_timer == 20'hF_FFFF) ? tx_timer : tx_timer + 1'b1;
-      burst_timer <= (tx_next == T_START0 && tx_state != T_START0) ? 20'd1
-                   : (burst_timer == 20'hF_FFFF) ? burst_timer : burst_timer + 1'b1;
+      tx_timer <= (tx_next != tx_state) ? TIME_BITS'(1)
+                : (&tx_timer) ? tx_timer : tx_timer + 1'b1;
+      burst_timer <= (tx_next == T_START0 && tx_state != T_START0) ? PERIOD_BITS'(1)
+                   : (&burst_timer) ? burst_timer : burst_timer + 1'b1;
       if (restart_all) first_burst <= 1'b1;
       else if (tx_state == T_END1) first_burst <= 1'b0;
       if (restart_all || tx_next == T_START0) retrain_pending <= 1'b0;
@@ -211,7 +214,7 @@ module sequencer #(
         else if (rx_expired) timeout_hit[0] = 1'b1;
       // done is still high from any earlier search in the first cycles after the start pulse
       R_CAL:
-        if (cal_done && rx_timer >= 20'd3) rx_next = R_CLOCK;
+        if (cal_done && rx_timer >= TIME_BITS'(3)) rx_next = R_CLOCK;
         else if (rx_expired) timeout_hit[1] = 1'b1;
       R_CLOCK:
         if (present) rx_next = R_ALIGN;
@@ -246,7 +249,7 @@ module sequencer #(
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       rx_state <= R_QUIET;
-      rx_timer <= 20'd1;
+      rx_timer <= 1;
       quiet_count <= '0;
       guard_count <= '0;
       burst_words <= '0;
@@ -268,8 +271,8 @@ module sequencer #(
       // not restart it.
       if (rx_next != rx_state && !(rx_next == R_TRAIN && rx_state == R_TRAIN_BURST)
           && !(rx_next == R_TRAIN_BURST && rx_state == R_TRAIN))
-        rx_timer <= 20'd1;
-      else if (rx_timer != 20'hF_FFFF)
+        rx_timer <= 1;
+      else if (!(&rx_timer))
         rx_timer <= rx_timer + 1'b1;
 
       if (rx_state != R_QUIET || present) quiet_count <= '0;
