@@ -39,6 +39,10 @@ SEED_TOP = 0.05
 SEED_BOTTOM = -0.15
 SEED_LEG = 40e-9
 
+# The seed rows are judged only at the sign-off corners that set them (signoff/lane.toml), so the
+# seeds run there and at every crossing, and nowhere else unless --seeds asks for them.
+SEED_CORNERS = ("ss_hot", "ss_cold")
+
 
 def pad_points(polarity, vddio):
     """Thevenin source levels behind the 50 ohm line: hold level, a clock burst, hold level again."""
@@ -148,10 +152,37 @@ def seed_spread(folder, header, netlist, common, vdd):
     return found
 
 
+def runs_seeds(corner, forced=False):
+    """True where the seeds must run: a corner of the seed rows, a crossing, or on request."""
+    return forced or corner in SEED_CORNERS or corner not in spice.corners()
+
+
+def seed_summary(spread):
+    """The seed rows' figures (mV) and the seed with the highest open threshold."""
+    if sorted(spread) != sorted(seeds.NAMES):
+        raise measure.MeasurementError(f"thresholds for {len(spread)} seeds, all {len(seeds.NAMES)} named seeds expected")
+    values = numpy.array([spread[name] for name in spread], dtype=float)
+    if values.ndim != 2 or values.shape[1] != 3 or not numpy.all(numpy.isfinite(values)):
+        raise measure.MeasurementError("a seed's thresholds are missing or not numbers")
+    opens, closes, run_levels = values.T
+    figures = {
+        "detect_seeds": len(spread),
+        "detect_open_threshold_mean_mv": opens.mean() * 1e3,
+        "detect_open_threshold_sigma_mv": opens.std(ddof=1) * 1e3,
+        "detect_open_threshold_worst_mv": opens.max() * 1e3,
+        "detect_open_threshold_lowest_mv": opens.min() * 1e3,
+        "detect_close_threshold_worst_mv": closes.max() * 1e3,
+        "detect_hysteresis_min_mv": (closes - opens).min() * 1e3,
+        "detect_run_single_flip_max_v": run_levels.max(),
+    }
+    return figures, list(spread)[int(opens.argmax())]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder")
+    parser.add_argument("--seeds", action="store_true", help="run the 17 seeds at any corner")
     args = parser.parse_args()
 
     folder, header, cells = spice.bench_inputs("clock_presence", args.corner, args.folder, spice.block_inputs(CELLS, KIT_CELLS))
@@ -195,26 +226,22 @@ def main():
 
     # the same thresholds over the named seeds, mismatch on every device of the detector
     common = data["v(common)"][(time > COMMON_FROM) & (time < CLOCK_START)].mean()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spread = seed_spread(folder, header, cells.read_text(), common, vdd)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name, (opening, closing, run_level) in spread.items():
-        print(f"seed {name}: open {opening * 1e3:.4g} mV, close {closing * 1e3:.4g} mV, "
-              f"hysteresis {(closing - opening) * 1e3:.4g} mV, run after one flip {run_level:.3g} V")
-    opens = numpy.array([values[0] for values in spread.values()])
-    closes = numpy.array([values[1] for values in spread.values()])
-    worst = max(spread, key=lambda name: spread[name][0])
-    print(f"highest open threshold in seed {worst}")
     print(f"detect_common_mv = {common * 1e3:.4g}")
-    print(f"detect_seeds = {len(spread)}")
-    print(f"detect_open_threshold_mean_mv = {opens.mean() * 1e3:.4g}")
-    print(f"detect_open_threshold_sigma_mv = {opens.std(ddof=1) * 1e3:.4g}")
-    print(f"detect_open_threshold_worst_mv = {opens.max() * 1e3:.4g}")
-    print(f"detect_open_threshold_lowest_mv = {opens.min() * 1e3:.4g}")
-    print(f"detect_close_threshold_worst_mv = {closes.max() * 1e3:.4g}")
-    print(f"detect_hysteresis_min_mv = {(closes - opens).min() * 1e3:.4g}")
-    print(f"detect_run_single_flip_max_v = {max(values[2] for values in spread.values()):.4g}")
-    print(f"detect_cpu_minutes = {(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60:.3g}")
+    if runs_seeds(args.corner, args.seeds):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spread = seed_spread(folder, header, cells.read_text(), common, vdd)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        for name, (opening, closing, run_level) in spread.items():
+            print(f"seed {name}: open {opening * 1e3:.4g} mV, close {closing * 1e3:.4g} mV, "
+                  f"hysteresis {(closing - opening) * 1e3:.4g} mV, run after one flip {run_level:.3g} V")
+        figures, worst = seed_summary(spread)
+        print(f"highest open threshold in seed {worst}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        print(f"detect_cpu_minutes = {(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60:.3g}")
+    else:
+        # No seed figure is printed here, so a seed row asked for at this corner finds none and fails.
+        print(f"seeds not run at {args.corner}: the seed rows are judged at {', '.join(SEED_CORNERS)}")
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.3g}")

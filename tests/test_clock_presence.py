@@ -75,3 +75,74 @@ def test_seed_ramp_runs_at_the_probe_rate_about_the_common_mode():
     assert list(values) == pytest.approx([clock_presence.SEED_TOP, clock_presence.SEED_BOTTOM, clock_presence.SEED_TOP])
     assert "Vcommon common 0 0.228000" in text
     assert sum(line.rstrip().endswith(" clock_detect") for line in text.splitlines()) == 1
+
+
+def spread_of(opens_mv, closes_mv, run_levels=None):
+    names = clock_presence.seeds.NAMES
+    run_levels = run_levels or [1e-5] * len(names)
+    return {name: (opening / 1e3, closing / 1e3, level)
+            for name, opening, closing, level in zip(names, opens_mv, closes_mv, run_levels)}
+
+
+def test_seed_summary_takes_the_highest_open_and_the_smallest_hysteresis():
+    count = len(clock_presence.seeds.NAMES)
+    opens = [-80.0] * count
+    closes = [-40.0] * count
+    opens[3], closes[3] = -50.0, -30.0     # highest open threshold, hysteresis 20 mV
+    opens[9], closes[9] = -90.0, -78.0     # smallest hysteresis, 12 mV
+    figures, worst = clock_presence.seed_summary(spread_of(opens, closes))
+    assert worst == clock_presence.seeds.NAMES[3]
+    assert figures["detect_seeds"] == count
+    assert figures["detect_open_threshold_worst_mv"] == pytest.approx(-50.0)
+    assert figures["detect_open_threshold_lowest_mv"] == pytest.approx(-90.0)
+    assert figures["detect_close_threshold_worst_mv"] == pytest.approx(-30.0)
+    assert figures["detect_hysteresis_min_mv"] == pytest.approx(12.0)
+    assert figures["detect_open_threshold_mean_mv"] == pytest.approx(numpy.mean(opens))
+    assert figures["detect_open_threshold_sigma_mv"] == pytest.approx(numpy.std(opens, ddof=1))
+
+
+def test_seed_summary_picks_its_worst_in_either_order():
+    count = len(clock_presence.seeds.NAMES)
+    for high, low in ((0, count - 1), (count - 1, 0)):
+        opens = [-80.0] * count
+        closes = [-40.0] * count
+        opens[high], opens[low] = -45.0, -95.0
+        figures, worst = clock_presence.seed_summary(spread_of(opens, closes))
+        assert worst == clock_presence.seeds.NAMES[high]
+        assert figures["detect_open_threshold_worst_mv"] == pytest.approx(-45.0)
+        assert figures["detect_hysteresis_min_mv"] == pytest.approx(5.0)
+
+
+def test_seed_summary_refuses_missing_seeds_and_garbled_thresholds():
+    count = len(clock_presence.seeds.NAMES)
+    spread = spread_of([-80.0] * count, [-40.0] * count)
+    with pytest.raises(clock_presence.measure.MeasurementError):
+        clock_presence.seed_summary({})
+    with pytest.raises(clock_presence.measure.MeasurementError):
+        clock_presence.seed_summary(dict(list(spread.items())[:-1]))
+    garbled = dict(spread)
+    garbled[clock_presence.seeds.NAMES[5]] = (float("nan"), -0.04, 1e-5)
+    with pytest.raises(clock_presence.measure.MeasurementError):
+        clock_presence.seed_summary(garbled)
+
+
+def test_seeds_run_at_the_seed_rows_corners_and_at_crossings_only():
+    for corner in clock_presence.SEED_CORNERS:
+        assert clock_presence.runs_seeds(corner)
+    others = set(clock_presence.spice.corners()) - set(clock_presence.SEED_CORNERS)
+    assert others
+    for corner in others:
+        assert not clock_presence.runs_seeds(corner)
+        assert clock_presence.runs_seeds(corner, forced=True)
+    assert clock_presence.runs_seeds(next(iter(clock_presence.spice.crossings())))
+
+
+def test_seed_rows_name_the_bench_seed_corners():
+    import tomllib
+
+    config = tomllib.loads((BENCHES.parent / "signoff" / "lane.toml").read_text())
+    rows = [row for row in config["spec"] if row["figure"].startswith("clock_presence.detect_")]
+    assert {row["name"] for row in rows} == {"clock_detect_open_seeds", "clock_detect_hysteresis_seeds"}
+    for row in rows:
+        assert sorted(row["corners"]) == sorted(clock_presence.SEED_CORNERS)
+        assert len(row["reason"].split()) >= 3
