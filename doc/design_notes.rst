@@ -705,3 +705,8 @@ machine carried a load of 9 to 13 on 8 cores during these runs, so the CPU minut
 clean-clone run gave 2.58 to 3.60 a corner). The same bench at ff_cold without its seeds took 1.94
 CPU minutes (``signoff sim`` as above) against 3.82 with them, so the seeds cost about half of a
 corner's run.
+
+With the seeds at ss_hot and ss_cold only, ``signoff sim signoff/lane.toml clock_presence --out
+build/cp_all_final`` on commit c83f813 met all five rows and judged the two seed rows at those
+corners alone. It took 2.11, 3.42, 4.09 and 1.85 CPU minutes at tt, ss_hot, ss_cold and ff_cold,
+11.5 in all, at a load of 3 to 7.
