@@ -210,6 +210,12 @@ first run, although it routed fewer cells.
      - 18.1
      - 35.6
 
+The RTL of commit 2d3d9fc, run the same way on 2026-12-21 at a load of 3 to 7, gave the slack,
+violations and cells of the ce6b96f column to the last digit, but took 46.4 CPU minutes (38.1 in
+detailed routing) and 26.3 minutes of wall time. CPU times measured on that day therefore read about
+half as high again as those of the earlier run, and the 5% difference between the two builds is
+smaller than these runs can resolve.
+
 The tie cells, placement, the clock trees and repair add about 900 cells to the synthesised
 netlist. The hold repair aims at 20 ps on estimated wires and leaves 10.8 to 13.6 ps at the fast
 corner after routing.
