@@ -117,6 +117,13 @@ def deck_loads(folder):
     return loads
 
 
+def unscaled_wires(circuits=ROOT / "circuits"):
+    """Every capacitor of the lane's circuits that the doubled load would leave as it is, unless it is
+    a device capacitor marked as such (bowtrim/spice.py, wire_faults)."""
+    return [f"{path.name}: {fault}" for path in sorted(Path(circuits).glob("*.sp"))
+            for fault in spice.wire_faults(path.read_text())]
+
+
 def read_run(folder, bench, corner, load):
     """A run's figures, signoff's row verdicts and its fault, from its folder."""
     folder = Path(folder)
@@ -299,9 +306,13 @@ def rst_text(lines, problems, misses, runs, record, findings=""):
 =========
 
 Every net in the lane's circuits carries a capacitor of cwire × cscale to ground in the block that
-drives it, with cwire at 0.15 fF. Nothing analog is drawn on ASAP7, so there are no extracted
-parasitics to check that estimate against. Instead we double every wire load and see how the lane's
-margins move. The benches read the load from the environment variable BOWTRIM_CWIRE, and the block
+drives it, with cwire at 0.15 fF. The longer wires, the clock spine with the local buffers' stubs,
+its run wire and the data delay's copy of the spine, scale with wirefactor, cwire over 0.15 fF, so
+the one setting doubles every wire of the lane; a capacitor that is no wire (a pad, a filter,
+coupling, decoupling, degeneration, a gate load copied as a capacitor) is marked device, and the
+target fails on any capacitor that is neither. Nothing analog is drawn on ASAP7, so there are no
+extracted parasitics to check that estimate against. Instead we double every wire load and see how
+the lane's margins move. The benches read the load from the environment variable BOWTRIM_CWIRE, and the block
 simulations behind the model read it too, so the model's parameters and the trim codes that the logic
 finds on it follow the doubled load.
 
@@ -429,6 +440,7 @@ def main():
     runs = {(f"{bench}_{corner}", load): read_run(out / load / f"{bench}_{corner}", bench, corner, load)
             for bench, corners in CORNERS.items() for corner in corners for load in LOADS}
     lines, problems, misses = build_table(runs, spec_rows())
+    problems += [f"a wire that the doubled load leaves as it is: {fault}" for fault in unscaled_wires()]
     args.csv.parent.mkdir(parents=True, exist_ok=True)
     write_csv(lines, args.csv)
     # findings written on these runs stay with them, and a new run drops them

@@ -46,6 +46,56 @@ def cwire():
     return text
 
 
+# A wire capacitor longer than a net's own stub (the clock spine, its run wire, the local buffers'
+# stubs and the data delay's copy of them) scales with wirefactor, set in its subcircuit as
+# cwire over the normal load, so that BOWTRIM_CWIRE alone doubles every wire of the lane. A device
+# capacitor (a pad, a filter, coupling, decoupling, degeneration, a pump, a gate load copied as a
+# capacitor) carries a comment that starts with "device:" and no wire factor.
+WIRE_FACTOR = "{cwire/0.15f}"
+WIRE_TERM = re.compile(r"\b(cwire|wirefactor)\b", re.I)
+WIRE_FACTOR_LINE = re.compile(r"^\s*\.param\s+wirefactor\s*=\s*(\S+)", re.I | re.M)
+
+
+def capacitors(text):
+    """(name, value, comment) of every capacitor element line of a netlist."""
+    found = []
+    for line in text.splitlines():
+        if not re.match(r"^[cC]\w*\s", line):
+            continue
+        code, _, comment = line.partition("$")
+        fields = code.split()
+        if len(fields) < 4:
+            raise ValueError(f"capacitor line with no value: {line!r}")
+        found.append((fields[0], " ".join(fields[3:]), comment.strip()))
+    return found
+
+
+def capacitor_kind(value, comment):
+    """'wire', 'device', or why a capacitor is neither or both."""
+    wire = bool(WIRE_TERM.search(value))
+    device = comment.lower().startswith("device:")
+    if wire and device:
+        return "both a wire factor and a device mark"
+    if wire:
+        return "wire"
+    if device:
+        return "device"
+    return "neither a wire factor nor a device mark"
+
+
+def wire_faults(text):
+    """Every capacitor of a netlist that is not cleanly a wire or a device capacitor, and any
+    wirefactor that is not cwire's."""
+    found = capacitors(text)
+    problems = [f"{name} ({value}): {kind}" for name, value, comment in found
+                if (kind := capacitor_kind(value, comment)) not in ("wire", "device")]
+    settings = WIRE_FACTOR_LINE.findall(text)
+    if any("wirefactor" in value.lower() for _, value, _ in found) and not settings:
+        problems.append("wirefactor used but not set")
+    problems += [f"wirefactor set to {value}, not {WIRE_FACTOR}" for value in settings if value != WIRE_FACTOR]
+    return problems
+
+
 def corners():
     """The locked corners, by name."""
     table = tomllib.loads(LIMITS.read_text())

@@ -6,8 +6,8 @@ Rp inp outp {40k*rscale}
 Rn inn outn {40k*rscale}
 
 * 199 fF with 40 kohm puts the pole at 20 MHz
-Cp outp vss {199f*cscale}
-Cn outn vss {199f*cscale}
+Cp outp vss {199f*cscale}   $ device: filter capacitor
+Cn outn vss {199f*cscale}   $ device: filter capacitor
 
 * wire loads
 Cw_outp outp vss {cwire*cscale}

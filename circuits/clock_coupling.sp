@@ -2,8 +2,8 @@
 .subckt clock_coupling pad_p pad_n ref inp inn vddio vss
 
 * series capacitors
-Cseries_p pad_p inp {250f*cscale}   $ about 80 times the amplifier's input, so under 2% of the 8 GHz swing is lost
-Cseries_n pad_n inn {250f*cscale}
+Cseries_p pad_p inp {250f*cscale}   $ device: coupling capacitor, about 80 times the amplifier's input, so under 2% of the 8 GHz swing is lost
+Cseries_n pad_n inn {250f*cscale}   $ device: coupling capacitor
 
 * bias from the references
 * The trimmed reference sits on inn, the side that the data amplifier's reference takes, so a code
@@ -17,7 +17,7 @@ Rbias_n ref inn {64k*rscale}
 * no DC current.
 Rfixed_top vddio fixed {25.04k*rscale}
 Rfixed_bottom fixed vss {6.96k*rscale}
-Cfixed fixed vss {1p*cscale}
+Cfixed fixed vss {1p*cscale}   $ device: decoupling of the fixed bias
 
 * wire loads
 Cw_inp inp vss {cwire*cscale}

@@ -36,8 +36,8 @@ Nn_dummy_p dummy hyst_p vss vss nmos_lvt l=20n nfin=2 asej={sd_area(2)} adej={sd
 * under the trip point of the run gate at every corner. Two flips reach it.
 Np_fast_charge fast_pump open vdd vdd pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}   $ recharges the pump within the low half of a cycle
 Np_fast_share running open_b fast_pump vdd pmos_lvt l=20n nfin=4 asej={sd_area(4)} adej={sd_area(4)} psej={sd_perimeter(4)} pdej={sd_perimeter(4)}   $ strong, so the short open pulses at ss_hot still share most of the pump
-Cfast_pump fast_pump vss {8f*cscale}   $ 29% of the way to vdd per full share
-Crunning running vss {20f*cscale}
+Cfast_pump fast_pump vss {8f*cscale}   $ device: pump capacitor, 29% of the way to vdd per full share
+Crunning running vss {20f*cscale}   $ device: hold capacitor of running
 Rrunning running vss {150k*rscale}   $ 3 ns, and the bleed current dwarfs any switch leakage
 Np_run_enable run_n enable vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}   $ NAND of enable and running, the ripple is far from its trip point
 Np_run_running run_n running vdd vdd pmos_lvt l=20n nfin=1 asej={sd_area(1)} adej={sd_area(1)} psej={sd_perimeter(1)} pdej={sd_perimeter(1)}
@@ -52,8 +52,8 @@ Np_charge_top charge_mid open vdd vdd pmos_rvt l=20n nfin=2 asej={sd_area(2)} ad
 Np_charge_bottom pump open charge_mid vdd pmos_rvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
 Np_share_top share_mid open_b pump vdd pmos_rvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
 Np_share_bottom integrator open_b share_mid vdd pmos_rvt l=20n nfin=2 asej={sd_area(2)} adej={sd_area(2)} psej={sd_perimeter(2)} pdej={sd_perimeter(2)}
-Cpump pump vss {4f*cscale}   $ 2% of the integrator per cycle, present within about 35 ns
-Cintegrator integrator vss {200f*cscale}
+Cpump pump vss {4f*cscale}   $ device: pump capacitor, 2% of the integrator per cycle, present within about 35 ns
+Cintegrator integrator vss {200f*cscale}   $ device: integrator capacitor
 Rbleed integrator vss {2.5meg*rscale}   $ 0.5 us with the integrator, absent within 1 us at every corner
 
 * Schmitt trigger

@@ -13,7 +13,7 @@
 Rtail_pre_p vdd tail_pre_p {3.2k*rscale}   $ 64 uA a side at ss_hot, 107 uA at ff_cold
 Rtail_pre_n vdd tail_pre_n {3.2k*rscale}
 Rdeg_pre tail_pre_p tail_pre_n {3.3k*rscale}   $ gain 1.2 to 1.5 on long runs
-Cdeg_pre tail_pre_p tail_pre_n {16f*cscale}   $ gain 1.6 to 2.0 at 8 GHz and above
+Cdeg_pre tail_pre_p tail_pre_n {16f*cscale}   $ device: degeneration capacitor, gain 1.6 to 2.0 at 8 GHz and above
 Np_pre_p pre_n inp tail_pre_p vdd pmos_slvt l=20n nfin=32 asej={sd_area(32)} adej={sd_area(32)} psej={sd_perimeter(32)} pdej={sd_perimeter(32)}   $ low current density for gm, and 16 of these inputs hang on the spine
 Np_pre_n pre_p inn tail_pre_n vdd pmos_slvt l=20n nfin=32 asej={sd_area(32)} adej={sd_area(32)} psej={sd_perimeter(32)} pdej={sd_perimeter(32)}
 Rload_pre_p pre_p vss {3k*rscale}   $ output common mode 0.20 to 0.26 V, near the spine's

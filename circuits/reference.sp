@@ -13,7 +13,7 @@ Rtop vddio ref {25.16k*rscale}
 Rbottom ref vss {3.152k*rscale}   $ 2 kohm Thevenin resistance with the DACs
 
 * decoupling
-Cdecouple ref vss {1p*cscale}   $ 2 ns with the Thevenin resistance, a 30 LSB step settles to 0.1 LSB in 17 ns at ss
+Cdecouple ref vss {1p*cscale}   $ device: decoupling capacitor, 2 ns with the Thevenin resistance, a 30 LSB step settles to 0.1 LSB in 17 ns at ss
 
 * wire loads
 Cw_ref ref vss {cwire*cscale}

@@ -218,3 +218,21 @@ def test_cwire_refuses_what_is_no_wire_load(monkeypatch, text):
     monkeypatch.setenv("BOWTRIM_CWIRE", text)
     with pytest.raises(ValueError):
         spice.cwire()
+
+
+def test_every_wire_of_the_lane_doubles():
+    assert wireload.unscaled_wires() == []
+
+
+def test_a_wire_left_at_its_normal_load_is_found(tmp_path):
+    (tmp_path / "spine.sp").write_text(".subckt spine a vss\n.param wirefactor={cwire/0.15f}\n"
+                                       "Cspine a vss {6.25f*wirefactor*cscale}\n"
+                                       "Crun a vss {60f*cscale}   $ 0.15 fF/um\n"
+                                       "Cpad a vss {150f*cscale}   $ device: pad\n.ends spine\n")
+    assert wireload.unscaled_wires(tmp_path) == ["spine.sp: Crun ({60f*cscale}): neither a wire factor nor a device mark"]
+
+
+def test_doubled_load_doubles_the_wire_factor():
+    normal, doubled = (spice.CAPACITANCE.fullmatch(value) for value in wireload.LOADS.values())
+    assert float(doubled[1]) == pytest.approx(2 * float(normal[1]))
+    assert spice.WIRE_FACTOR == "{cwire/0.15f}" and wireload.LOADS["normal"] == spice.WIRE_LOAD
