@@ -15,7 +15,7 @@
 Rspine_a1_p near_p a1_p {25*rscale}   $ 25 um of spine
 Cspine_a1_p a1_p vss {6.25f*wirefactor*cscale}   $ 25 um of spine
 Clocal_a1_p a1_p vss {1.12f*cscale}   $ device: one local buffer's 32-fin preamplifier gate, 0.035 fF a fin
-Cw_local_a1_p a1_p vss {0.28f*wirefactor*cscale}   $ its 2 um stub from the spine, at 0.14 fF/um
+Cw_local_a1_p a1_p vss {0.28f*wirefactor*cscale}   $ its stub from the spine, the rest of the 1.4 fF that held gate and wire together, about 2 um at 0.15 fF/um
 Rspine_a2_p a1_p a2_p {25*rscale}
 Cspine_a2_p a2_p vss {6.25f*wirefactor*cscale}
 Clocal_a2_p a2_p vss {1.12f*cscale}   $ device: preamplifier gate

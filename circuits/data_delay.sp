@@ -11,7 +11,7 @@
 .param wirefactor={cwire/0.15f}
 
 * The copy keeps the delay of the clock path from the replica amplifier to ck, but only its last node
-* is slow. The data reach the spine copy limited to full swing by two fast stages of gain 1.8 each, so
+* is slow. The data reach the spine copy near full swing through two fast stages of gain 1.8 and 1.5, so
 * its RC delays a clean step and adds little jitter; the clock path's single slow node, the spine, sits
 * ahead of its limiting local driver as well. Every node before the limiting stage's output settles
 * within about 5 ps at ss_hot, so no pole of the linear part narrows the eye.
@@ -24,8 +24,8 @@ Cload_n inn vss {2.63f*cscale}   $ device: 75 fins of gate copied as a capacitor
 
 * first stage, half of the shared clock buffer's
 * The copy's stages add to the lane's untrimmed offset. The wide pairs of the first two stages keep
-* their own offsets low, and their gain of 1.8 each at ss_hot divides the later stages' offsets and
-* the clock driver's, the largest term, by about 5 at the amplifier output.
+* their own offsets low, and their gains of 1.8 and 1.5 at ss_hot divide the later stages' offsets
+* and the clock driver's, the largest term, by about 2.7 at the amplifier output.
 Rtail_first vdd tail_first {250*rscale}   $ same current density as the shared first stage
 Np_first_p first_n inp tail_first vdd pmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perimeter(48)} pdej={sd_perimeter(48)}   $ half of the shared stage's 96 fins, so the amplifier sees the replica's load; 6.1 mV sigma of pair offset, 4.1 mV at the pad
 Np_first_n first_p inn tail_first vdd pmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perimeter(48)} pdej={sd_perimeter(48)}
@@ -33,15 +33,15 @@ Rload_first_p first_p vss {1k*rscale}   $ gain 1.8 at ss_hot and an output commo
 Rload_first_n first_n vss {1k*rscale}
 
 * limiting stage
-* A copy of the first stage, so its input sits at the first stage's output common mode. It brings the
-* data to about 0.5 V of difference at ss_hot before the slow node, where the shared clock buffer's
-* spine driver sees the replica amplifier through one stage; its delay stands for the rest of the
-* spine driver's gate that the copy no longer carries as a capacitor.
+* A copy of the first stage's pair, so its input sits at the first stage's output common mode. With
+* the first stage it lifts the amplifier's eye about 2.7 times before the slow node, where the shared
+* clock buffer's spine driver sees the replica amplifier through one stage; its delay stands for the
+* rest of the spine driver's gate that the copy no longer carries as a capacitor.
 Rtail_lim vdd tail_lim {250*rscale}   $ the first stage's tail, for the same current density and common mode
 Np_lim_p lim_n first_p tail_lim vdd pmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perimeter(48)} pdej={sd_perimeter(48)}   $ 48 fins: 6.1 mV sigma of pair offset, 2.3 mV at the pad behind the first stage and the amplifier; fewer fins would make this the largest term
 Np_lim_n lim_p first_n tail_lim vdd pmos_slvt l=20n nfin=48 asej={sd_area(48)} adej={sd_area(48)} psej={sd_perimeter(48)} pdej={sd_perimeter(48)}
-Rload_lim_p lim_p vss {1k*rscale}   $ gain 1.8 at ss_hot, and the spine driver's input common mode of 0.25 V as before
-Rload_lim_n lim_n vss {1k*rscale}
+Rload_lim_p lim_p vss {800*rscale}   $ gain about 1.5 at ss_hot; with 1 kohm (gain 1.8) the lane's operating point failed at tt and ff_cold
+Rload_lim_n lim_n vss {800*rscale}
 
 * spine driver, an eighth of the shared one
 Rtail_spine vdd tail_spine {240*rscale}   $ eight times the shared driver's tail
@@ -56,8 +56,8 @@ Rload_spine_n spine_n vss {600*rscale}
 * wire shares are 0.73 of those eighths: then the copy's delay moves with the clock path's when the
 * wire doubles (5.5 ps at ss_hot at the spine tap). The device share carries an eighth of the other
 * local buffers' preamplifier gates (2.1 fF) and the rest of the copy's delay.
-Cnear_p spine_p vss {4.6f*cscale}   $ device: an eighth of the 15 other preamplifier gates, and 2.5 fF that sets the copy's delay on the clock path's
-Cnear_n spine_n vss {4.6f*cscale}   $ device: as Cnear_p
+Cnear_p spine_p vss {6.6f*cscale}   $ device: an eighth of the 15 other preamplifier gates, and 4.5 fF that sets the copy's delay on the clock path's
+Cnear_n spine_n vss {6.6f*cscale}   $ device: as Cnear_p
 Cw_near_p spine_p vss {7.2f*wirefactor*cscale}   $ 0.73 of an eighth of the spine's near share of wire
 Cw_near_n spine_n vss {7.2f*wirefactor*cscale}
 Rspine_p spine_p tap_p {800*rscale}   $ eight times the 100 ohm to tap 4
