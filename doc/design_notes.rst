@@ -229,6 +229,31 @@ demux odd-phase capture
    ss_hot, with errors. A latch clocked on ck (the phase latch) now sets the arrival, and the demux
    takes the 8 GHz clocks as ports.
 
+spine wire at the doubled load
+   ``make wireload`` doubled cwire, the local load of every net, but the clock spine's 32 capacitors
+   of 6.25 fF, its 60 fF run wire, the local buffers' stubs and the data delay's copy of them carried
+   no wire factor, and the spine's tap had no stub at all, so the doubled run left the longest wires
+   of the lane at their normal load (finding 30). Every wire capacitor now scales with wirefactor,
+   cwire over 0.15 fF, set once in its subcircuit, so the one setting doubles every wire. Capacitors
+   that hold both were split: a local buffer's 1.4 fF became its 32-fin preamplifier gate (1.12 fF,
+   device) and a 0.28 fF stub (wire), and tap 4 gained its own stub. A capacitor that is no wire is
+   marked device in its comment, and ``tests/test_capacitors.py`` fails on any capacitor of
+   circuits/*.sp that is neither, or both; ``make wireload`` fails on the same check.
+
+data delay bandwidth at the doubled wire load
+   With the spine and the data delay's copy of it at twice their wire, the copy's near node (600 ohm
+   on 22 fF) narrowed the tap eye at ss_hot to 107.4 mV and 0.448 UI, and the sampling offset went to
+   -0.115 UI. The copy's two slow nodes carried the data while still linear, so their poles added to
+   the channel's and the amplifier's jitter. A limiting stage now sits ahead of the spine copy
+   and the first stage's capacitor is gone, so only a step near full swing meets the slow node (Data
+   delay bandwidth).
+
+data delay operating point at tt and ff_cold
+   With the new limiting stage on 1 kohm loads (gain 1.8 at ss_hot) the lane found no operating point
+   at tt and ff_cold (gmin and source stepping and the transient operating point all failed), while
+   the first cut's data delay in the same deck converged. The stage's loads went to 800 ohm, and the
+   operating point converges again at both corners.
+
 Logic
 ~~~~~
 
@@ -349,6 +374,150 @@ offset bench decisions
    with a tenth step. The wider range then left source stepping without an operating point for
    seed harbor at ss_cold, so a decision deck that stops on a time step too small is rerun with the
    step cap halved and gmin stepping back on.
+
+Data delay bandwidth
+--------------------
+
+The data delay copies the receive clock path from the replica amplifier to ck, so the slicers see
+the data limited to full swing as late as they see ck, and the sampling instant follows process,
+supply and temperature. Its first cut copied the path stage for stage: half of the shared first
+stage with a capacitor for the rest of the spine driver's gate (1 kohm on 6.7 fF and the driver's
+64 fins, about 15 ps at ss_hot), an eighth of the spine driver (600 ohm) and an RC copy of the spine
+(12 fF, 800 ohm, 1.6 fF). Both slow nodes carried the data while still linear, and a linear pole adds
+its own jitter to the channel's and the amplifier's. With the spine and its copy at twice their wire
+the copy's near node went to 22 fF, and a lane at ss_hot gave a tap eye of 107.4 mV and 0.448 UI
+from an amplifier eye of 156.8 mV and 0.712 UI.
+
+The clock path has the same slow node, the spine, but a clock carries no pattern. A data edge that
+reaches an RC already near full swing is only delayed: behind a 30 ps pole a bit after a long run
+crosses about 4 ps (0.06 UI) early, where a linear chain of the same poles spreads the crossings by
+much more. We therefore kept the copy's delay and moved it behind gain.
+
+first stage
+   Unchanged at its input: a 48-fin pair on 250 ohm, half of the shared first stage, with the other
+   half and the clock detector's pair copied as gate capacitors, so the data amplifier still sees the
+   replica's load. The capacitor for the rest of the spine driver's gate is gone, so the node (1 kohm
+   on the next stage's gate) settles in about 5 ps at ss_hot. Gain 1.8 at ss_hot.
+
+limiting stage (new)
+   The first stage's pair and tail (48 fins, 250 ohm) on 800 ohm loads, gain about 1.5 at ss_hot. Its
+   input sits at the first stage's output common mode, and together the two stages lift the
+   amplifier's eye about 2.7 times at the spine driver copy's input, so the spine copy's RC sees
+   steps near the driver's full swing. 48 fins give 6.1 mV sigma of pair offset, 2.3 mV at the pad
+   behind the first stage and the amplifier, and a smaller pair would be the path's largest term
+   after the amplifier. With 1 kohm loads (gain 1.8) the lane found no operating point at tt and
+   ff_cold. The stage adds about 0.6 mA at tt.
+
+spine driver and spine copy
+   The eighth of the spine driver (64 fins, 600 ohm) and the 800 ohm of the spine copy stay. The
+   capacitors are split into wire shares, which carry wirefactor, and a device share. An eighth of
+   the spine's near share of wire would be 9.9 fF and of its 25 fF to tap 4 3.1 fF. A data edge on an
+   RC moves with the wire by more than the 8 GHz clock's phase delay does (the replica-to-tap delay
+   grows by 5.5 ps at ss_hot when the wire doubles), so the wire shares are 0.73 of those eighths,
+   7.2 and 2.3 fF. The sampling offset then moves by 0.005 UI or less between the loads at both slow
+   corners. The device share, 6.6 fF, is an eighth of the 15 other local buffers' preamplifier gates
+   (2.1 fF) and 4.5 fF that puts the copy's delay on the clock path's with the limiting stage in.
+
+clock driver copy
+   Unchanged, the same driver as this bit's ck with its enables tied on and its outputs crossed.
+
+``benches/data_delay.py`` sets the receive data path against the receive clock path in about
+2.5 CPU minutes a run. Its sampling offset is the lane's less a constant of each corner, measured
+on the first cut, and it prints the offset on the lane's scale as well. The attempts, in work-tree
+runs of 2026-12-21 (the first two in an earlier form of the same deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner and load
+     - Tap eye (mV, UI)
+     - Slicer-input eye width (UI)
+     - Sampling offset, lane scale (UI)
+   * - first cut
+     - ss_hot, normal
+     - 299.3, 0.704
+     - 0.768
+     - -0.059
+   * - 1: limiting stage on 1 kohm, whole eighths of wire, 2 fF device share
+     - ss_hot, normal and doubled
+     - 480.0, 0.736 and 323.8, 0.624
+     - 0.768 and 0.688
+     - -0.011 and -0.044
+   * - 2: as 1 with 0.73 of the eighths, 4.6 fF device share
+     - ss_hot, normal and doubled
+     - 496.1, 0.744 and 380.9, 0.672
+     - 0.768 and 0.728
+     - +0.013 and +0.008
+   * - 3: as 2 with the limiting stage on 800 ohm
+     - ss_hot, normal and doubled
+     - 456.6, 0.760 and 355.8, 0.696
+     - 0.784 and 0.752
+     - +0.029 and +0.028
+   * - 4 (taken): as 3 with a 6.6 fF device share
+     - ss_hot doubled, tt and ff_cold normal
+     - 340.9, 0.688; 780.0, 0.888; 881.6, 0.856
+     - 0.744, 0.880, 0.888
+     - +0.016, +0.044, +0.057
+
+Attempt 2 met every target in the lane at the slow corners (below) but found no operating point at
+tt and ff_cold. Attempt 3's offsets stood about 0.02 UI later than attempt 2's, which would have put
+tt and ff_cold near +0.08 UI in the lane, so attempt 4 moved them back by the device share.
+
+Lane runs (``benches/lane.py``, work-tree runs of 2026-12-21; attempt 2 on commit 2be26e9, attempt
+4 on commit 60c4321, the doubled load with BOWTRIM_CWIRE=0.30f). Every run compared 128 bits
+without an error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design, corner, load
+     - Tap eye (mV, UI)
+     - Slicer-input eye (mV, UI)
+     - Sampling offset (UI)
+     - Energy (pJ/bit)
+   * - 2, ss_hot, normal and doubled
+     - 448.1, 0.728 and 277.4, 0.592
+     - 1291.4, 0.776 and 1276.1, 0.680
+     - +0.026 and +0.031
+     - 0.245 and 0.248
+   * - 2, ss_cold, normal and doubled
+     - 662.9, 0.776 and 480.4, 0.672
+     - 1308.7, 0.816 and 1295.4, 0.728
+     - +0.027 and +0.006
+     - 0.237 and 0.242
+   * - 4, ss_hot, normal and doubled
+     - 394.8, 0.728 and 247.3, 0.576
+     - 1292.5, 0.784 and 1278.2, 0.696
+     - +0.022 and +0.039
+     - 0.247 and 0.251
+   * - 4, ss_cold, normal and doubled
+     - 662.8, 0.776 and 484.5, 0.680
+     - 1308.5, 0.824 and 1297.2, 0.744
+     - +0.023 and +0.006
+     - 0.240 and 0.244
+   * - 4, tt, normal
+     - 782.6, 0.864
+     - 1384.6, 0.880
+     - +0.048
+     - 0.334
+   * - 4, ff_cold, normal
+     - 890.3, 0.896
+     - 1478.4, 0.896
+     - +0.061
+     - 0.472
+
+The first cut gave +0.020, -0.059, -0.029 and +0.053 UI of sampling offset at tt, ss_hot, ss_cold
+and ff_cold and 0.308 pJ/bit at tt. The doubled load cuts the tap eye width at ss_hot most, to
+0.576 UI, 0.026 UI above the 0.55 UI target. The data delay bench put it at 0.688 UI, so at the
+doubled load the bench reads the tap eye about 0.1 UI wide of the lane.
+
+From ss_cold to ss_hot the sampling offset moves by 0.001 UI at the normal load and 0.033 UI at
+the doubled load. The DAC bench at ss_hot (17 named seeds, attempt 4, commit 60c4321) gives a trim
+margin of 14.5 mV and a path hysteresis of 0.53 mV at most, against 12.1 and 0.8 mV before, since
+the clock driver copy's latch now sits behind one more stage of gain. The path's sigma is 8.8 mV
+(9.4 mV before). The amplifier bench at ss_hot gives gain 1.95 and 13.1 GHz (13.3 GHz with the first
+cut, whose slower first-stage node put less Miller charge on the amplifier output).
 
 Serializer phase margin
 -----------------------
