@@ -959,6 +959,15 @@ first stage and the spine driver a gain above 1.5 at ss_hot, and the reference b
 codes sits at 0.2175 vddio (82.6 mV here), near the far hold level. Whether trimmed codes would
 have cleared the old errors was never run.
 
+The lane ran again at ss_hot_passives_low on 2026-12-21 on commit d829876, with the data delay's
+limiting stage, every wire on one wire factor and each slicer measured on its own clock edge with
+its own aperture (``.venv/bin/python benches/lane.py --corner ss_hot_passives_low``, 18.3 CPU
+minutes). It made 0 errors in 128 bits. The eye was 1292 mV and 0.840 UI at the slicer input,
+287.3 mV and 0.792 UI at the data delay's tap and 151.8 mV and 0.808 UI at the amplifier outputs.
+The slicer on the falling edge of ck sampled at +0.029 UI with 5.69 ps of aperture and the one on
+the rising edge at +0.075 UI with 6.66 ps, inside the 0.1 UI of the sampling row but past the plan's
+0.06 UI target, and the energy was 0.293 pJ/bit.
+
 Misses and notes
 ~~~~~~~~~~~~~~~~
 
