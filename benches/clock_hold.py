@@ -46,7 +46,7 @@ PAD_EDGE = 30e-12
 HOLD_LEVEL = 87.5e-3 / 0.4
 LOW_LEVEL = 20e-3 / 0.4
 HIGH_LEVEL = 153e-3 / 0.4
-DATA_OFFSET = 20e-3          # the data pad's distance above the hold level
+DATA_OFFSET = -20e-3         # the data pad's distance from the hold level, below it
 
 # receiver codes, the lane's static codes on both trim channels (within 0.2 mV of zero trim)
 COARSE_CODE = 4
@@ -116,9 +116,11 @@ def deck(header, cells, vddio):
 
     # Left alone, the operating point of the resting receiver fails at one corner or another. It
     # converges without stepping at every corner with 10 Mohm on every node, as in the lane deck,
-    # with the data pad 20 mV above the hold level, so that the data path rests decided, and with an
+    # with the data pad 20 mV off the hold level, so that the data path rests decided, and with an
     # ideal enable source in place of a kit inverter. None of them reaches the clock path. 10 Mohm
-    # moves the detector's 200 kohm bleed by 2% and the edges of ck by 0.02 ps at tt.
+    # moves the detector's 200 kohm bleed by 2% and the edges of ck by 0.02 ps at tt. The pad sits
+    # below the hold level: with the data delay's limiting stage, 20 mV above it left KLU without
+    # an operating point at ff_cold, while 20 mV below converges at ss_hot and ff_cold.
     lines += [".option rshunt=1e7", ".option klu"]
     lines += ["", "* supplies", "Vdd vdd 0 {vdd}", "Vddio vddio 0 {vddio}", "Vdd_fc vdd_fc 0 {vdd}",
               "Vddio_fc vddio_fc 0 {vddio}", "Vhigh high 0 {vdd}"]
@@ -126,7 +128,7 @@ def deck(header, cells, vddio):
               pad_source("Vclock_p", "clock_source_p", pad_wave(SEED_NOISE_P, -1, True, vddio)),
               pad_source("Vclock_n", "clock_source_n", pad_wave(SEED_NOISE_N, +1, False, vddio)),
               "Rline_p clock_source_p pad_p 50", "Rline_n clock_source_n pad_n 50"]
-    lines += ["", "* data pad just above the hold level",
+    lines += ["", "* data pad just below the hold level",
               f"Vdata data_source 0 {2 * (HOLD_LEVEL * vddio + DATA_OFFSET):.6f}", "Rline_d data_source pad_d 50"]
     lines += ["", "* clock enable from the logic",
               f"Venable enable 0 pwl(0 0 {ENABLE_RISE:.4e} 0 {ENABLE_RISE + 20e-12:.4e} {{vdd}})"]

@@ -22,6 +22,17 @@ def all_done(dut):
     return dut.done.value.to_unsigned() == (1 << int(dut.CHANNELS.value)) - 1
 
 
+async def searched(dut, channels, config):
+    """Run the search to its end; False, with the case's verdict given, if it did not finish."""
+    await start_search(dut, channels)
+    await harness.cycles(dut, SEARCH_WINDOWS * harness.WINDOW_CYCLES + 8)
+    if not all_done(dut):
+        harness.verdict(config, False, "the search did not finish in 14 windows")
+        return False
+    await FallingEdge(dut.clk)
+    return True
+
+
 @cocotb.test()
 async def noise_gain(dut):
     """K of the tracking steps on white noise, from each window pair's move against a residual of known sign."""
@@ -35,13 +46,8 @@ async def noise_gain(dut):
     dut.step_uv.value = config["step_uv"]
     dut.noise_uv.value = config["noise_uv"]
     dut.seed_base.value = config["seed"]
-    await start_search(dut, channels)
-
-    await harness.cycles(dut, SEARCH_WINDOWS * harness.WINDOW_CYCLES + 8)
-    if not all_done(dut):
-        harness.verdict(config, False, "the search did not finish in 14 windows")
+    if not await searched(dut, channels, config):
         return
-    await FallingEdge(dut.clk)
     dut.track.value = 1
     await harness.cycles(dut, windows * harness.WINDOW_CYCLES + 4)
     dut.track.value = 0
@@ -183,12 +189,8 @@ async def tracking_votes(dut):
     dut.noise_source.value = 1
     dut.step_uv.value = 300
     dut.noise_uv.value = 0
-    await start_search(dut, channels)
-    await harness.cycles(dut, SEARCH_WINDOWS * harness.WINDOW_CYCLES + 8)
-    if not all_done(dut):
-        harness.verdict(config, False, "the search did not finish in 14 windows")
+    if not await searched(dut, channels, config):
         return
-    await FallingEdge(dut.clk)
     dut.noise_source.value = 0
     start = harness.unpack(dut.fine.value.to_unsigned(), 6, channels)
     last = start
