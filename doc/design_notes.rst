@@ -425,8 +425,9 @@ spine driver and spine copy
    the spine's near share of wire would be 9.9 fF and of its 25 fF to tap 4 3.1 fF. A data edge on an
    RC moves with the wire by more than the 8 GHz clock's phase delay does (the replica-to-tap delay
    grows by 5.5 ps at ss_hot when the wire doubles), so the wire shares are 0.73 of those eighths,
-   7.2 and 2.3 fF. The sampling offset then moves by 0.005 UI or less between the loads at both slow
-   corners. The device share, 6.6 fF, is an eighth of the 15 other local buffers' preamplifier gates
+   7.2 and 2.3 fF. The mean sampling offset of both slicers then moves by 0.005 UI or less between the loads
+   at both slow corners, and the worse slicer's, measured on its own edge in ``make wireload``, by
+   0.015 UI. The device share, 6.6 fF, is an eighth of the 15 other local buffers' preamplifier gates
    (2.1 fF) and 4.5 fF that puts the copy's delay on the clock path's with the limiting stage in.
 
 clock driver copy
@@ -477,7 +478,8 @@ tt and ff_cold near +0.08 UI in the lane, so attempt 4 moved them back by the de
 
 Lane runs (``benches/lane.py``, work-tree runs of 2026-12-21; attempt 2 on commit 2be26e9, attempt
 4 on commit 60c4321, the doubled load with BOWTRIM_CWIRE=0.30f). Every run compared 128 bits
-without an error.
+without an error. The sampling offsets of these runs are the mean over both slicers, the lane
+bench's measure before each slicer was measured on its own edge.
 
 .. list-table::
    :header-rows: 1

@@ -634,3 +634,80 @@ block of the logic's shape. Each names the bench or run that covers it.
      - The flow bench's cell count in CI (one lane). ``make flow`` (16 lanes) reached 66,469 cells
        after global routing and was stopped after an hour, 40% into the first detailed-routing pass,
        when the router held 16.7 GB of the machine's 23 GB (doc/flow.rst, 16-lane build).
+
+Findings of the review of the signed-off lane
+---------------------------------------------
+
+The lane was read after the clean-clone run that signed the specification off (commit 172476c), as
+at a design review: every netlist, the lane's waveforms at ss_hot, the logic in testbenches of its
+own, the model's equations in separate scripts, and the IBIS-AMI view as a channel simulator's user
+loads it. Runs on copies outside the project doubled the spine's wire, drove the path from the
+amplifier to the filter with the lane's pad waveform at two offsets, and took bathtubs on the
+transistor waveforms. Findings 30 to 33 and 43 are repaired here. Findings 34 to 42 (the link logic
+for 16 lanes and the IBIS-AMI view) and 44 to 48 (the per-bit deskew) come with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - ``make wireload`` doubled cwire but left the clock spine's 32 capacitors of 6.25 fF, its
+       60 fF run wire and the data delay's copy of them fixed, and the tap had no wire load. With
+       the spine's wire doubled too, the tap eye at ss_hot fell from 251.9 mV and 0.696 UI to
+       107.4 mV and 0.448 UI, because the copy's eighth-size RC spine was the slowest node of the
+       data path.
+     - hides margin
+     - Every wire capacitor carries one wire factor, cwire over 0.15 fF, and device capacitors are
+       marked as such. The data delay gains a limiting stage ahead of its spine-driver copy, so the
+       copy's RC delays a near full-swing step, and the copy's wire shares are sized so its delay
+       follows the spine's when the wire doubles.
+     - ``tests/test_capacitors.py`` fails on a wire capacitor without the factor. ``make wireload``
+       (doc/wireload.rst, the run of 2026-12-21 on commit d829876) and the lane at four corners in CI.
+   * - 31
+     - The sampling row judged the mean of both slicers' edges with their mean aperture (−0.059 UI
+       at ss_hot), while the slicer on the falling edge of ck sampled at −0.090 UI on its own edges
+       and aperture.
+     - hides margin
+     - Each slicer is measured on its own clock's crossings (ck falling, ckb falling) with its own
+       aperture, against the eye of the bits it decides, and the worse is held to the row.
+     - The lane bench at four corners prints sampling_offset_fall_ui and sampling_offset_rise_ui.
+       ``tests/test_lane_measure.py`` holds unequal slicers in both orders and a swapped edge. The
+       plan's 0.06 UI target stands in ``signoff/pending`` while either slicer misses it.
+   * - 32
+     - The tracking gain came from the path's DC transfer, which clips like an ideal limiter. The
+       transistor path moved the filtered mean 1.8 to 2.0 times as far, which put the sampled
+       loop's corner near 58 kHz at ss_hot by the review's estimate.
+     - may break tracking_corner
+     - The model takes the data gain and ripple from a short transistor transient of the path at
+       two offsets and reports the corner of the sampled loop. offset_cal steps only on two
+       agreeing decisions in non-overlapping pairs (finding 47), which halves the corner.
+     - The model bench at four corners (tracking_corner, tracking_corner_single_khz),
+       ``tests/test_tracking.py``, and the logic cases tracking_pairs, tracking_pair_restart and
+       tracking_corner. The fine DAC fault is still caught.
+   * - 33
+     - The model's bathtub was read at the amplifier output with a threshold of zero (0.616 UI at
+       ss_hot), while a bathtub on the transistor waveforms at the tap, where the lane decides,
+       gave 0.480 UI.
+     - optimistic stretch figure
+     - The model carries the data delay's transfer to the tap (a static curve and fitted poles from
+       block simulations at the corner), and the bathtub and margin are taken there with the
+       trimmed threshold.
+     - The lane bench prints the model's and the transistors' tap margins about each slicer's
+       measured instant (model_tap_timing_margin_ui, tap_timing_margin_ui) at four corners, and
+       ``tests/test_tap_model.py`` holds the tap transfer against known answers. The model bench has
+       no sampling instants of its own yet and takes both at its tap eye centre, which stands in
+       ``signoff/pending``.
+   * - 43
+     - The pending list left out missed targets of the plan: CI at 166.2 CPU minutes quiet against
+       160, the flow at 30.2 against 25, and the 0.06 UI sampling target.
+     - a miss not written down
+     - Each stands in ``signoff/pending`` with its figure until met. The register block and the
+       sequencer's timers are sized to their use (6,391 cells after synthesis against 6,685), the
+       clock presence bench runs its seeds only at ss_hot and ss_cold, which set its seed rows, and
+       the aperture sweep is cut to a coarse pass and a fine pass across the flip.
+     - The README's CPU table from the clean-clone run on commit fed6381 (215.9 CPU minutes, still past 160 and in the pending list).

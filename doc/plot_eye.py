@@ -30,6 +30,18 @@ def fold(axis, time, values, start, stop):
         axis.plot(piece_phase, piece_value, color="tab:blue", linewidth=0.4, alpha=0.6)
 
 
+def run_apertures(folder):
+    """Each slicer's aperture as the run printed it, from its command.log."""
+    log = folder / "command.log"
+    if not log.is_file():
+        sys.exit(f"{log} is missing, so the run's slicer apertures are unknown")
+    printed = spice.figures(log.read_text())
+    names = {"fall": "slicer_aperture_fall_ps", "rise": "slicer_aperture_rise_ps"}
+    if any(name not in printed for name in names.values()):
+        sys.exit(f"{log} gives no slicer_aperture_fall_ps and slicer_aperture_rise_ps")
+    return {edge: printed[name] * 1e-12 for edge, name in names.items()}
+
+
 def main():
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     corner = sys.argv[3] if len(sys.argv) > 3 else folder.name
@@ -37,8 +49,9 @@ def main():
     time = data["time"]
     victim = measure.prbs(7, 4096, lane.SEED_VICTIM)
     settings = spice.corner(corner)
+    apertures = run_apertures(folder)
     figures = lane.measure_lane(data, settings["vdd"], settings["params"]["vddio"], victim,
-                                lane.HOLD_END + lane.SETTLE)
+                                lane.HOLD_END + lane.SETTLE, apertures)
 
     # each node folded about its own eye centre, from its first compared bit on
     figure, axes = plt.subplots(1, len(NODES), figsize=(10.0, 3.6), dpi=80)
@@ -56,7 +69,7 @@ def main():
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("differential (mV)")
     figure.suptitle(f"Lane eyes at {corner}, {figures['prbs_bits']} PRBS7 bits", fontsize=10)
-    figure.text(0.01, 0.01, "made by doc/plot_eye.py from make lane CORNER=" + corner, fontsize=7, color="grey")
+    figure.text(0.01, 0.01, "made by doc/plot_eye.py from the lane bench's waveforms at " + corner, fontsize=7, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output)
 
