@@ -557,9 +557,9 @@ training) and keeps the trim tracking during retraining bursts.
 
 | Transmitter port | Direction | Use |
 |---|---|---|
-| d0 to d7 | in | transmit word at 2 GHz, bit 0 leaves first |
-| ck2, ck4, ck8 | in | serializer clocks at 2, 4 and 8 GHz |
-| ckf | in | 8 GHz clock that launches the forwarded clock |
+| d0 to d7 | in | transmit word at 2 GHz, bit 0 leaves first; the bits change together at the word launch |
+| ck2, ck4, ck8 | in | serializer clocks at 2, 4 and 8 GHz, rising 375, 75 and 117 ps after the word launch (passing windows in the README, Interface) |
+| ckf | in | 8 GHz clock that launches the forwarded clock, rising 31.25 ps after ck8 |
 | mid, mid_clock | in | hold the data line and the clock pair at mid-level for calibration |
 | pad_d, pad_cp, pad_cn | out | data pad and forwarded-clock pad pair |
 

@@ -318,6 +318,15 @@ The clock presence run stops once present has fallen after the burst, each of it
 
 The transmitter takes an 8-bit word at 2 GHz and the receiver hands one back at 2 GHz. Bit 0 of a word leaves first.
 
+The word bits change together at each word launch, and the serializer passes only inside a window of its clocks' phases against that launch. The benches place them as below, and the lane's figures are measured there. Times are taken at the middle of each 10 ps bench source edge, ahead of a kit inverter (INVx2 or INVx4). The windows come from serializer bench sweeps (design notes, Serializer phase margin), with the other clocks at their places in this table.
+
+| Clock | First rising edge after the word launch | Then every | Passing window after the word launch |
+|---|---|---|---|
+| ck2 | 375 ps | 500 ps | 306.3 to 460.0 ps at ss_hot and ff_cold (303.1 to 432.1 ps with every wire load doubled); tt and ss_cold run at 375 ps only |
+| ck4 | 75 ps | 250 ps | not measured; run at 75 ps only |
+| ck8 | 117 ps | 125 ps | 76.4 to 157.5 ps at every corner (94.5 to 157.5 ps with every wire load doubled), set by the final stage's setup at ss_hot and its hold at ff_cold |
+| ckf | 31.25 ps after ck8 | 125 ps | not measured; run only at 31.25 ps (half a UI) after ck8, so that the forwarded clock leaves in quadrature with the data |
+
 | Bit | Transmit input | Serializer path |
 |---|---|---|
 | 0 | d0 | 2 GHz stage 0 d0, 4 GHz even d0, final d0 |
