@@ -716,4 +716,4 @@ for 16 lanes and the IBIS-AMI view) and 44 to 48 (the per-bit deskew) come with 
        document gave phases.
      - breaks the lane
      - Phases and windows in README and datasheet
-     - Serializer bench sweeps, design notes
+     - Design notes, Serializer phase margin

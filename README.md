@@ -318,7 +318,7 @@ The clock presence run stops once present has fallen after the burst, each of it
 
 The transmitter takes an 8-bit word at 2 GHz and the receiver hands one back at 2 GHz. Bit 0 of a word leaves first.
 
-The word bits change together at each word launch, and the serializer passes only inside a window of its clocks' phases against that launch. The benches place them as below, and the lane's figures are measured there. Times are taken at the middle of each 10 ps bench source edge, ahead of a kit inverter (INVx2 or INVx4). The windows come from serializer bench sweeps (design notes, Serializer phase margin), with the other clocks at their places in this table.
+The word bits change together at each word launch, and the serializer passes only inside a window of its clocks' phases against that launch. The benches place them as below, and the lane's figures are measured there. Times are taken at the middle of each 10 ps bench source edge, ahead of a kit inverter (INVx2 on every input of the serializer bench, INVx4 on the clocks and INVx2 on the bits of the lane bench). The windows come from serializer bench sweeps (design notes, Serializer phase margin), with the other clocks at their places in this table.
 
 | Clock | First rising edge after the word launch | Then every | Passing window after the word launch |
 |---|---|---|---|
