@@ -710,7 +710,7 @@ for 16 lanes and the IBIS-AMI view) and 44 to 48 (the per-bit deskew) come with 
        sequencer's timers are sized to their use (6,391 cells after synthesis against 6,685), the
        clock presence bench runs its seeds only at ss_hot and ss_cold, which set its seed rows, and
        the aperture sweep is cut to a coarse pass and a fine pass across the flip.
-     - The README's CPU table from the clean-clone run on commit fed6381 (215.9 CPU minutes, still past 160 and in the pending list).
+     - The README's CPU table from the clean-clone run on commit ad06cc0 (235.1 CPU minutes, still past 160 and in the pending list).
    * - 49
      - A lane run at ss_hot with ck4 and ck8 62.5 ps after the word launch lost bits; no user
        document gave phases.

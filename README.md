@@ -291,26 +291,26 @@ Four planted faults are applied to copies of the project. `tests/faults/driver_p
 
 ## CPU time
 
-CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, is budgeted at 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit fed6381, on a quiet 8-core machine. The lane, model, offset, logic, DAC, clock and flow benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
+CI has 120 minutes on a machine that may have only 2 cores, so the whole run, faults included, is budgeted at 160 CPU minutes. The table gives the clean-clone run of `bash .ci/run` on commit ad06cc0, on an 8-core machine. The lane, model, offset, logic, DAC, clock and flow benches print their own CPU time; signoff runs each bench only at the corners its rows name. The driver and amplifier rows are the wall time of each single-threaded run, which bounds its CPU time, read from the times of its run folder's files.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Time-out |
 |---|---|---|---|---|---|
-| lane (CPU minutes, the aperture bench, the model, the logic on the model and the IBIS-AMI eye included) | 17.3 | 16.5 | 17.4 | 17.7 | 40 |
-| model (CPU minutes, the tracking transient and one 17-channel calibration in Icarus included) | 2.14 | 2.06 | 2.17 | 2.00 | 20 |
-| offset (CPU minutes, 17 seeds and one calibration) | 8.64 | 8.01 | 10.7 | 10.5 | 20 |
-| logic (CPU minutes, run once) | 9.23 | | | | 30 |
-| flow (CPU minutes on 2 threads, run once) | 39.4 | | | | 60 |
-| driver (minutes) | 1.2 | 1.2 | 1.0 | 1.6 | 20 |
-| amplifier (minutes) | under 0.1 | under 0.1 | 0.1 | 0.1 | 10 |
-| dac (CPU minutes, the path over 17 seeds included) | 2.15 | 1.93 | 2.57 | 2.42 | 15 |
-| clock_hold (CPU minutes) | | 3.55 | | 3.75 | 10 |
-| clock_presence (CPU minutes, the 17 seeds at ss_hot and ss_cold) | 2.15 | 3.13 | 3.60 | 1.50 | 15 |
-| driver fault, driver_one_level at the slow corners (minutes) | | 1.4 | 0.9 | | 20 |
-| fine DAC fault, tracking_corner in the model bench (CPU minutes) | 2.25 | 2.32 | 2.65 | 2.51 | 20 |
-| offset_cal fault, two logic cases on the clean and the patched copy (CPU minutes) | 1.17 | | | | 30 |
-| layout fault, the flow on the patched copy up to the floorplan (CPU minutes) | 1.72 | | | | 60 |
+| lane (CPU minutes, the aperture bench, the model, the logic on the model and the IBIS-AMI eye included) | 18.8 | 17.6 | 18.5 | 19.3 | 40 |
+| model (CPU minutes, the tracking transient and one 17-channel calibration in Icarus included) | 1.63 | 1.69 | 2.06 | 1.80 | 20 |
+| offset (CPU minutes, 17 seeds and one calibration) | 8.58 | 8.42 | 10.1 | 10.2 | 20 |
+| logic (CPU minutes, run once) | 11.3 | | | | 30 |
+| flow (CPU minutes on 2 threads, run once) | 43.6 | | | | 60 |
+| driver (minutes) | 1.8 | 1.5 | 1.5 | 1.9 | 20 |
+| amplifier (minutes) | 0.1 | under 0.1 | 0.1 | 0.1 | 10 |
+| dac (CPU minutes, the path over 17 seeds included) | 2.82 | 2.42 | 3.10 | 2.88 | 15 |
+| clock_hold (CPU minutes) | | 4.28 | | 4.52 | 10 |
+| clock_presence (CPU minutes, the 17 seeds at ss_hot and ss_cold) | 2.40 | 3.77 | 4.36 | 2.03 | 15 |
+| driver fault, driver_one_level at the slow corners (minutes) | | 1.7 | 1.2 | | 20 |
+| fine DAC fault, tracking_corner in the model bench (CPU minutes) | 2.60 | 2.53 | 2.66 | 2.63 | 20 |
+| offset_cal fault, two logic cases on the clean and the patched copy (CPU minutes) | 1.27 | | | | 30 |
+| layout fault, the flow on the patched copy up to the floorplan (CPU minutes) | 2.02 | | | | 60 |
 
-The whole run took 215.9 CPU minutes (212.5 user and 3.3 system time of `bash .ci/run`) and 42.0 minutes of wall time, so it misses the 160 CPU-minute budget, which stands in the pending list. A 2-core machine would need about 110 minutes at that count, close to CI's 120. Part of the rise from the 166.2 CPU minutes of the run on 172476c is this machine: the logic bench of that commit, unchanged, took 9.10 CPU minutes here against 4.23 there, and its flow 46.4 against 30.2. The rest is the lane's data delay and the model's new block simulations (the tracking transient and the tap transfer, about 0.5 CPU minutes a model run). The aperture sweep now takes a coarse pass and a fine pass across the flip (3.8 against 5.5 CPU minutes at ss_hot on the same machine), the clock presence bench runs its seeds only at ss_hot and ss_cold, and the one-lane logic is 6,391 cells after synthesis against 6,685. The lane, the flow and the offset bench take 69, 39 and 38 CPU minutes of the whole.
+The whole run took 235.1 CPU minutes (231.3 user and 3.8 system time of `bash .ci/run`) and 45.3 minutes of wall time, so it misses the 160 CPU-minute budget, which stands in the pending list. A 2-core machine would need about 118 minutes at that count, at the edge of CI's 120. The code that the benches run is the same as in the clean-clone run on 758f1af, earlier the same day on the same machine, which took 217.0 CPU minutes and 42.8 minutes of wall time, so runs of one commit here differ by about 8%. Against the 166.2 CPU minutes of the run on 172476c, part of the rise is this machine: the logic bench of that commit, unchanged, took 9.10 CPU minutes here against 4.23 there, and its flow 46.4 against 30.2. The rest is the lane's data delay and the model's new block simulations (the tracking transient and the tap transfer, about 0.5 CPU minutes a model run). The aperture sweep takes a coarse pass and a fine pass across the flip (3.8 against 5.5 CPU minutes at ss_hot on the same machine), the clock presence bench runs its seeds only at ss_hot and ss_cold, and the one-lane logic is 6,391 cells after synthesis against 6,685. The lane, the flow and the offset bench take 74, 44 and 37 CPU minutes of the whole.
 
 The clock presence run stops once present has fallen after the burst, each of its seeded ramps once open has fallen on the rising leg, and each DAC triangle once the path has flipped back on the way down. ngspice sets a breakpoint at the time of a stop condition, so each condition's time is placed on a corner of the bench's own PWL source, and every step up to the stop is the same as in a whole run. KLU gave nothing on the clock presence deck and made the DAC triangle slower, because device evaluation takes about 90% of those runs and their matrices are small, so they keep the default solver.
 
